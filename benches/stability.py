@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from loopgain import MeasureError, measure, worst_crossing
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+BENCHES = ROOT / "benches"
+
+# loop: level that holds the break, instance, port cut off its net, whether the cut port is the loop's output
+LOOPS = {
+    "cfa": ("alap_ana", "xfb", "X", True),
+    "follower": ("alap_core", "xvf", "XFB", False),
+    "rgc_n": ("alap_core", "xrn", "BOOST", True),
+    "rgc_p": ("alap_core", "xrp", "BOOST", True),
+}
+LEVELS = ("alap_core", "alap_ana")
+PATH_TO = {"alap_core": "xdut.xcore.", "alap_ana": "xdut."}
+
+
+def subckt_ports(text, name):
+    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
+    if not match:
+        raise MeasureError(f"no .subckt {name}")
+    return match[1].split()
+
+
+def level_text(name):
+    """The level's own subcircuit, without the .include lines that pull in its leaves."""
+    text = (CELLS / f"{name}.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def leaf_ports(leaf):
+    return subckt_ports((CELLS / f"{leaf}.spice").read_text(), leaf)
+
+
+def cut(text, instance, port):
+    """Move one port of an instance onto the new net brk. Returns the text and the net it left."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == instance:
+            nodes, leaf = words[1:-1], words[-1]
+            ports = leaf_ports(leaf)
+            if len(ports) != len(nodes):
+                raise MeasureError(f"{instance} has {len(nodes)} nodes, {leaf} has {len(ports)} ports")
+            position = [p.upper() for p in ports].index(port.upper())
+            net = nodes[position]
+            nodes[position] = "brk"
+            lines[index] = " ".join([words[0], *nodes, leaf])
+            return "\n".join(lines), net
+    raise MeasureError(f"no instance {instance}")
+
+
+def probe(text, level, after, before):
+    probe_lines = f"vinj {after} mid dc 0 ac {{vac}}\niinj 0 mid dc 0 ac {{iac}}\nvsense mid {before} dc 0\n"
+    return re.sub(rf"(?im)^\.ends\s+{level}\s*$", probe_lines + f".ends {level}", text)
+
+
+def deck(loop, run, output, header, netlist, vin):
+    level, instance, port, port_is_output = LOOPS[loop]
+    texts = {name: level_text(name) for name in LEVELS}
+    texts[level], net = cut(texts[level], instance, port)
+    after, before = ("brk", net) if port_is_output else (net, "brk")
+    texts[level] = probe(texts[level], level, after, before)
+    prefix = PATH_TO[level]
+    vac, iac = (1, 0) if run == "voltage" else (0, 1)
+    if run == "voltage":
+        # vinj holds after one volt above mid, and vsense holds before at mid
+        write = f"let after = v({prefix}mid) + 1\nlet before = v({prefix}mid)\nwrdata {output} after before"
+    else:
+        write = f"wrdata {output} v.{prefix}vinj#branch v.{prefix}vsense#branch"
+    return "\n".join([
+        f"alap loop gain, {loop}, {run} injection",
+        f".include {header}",
+        f".include {netlist}",
+        texts["alap_core"],
+        texts["alap_ana"],
+        f".include {BENCHES / 'fixture.spice'}",
+        f".include {BENCHES / 'controls.spice'}",
+        f".param vac={vac} iac={iac}",
+        "vcben cben 0 {vdd_core}", "vcwake cwake 0 0", "vcsp csp 0 {vdd_core}", "vcst cst 0 0", "vcdiv cdiv 0 0",
+        f"vin probe_src 0 dc {vin}",
+        ".control", "ac dec 30 1 1e10", write, ".endc", ".end", ""])
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
+    if done.returncode or bad:
+        raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Phase margins of the loops of alap_ana, each opened by a Tian probe "
+                                     "with every other loop closed. Run by the sign-off tool, which sets SIGNOFF_DIR, "
+                                     "SIGNOFF_HEADER and SIGNOFF_NETLIST.")
+    parser.add_argument("--vin", type=float, default=1.15, help="probe pin voltage (default 1.15 V)")
+    parser.add_argument("--loops", nargs="*", default=list(LOOPS), choices=list(LOOPS))
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"stability.py: {missing} is not set", file=sys.stderr)
+        return 1
+
+    margins = {}
+    try:
+        for loop in args.loops:
+            files = []
+            for run in ("voltage", "current"):
+                output = folder / f"{loop}_{run}.txt"
+                output.unlink(missing_ok=True)
+                simulate(folder, f"{loop}_{run}", deck(loop, run, output, header, netlist, args.vin))
+                files.append(output)
+            crossings = measure(*files)
+            worst = worst_crossing(crossings)
+            if len(crossings) > 1:
+                listed = ", ".join(f"{c.frequency / 1e6:.1f} MHz {c.phase_margin:.1f} deg" for c in crossings)
+                print(f"stability.py: {loop} crosses unity {len(crossings)} times ({listed}); the worst is taken",
+                      file=sys.stderr)
+            margins[loop] = worst.phase_margin
+            print(f"{loop}_ugf_mhz = {worst.frequency / 1e6:.4f}")
+            print(f"{loop}_pm_deg = {worst.phase_margin:.2f}")
+    except MeasureError as error:
+        print(f"stability.py: {error}", file=sys.stderr)
+        return 1
+
+    if "rgc_n" in margins and "rgc_p" in margins:
+        print(f"rgc_pm_deg = {min(margins['rgc_n'], margins['rgc_p']):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+.subckt alap_rgc_n GN Z CG BOOST VRN VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB
+
+* copy of MN_X and its cascode
+XMNZ dnz GN VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ 1:1 copy of MN_X, same l
+XMNCZ Z CG dnz VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ same as the x-side cascode
+
+* z-node capacitance
+XCZ Z VSS cap_cmim w=23u l=23u $ 0.8 pF, sets the current-feedback crossing near 120 MHz
+
+* booster, pmos-input folded cascode holding dnz at VRN
+XBT bt PBIAS VDD VDD sg13_hv_pmos w=8u l=1u ng=2 $ 20 uA tail
+XB1 bf2 dnz bt bt sg13_hv_pmos w=10u l=0.5u $ sense on the output side, so it inverts
+XB2 bf1 VRN bt bt sg13_hv_pmos w=10u l=0.5u
+XBS1 bf1 NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=2 $ 20 uA, 10 uA left for the cascode
+XBS2 bf2 NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=2
+XBC1 bm NCAS bf1 VSS sg13_hv_nmos w=2u l=0.5u
+XBC2 BOOST NCAS bf2 VSS sg13_hv_nmos w=2u l=0.5u
+XBP1 be1 bm VDD VDD sg13_hv_pmos w=4u l=1u $ 10 uA low-voltage cascode mirror
+XBP2 be2 bm VDD VDD sg13_hv_pmos w=4u l=1u
+XBPC1 bm PCAS be1 VDD sg13_hv_pmos w=4u l=0.5u
+XBPC2 BOOST PCAS be2 VDD sg13_hv_pmos w=4u l=0.5u
+
+* power-down
+XSN1 BOOST BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSN2 Z BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ z drives the diamond's gates
+XSP1 bm BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+* wire loads
+XCW1 dnz VSS cparasitic c=5f
+XCW2 BOOST VSS cparasitic c=5f
+XCW3 Z VSS cparasitic c=10f
+.ends alap_rgc_n

@@ -1,0 +1,57 @@
+.subckt alap_vfollow Y XFB X GP GN CGP CGN VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB
+
+* input pair, pmos for headroom at 1.0 V input
+XMT tail PBIAS VDD VDD sg13_hv_pmos w=160u l=1u ng=40 $ 400 uA tail, 4u fingers like the pbias unit
+XM1 f1 XFB tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ feedback side, 2 uA/um for gm, body on tail
+XM2 f2 Y tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ output side
+
+* folded cascode
+XMS1 f1 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30 $ 300 uA, 100 uA left for the cascode
+XMS2 f2 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30
+XMC1 n1 NCAS f1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ 5 uA/um, fold pole above 1 GHz
+XMC2 GN NCAS f2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
+XMP1 e1 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4 $ low-voltage cascode mirror
+XMP2 e2 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4
+XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4
+XMPC2 GP PCAS e2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
+
+* class-ab control, output branch and its replica in the mirror branch
+XMA GN vabp GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ 50 uA each at rest
+XMB GP vabn GN VSS sg13_hv_nmos w=10u l=0.5u
+XMA1 n1 vabp p1 VDD sg13_hv_pmos w=20u l=0.5u ng=2
+XMB1 p1 vabn n1 VSS sg13_hv_nmos w=10u l=0.5u
+
+* class-ab references, one eighth of the output devices
+XMRP1 rp1 rp1 VDD VDD sg13_hv_pmos w=10u l=0.5u $ MP_X/8
+XMRP2 vabp vabp rp1 VDD sg13_hv_pmos w=10u l=0.5u $ MA/2
+XMRPS vabp NBIAS VSS VSS sg13_hv_nmos w=6u l=1u ng=3 $ 30 uA
+XMRN1 rn1 rn1 VSS VSS sg13_hv_nmos w=10u l=0.5u $ MN_X/8
+XMRN2 vabn vabn rn1 VSS sg13_hv_nmos w=5u l=0.5u $ MB/2
+XMRNS vabn PBIAS VDD VDD sg13_hv_pmos w=12u l=1u ng=3 $ 30 uA
+
+* class-ab output, cascoded like the copies in the current followers
+XMPX dpx GP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ MP_X, 200 uA at rest, same as its copy
+XMPCX X CGP dpx VDD sg13_hv_pmos w=80u l=0.5u ng=8
+XMNCX X CGN dnx VSS sg13_hv_nmos w=80u l=0.5u ng=8
+XMNX dnx GN VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ MN_X, same as its copy
+
+* miller compensation
+* no nulling resistor: it raises the x impedance and costs the current-feedback loop more than the zero does
+XCCN GN X cap_cmim w=32u l=32u $ 1.5 pF, follower crossing near 70 MHz
+XCCP GP X cap_cmim w=32u l=32u
+
+* power-down
+XSP1 GP BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u
+XSP2 p1 BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u
+XSP3 vabp BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSN1 GN BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSN2 vabn BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* wire loads
+XCW1 GP VSS cparasitic c=10f
+XCW2 GN VSS cparasitic c=10f
+XCW3 X VSS cparasitic c=15f
+XCW4 tail VSS cparasitic c=5f
+XCW5 p1 VSS cparasitic c=5f
+XCW6 X VSS cparasitic c=100f $ mim bottom plates
+.ends alap_vfollow

@@ -1,6 +1,8 @@
 * supplies
 vdd vdd 0 {vdd}
-vcore vdd_core 0 {vdd_core}
+* core_off is when the core supply is removed, never unless a bench sets it
+.param core_off=1
+vcore vdd_core 0 pwl(0 {vdd_core} {core_off} {vdd_core} {core_off + 100n} 0)
 
 * references and load
 vref vref_src 0 {0.75 + 0}

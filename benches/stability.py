@@ -2,15 +2,11 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from levels import CELLS, LEVELS, NetlistError, bench_deck, level_text, simulate
 from loopgain import MeasureError, measure, worst_crossing
-
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
-BENCHES = ROOT / "benches"
 
 # loop: level that holds the break, instance, port cut off its net, whether the cut port is the loop's output
 LOOPS = {
@@ -19,25 +15,15 @@ LOOPS = {
     "rgc_n": ("alap_core", "xrn", "BOOST", True),
     "rgc_p": ("alap_core", "xrp", "BOOST", True),
 }
-LEVELS = ("alap_core", "alap_ana")
 PATH_TO = {"alap_core": "xdut.xcore.", "alap_ana": "xdut."}
 
 
-def subckt_ports(text, name):
-    match = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)
-    if not match:
-        raise MeasureError(f"no .subckt {name}")
-    return match[1].split()
-
-
-def level_text(name):
-    """The level's own subcircuit, without the .include lines that pull in its leaves."""
-    text = (CELLS / f"{name}.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
-
-
 def leaf_ports(leaf):
-    return subckt_ports((CELLS / f"{leaf}.spice").read_text(), leaf)
+    text = (CELLS / f"{leaf}.spice").read_text()
+    match = re.search(rf"(?im)^\.subckt\s+{leaf}\s+(.*)$", text)
+    if not match:
+        raise MeasureError(f"no .subckt {leaf}")
+    return match[1].split()
 
 
 def cut(text, instance, port):
@@ -76,29 +62,12 @@ def deck(loop, run, output, header, netlist, vin):
         write = f"let after = v({prefix}mid) + 1\nlet before = v({prefix}mid)\nwrdata {output} after before"
     else:
         write = f"wrdata {output} v.{prefix}vinj#branch v.{prefix}vsense#branch"
-    return "\n".join([
-        f"alap loop gain, {loop}, {run} injection",
-        f".include {header}",
-        f".include {netlist}",
-        texts["alap_core"],
-        texts["alap_ana"],
-        f".include {BENCHES / 'fixture.spice'}",
-        f".include {BENCHES / 'controls.spice'}",
+    body = "\n".join([
         f".param vac={vac} iac={iac}",
         "vcben cben 0 {vdd_core}", "vcwake cwake 0 0", "vcsp csp 0 {vdd_core}", "vcst cst 0 0", "vcdiv cdiv 0 0",
         f"vin probe_src 0 dc {vin}",
-        ".control", "ac dec 30 1 1e10", write, ".endc", ".end", ""])
-
-
-def simulate(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
-    if done.returncode or bad:
-        raise MeasureError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+        ".control", "ac dec 30 1 1e10", write, ".endc"])
+    return bench_deck(f"alap loop gain, {loop}, {run} injection", header, netlist, texts, body)
 
 
 def main(argv=None):
@@ -133,7 +102,7 @@ def main(argv=None):
             margins[loop] = worst.phase_margin
             print(f"{loop}_ugf_mhz = {worst.frequency / 1e6:.4f}")
             print(f"{loop}_pm_deg = {worst.phase_margin:.2f}")
-    except MeasureError as error:
+    except (MeasureError, NetlistError) as error:
         print(f"stability.py: {error}", file=sys.stderr)
         return 1
 

@@ -14,8 +14,8 @@ XMP2 x xb VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 $ as mp1
 * with VDD_CORE absent both pull-downs are off, and mw1 raises xb, which turns mw2 on and
 * drops x. the pull-down is gated by xb rather than tied on, because a gate on VDD would
 * couple x up on a fast VDD ramp and would draw current while IN is high.
-XMW1 xb VSS VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 $ always on, 1.4 uA, off state needs no speed
-XMW2 x xb VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 $ weak beside mp2 so IN rising is not slowed
+XMW1 xb VSS VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 $ always on, 1.5 uA against mn1 while IN is high
+XMW2 x xb VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 $ below mp2 (27 against 43 uA at tt), conducts only while xb is high
 XMC1 VDD xb VDD VDD sg13_hv_pmos w=2u l=2u ng=1 $ mos cap, about 18 ff, keeps xb with VDD on a fast ramp
 
 * outputs

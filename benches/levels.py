@@ -1,0 +1,76 @@
+"""The hierarchy above the leaf cells, as the command benches simulate it."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+BENCHES = ROOT / "benches"
+LEVELS = ("alap_core", "alap_ana")
+MOS = re.compile(r"sg13_(hv|lv)_[np]mos", re.I)
+OTHER_KIT_DEVICES = re.compile(r"cparasitic|rsil|rppd|rhigh|cap_(rf)?cmim|isolbox|d?p?antenna|[np]tap1", re.I)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def level_text(name):
+    """A level's own subcircuit, without the .include lines that pull in its leaves."""
+    text = (CELLS / f"{name}.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nodes, model)])} of every .subckt in a SPICE text."""
+    found, current = {}, None
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        words = re.sub(r"\s+\$\s.*|;.*", "", line).split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            current = words[1].lower()
+            found[current] = ([w for w in words[2:] if "=" not in w and w.lower() != "params:"], [])
+        elif first == ".ends":
+            current = None
+        elif current and first.startswith("x"):
+            plain = [w for w in words[1:] if "=" not in w]
+            found[current][1].append((first, plain[:-1], plain[-1].lower()))
+    return found
+
+
+def mos_devices(subckts, top, instance):
+    """(ngspice name, cell, gate net inside that cell) of every MOS device under one instance of a subcircuit."""
+    found = []
+    for name, nodes, model in subckts[top][1]:
+        path = f"{instance}.{name}"
+        if MOS.fullmatch(model):
+            found.append((f"n.{path}.n{model}", top, nodes[1].lower()))
+        elif OTHER_KIT_DEVICES.fullmatch(model):
+            continue
+        elif model in subckts:
+            found += mos_devices(subckts, model, path)
+        else:
+            raise NetlistError(f"{path} uses {model}, which is neither a kit device nor a subcircuit here")
+    return found
+
+
+def bench_deck(title, header, netlist, levels, body):
+    """A deck with the fixture of the benches, the given level texts and the bench's own lines."""
+    return "\n".join([title, f".include {header}", f".include {netlist}", levels["alap_core"], levels["alap_ana"],
+                      f".include {BENCHES / 'fixture.spice'}", f".include {BENCHES / 'controls.spice'}", body, ".end", ""])
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", line, re.I)]
+    if done.returncode or bad:
+        raise NetlistError(f"ngspice failed on {name}: {(bad or ['exit code %d' % done.returncode])[0]}")
+    return done.stdout

@@ -8,7 +8,7 @@ LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE   := $(STDCELL)/spice/sg13g2_stdcell.spice
 CTRL_PINS   := CLK RST_N EN TEST BIAS_EN WAKE SEL_PROBE SEL_TAP DIV_EN READY
 
-.PHONY: all logic clean
+.PHONY: all logic test check oplist main clean
 all: logic
 
 # logic
@@ -39,6 +39,23 @@ $(LOGIC_BUILD)/alap_ctrl.v $(LOGIC_BUILD)/alap_ctrl.json &: logic/alap_ctrl.sv
 
 $(LOGIC_BUILD)/alap_ctrl.spice: $(LOGIC_BUILD)/alap_ctrl.json logic/netlist_spice.py
 	$(PYTHON) logic/netlist_spice.py $< $(KIT_SPICE) --top alap_ctrl --pins $(CTRL_PINS) -o $@
+
+# checks
+test: logic
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+check: test
+	signoff run signoff/alap.toml; status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# operating points at ss_cold, both ends of the input range
+oplist: logic
+	signoff sim signoff/alap.toml oplist --corner ss_cold --out $(BUILD)/oplist
+	@cat $(BUILD)/oplist/spec/oplist/ss_cold/oplist.txt
+
+# step and ac at tt, with the datasheet's plots
+main: logic
+	signoff sim signoff/alap.toml step ac --corner tt --out $(BUILD)/main
+	$(PYTHON) doc/plots.py $(BUILD)/main doc
 
 clean:
 	rm -rf $(BUILD)

@@ -22,5 +22,6 @@ meas ac bw when vdb(out)=limit fall=1
 let bw_mhz = bw/1e6
 let peaking_db = peak_db - gain_db
 print bw_mhz peaking_db
+wrdata ac_out.txt vdb(out)
 .endc
 .end

@@ -45,7 +45,10 @@ def read_points(text, devices, inputs):
             continue
         match = re.match(r"@(\S+)\[(\w+)\]\s*=\s*(\S+)", line.strip())
         if current is not None and match:
-            current.setdefault(match[1], {})[match[2]] = float(match[3])
+            try:
+                current.setdefault(match[1], {})[match[2]] = float(match[3])
+            except ValueError:
+                raise ListingError(f"{match[1]}[{match[2]}] is {match[3]!r}")
     for vin in map(str, inputs):
         if vin not in points:
             raise ListingError(f"no operating point at vin = {vin}")

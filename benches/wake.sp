@@ -3,10 +3,12 @@ alap wake-up from power-down and entry into test mode, with the controller
 .include sg13g2_stdcell.spice
 .include fixture.spice
 .param vdd=3.3 vdd_core=1.2
+* power up from zero, so the run needs no operating point in power-down
+.param supply_from=0 supply_rise=20n
 
 * 50 MHz clock, rising edges at 10 ns + k 20 ns
 vclk clk_src 0 pulse(0 {vdd_core} 9.9n 0.2n 0.2n 9.8n 20n)
-vrst rst_src 0 {vdd_core}
+vrst rst_src 0 pwl(0 0 40n 0 40.2n {vdd_core})
 * en rises just after a clock edge, the worst phase for the synchroniser
 ven en_src 0 pwl(0 0 110.3n 0 110.5n {vdd_core})
 vtest test_src 0 pwl(0 0 620n 0 620.2n {vdd_core})

@@ -13,10 +13,8 @@ XISO2 OUT VDD VSS isolbox w=14u l=42u $ p-well around xm5
 XM6 VSS pgate OUT OUT sg13_hv_pmos w=600u l=0.4u ng=60 $ 3.75x xm2
 
 * power-down
-XM7 NBIAS BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
-XM8 PBIAS BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.4u
-XM9 ngate BIAS_ENB VSS VSS sg13_hv_nmos w=2u l=0.45u
-XM10 pgate BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.4u
+XM7 ngate BIAS_ENB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XM8 pgate BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.4u
 
 * wire loads
 XCW1 Z VSS cparasitic c=5f

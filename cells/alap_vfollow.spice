@@ -6,9 +6,9 @@ XM1 f1 XFB tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ feedback side, 2 uA/um f
 XM2 f2 Y tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ output side
 
 * folded cascode
-XMS1 f1 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30 $ 300 uA, 100 uA left for the cascode
+XMS1 f1 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30 $ 275 uA under ncas, 75 uA left for the cascode
 XMS2 f2 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30
-XMC1 n1 NCAS f1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ 5 uA/um, fold pole above 1 GHz
+XMC1 n1 NCAS f1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ 75 uA, sets the fold pole
 XMC2 GN NCAS f2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
 XMP1 e1 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4 $ low-voltage cascode mirror
 XMP2 e2 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4
@@ -16,7 +16,7 @@ XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4
 XMPC2 GP PCAS e2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
 
 * class-ab control, output branch and its replica in the mirror branch
-XMA GN vabp GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ 50 uA each at rest
+XMA GN vabp GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ about 35 uA each at rest
 XMB GP vabn GN VSS sg13_hv_nmos w=10u l=0.5u
 XMA1 n1 vabp p1 VDD sg13_hv_pmos w=20u l=0.5u ng=2
 XMB1 p1 vabn n1 VSS sg13_hv_nmos w=10u l=0.5u
@@ -30,7 +30,7 @@ XMRN2 vabn vabn rn1 VSS sg13_hv_nmos w=5u l=0.5u $ MB/2
 XMRNS vabn PBIAS VDD VDD sg13_hv_pmos w=12u l=1u ng=3 $ 30 uA
 
 * class-ab output, cascoded like the copies in the current followers
-XMPX dpx GP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ MP_X, 200 uA at rest, same as its copy
+XMPX dpx GP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ MP_X, 330 uA at rest at tt, same as its copy
 XMPCX X CGP dpx VDD sg13_hv_pmos w=80u l=0.5u ng=8
 XMNCX X CGN dnx VSS sg13_hv_nmos w=80u l=0.5u ng=8
 XMNX dnx GN VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ MN_X, same as its copy

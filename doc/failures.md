@@ -21,3 +21,23 @@ A 300 ohm resistor in series with each Miller capacitor raised the follower's ma
 ## Series resistor at X
 
 A 200 or 400 ohm resistor between the follower's output and X, meant to slow the current-feedback loop, sat inside the Miller loop and made the follower unstable. It was not kept.
+
+## Level shifter pull-down tied on
+
+The first weak pull-down on the shifter's true node had its gate on VDD. On a VDD ramp of 10 or 100 ns its gate capacitance coupled that node up, and OUT reached 2.1 to 3.45 V for 20 to 80 ns before it settled low. The pull-down is now gated by the complement node, which the always-on weak pull-up raises, so it conducts only when the power-down state is wanted and draws nothing while IN is high.
+
+## Bias line joined to IBIAS at enable
+
+Closing the switch from the IBIAS diode to the empty NBIAS line (1.5 pF) at the moment bias_en rose pulled the IBIAS node down and starved every mirror for about 25 ns. The join now stays open while WAKE is high, and a four-times copy of the NBIAS generator charges the line instead.
+
+## Booster references from a current and a resistor
+
+VRN and VRP were first made from a mirrored current into rppd resistors, so any disturbance on IBIAS moved them one for one, and 1% of 0.4 V is only 4 mV. They now come from a string of eight equal rppd units across VDD, opened in the middle in power-down.
+
+## Replica release disturbed IBIAS
+
+When WAKE fell, switching off the strong replicas at once kicked the IBIAS node by 45 mV. Their gate line is now joined to IBIAS only while WAKE is high and discharged slowly afterwards, so the replicas fade out after the clamps have opened. The kick fell to about 0.1 mV.
+
+## Wake bench operating point in power-down
+
+At ss_cold the wake bench could not find its operating point with EN low: gmin stepping, source stepping and the transient fallback all failed, because nearly every node of the powered-down buffer is held only by leakage. The bench now ramps VDD and VDD_CORE up from zero over 20 ns, with RST_N low until 40 ns, so the run starts from a trivial operating point and passes through power-up as a chip does.

@@ -1,5 +1,6 @@
 """The hierarchy above the leaf cells, as the command benches simulate it."""
 
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -12,8 +13,20 @@ MOS = re.compile(r"sg13_(hv|lv)_[np]mos", re.I)
 OTHER_KIT_DEVICES = re.compile(r"cparasitic|rsil|rppd|rhigh|cap_(rf)?cmim|isolbox|d?p?antenna|[np]tap1", re.I)
 
 
+# controls of the probing mode, as the deck benches set them
+PROBE_MODE = ["vcben cben 0 {vdd_core}", "vcwake cwake 0 0", "vcsp csp 0 {vdd_core}", "vcst cst 0 0", "vcdiv cdiv 0 0"]
+
+
 class NetlistError(Exception):
     pass
+
+
+def signoff_environment():
+    """The run folder, header and netlist that the sign-off tool gives a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise NetlistError(f"{missing} is not set; the sign-off tool runs this bench")
 
 
 def level_text(name):

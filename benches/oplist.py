@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from levels import LEVELS, NetlistError, bench_deck, level_text, mos_devices, simulate, subcircuits
+from levels import LEVELS, PROBE_MODE, NetlistError, bench_deck, level_text, mos_devices, signoff_environment, simulate, subcircuits
 FIELDS = ("ids", "vds", "vdss", "vgs")
 # a device that carries less than this is off
 OFF_AMPS = 1e-7
@@ -29,8 +28,7 @@ def classify(values, device, cell, gate):
 
 
 def listing_body(devices, inputs):
-    lines = ["vcben cben 0 {vdd_core}", "vcwake cwake 0 0", "vcsp csp 0 {vdd_core}", "vcst cst 0 0", "vcdiv cdiv 0 0",
-             f"vin probe_src 0 dc {inputs[0]}", ".control"]
+    lines = [*PROBE_MODE, f"vin probe_src 0 dc {inputs[0]}", ".control"]
     for vin in inputs:
         lines += [f"alter vin dc = {vin}", "op", f"echo point {vin}"]
         lines += [f"print @{device}[{field}]" for device in devices for field in FIELDS]
@@ -61,17 +59,12 @@ def read_points(text, devices, inputs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Operating points of every MOS device in alap_ana at both ends of the "
                                      "input range, with each conducting device that sits below its saturation voltage "
-                                     "listed. Closed switches, logic and devices that are off are counted apart. Run by the sign-off tool, which sets SIGNOFF_DIR, SIGNOFF_HEADER and "
-                                     "SIGNOFF_NETLIST.")
+                                     "listed. Closed switches, logic and devices that are off are counted apart. Run "
+                                     "by the sign-off tool, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.")
     parser.add_argument("--vin", type=float, nargs="+", default=[1.0, 1.3])
     args = parser.parse_args(argv)
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"oplist.py: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = signoff_environment()
         texts = {name: level_text(name) for name in LEVELS}
         subckts = subcircuits(Path(netlist).read_text() + "\n" + texts["alap_core"] + "\n" + texts["alap_ana"])
         found = mos_devices(subckts, "alap_ana", "xdut")

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
 import sys
-from pathlib import Path
 
-from levels import CELLS, LEVELS, NetlistError, bench_deck, level_text, simulate
+from levels import CELLS, LEVELS, PROBE_MODE, NetlistError, bench_deck, level_text, signoff_environment, simulate
 from loopgain import MeasureError, measure, worst_crossing
 
 # loop: level that holds the break, instance, port cut off its net, whether the cut port is the loop's output
@@ -64,7 +62,7 @@ def deck(loop, run, output, header, netlist, vin):
         write = f"wrdata {output} v.{prefix}vinj#branch v.{prefix}vsense#branch"
     body = "\n".join([
         f".param vac={vac} iac={iac}",
-        "vcben cben 0 {vdd_core}", "vcwake cwake 0 0", "vcsp csp 0 {vdd_core}", "vcst cst 0 0", "vcdiv cdiv 0 0",
+        *PROBE_MODE,
         f"vin probe_src 0 dc {vin}",
         ".control", "ac dec 30 1 1e10", write, ".endc"])
     return bench_deck(f"alap loop gain, {loop}, {run} injection", header, netlist, texts, body)
@@ -77,15 +75,9 @@ def main(argv=None):
     parser.add_argument("--vin", type=float, default=1.15, help="probe pin voltage (default 1.15 V)")
     parser.add_argument("--loops", nargs="*", default=list(LOOPS), choices=list(LOOPS))
     args = parser.parse_args(argv)
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"stability.py: {missing} is not set", file=sys.stderr)
-        return 1
-
     margins = {}
     try:
+        folder, header, netlist = signoff_environment()
         for loop in args.loops:
             files = []
             for run in ("voltage", "current"):

@@ -16,24 +16,19 @@ def instance_line(text, name):
     return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
 
 
-def test_cut_moves_only_the_named_port():
+@pytest.mark.parametrize("instance, leaf, port, net, other, other_net", [
     # xvf has X on both XFB and X, so a cut by position must leave the output alone
-    text, net = stability.cut(levels.level_text("alap_core"), "xvf", "XFB")
-    words = instance_line(text, "xvf")
-    ports = stability.leaf_ports("alap_vfollow")
-    assert net == "X"
-    assert words[1 + ports.index("XFB")] == "brk"
-    assert words[1 + ports.index("X")] == "X"
+    ("xvf", "alap_vfollow", "XFB", "X", "X", "X"),
+    ("xrn", "alap_rgc_n", "BOOST", "cgn", "CG", "cgn"),
+])
+def test_cut_moves_only_the_named_port(instance, leaf, port, net, other, other_net):
+    text, found = stability.cut(levels.level_text("alap_core"), instance, port)
+    words = instance_line(text, instance)
+    ports = stability.leaf_ports(leaf)
+    assert found == net
+    assert words[1 + ports.index(port)] == "brk"
+    assert words[1 + ports.index(other)] == other_net
     assert words.count("brk") == 1
-
-
-def test_cut_of_the_booster_leaves_the_cascode_gate():
-    text, net = stability.cut(levels.level_text("alap_core"), "xrn", "BOOST")
-    words = instance_line(text, "xrn")
-    ports = stability.leaf_ports("alap_rgc_n")
-    assert net == "cgn"
-    assert words[1 + ports.index("BOOST")] == "brk"
-    assert words[1 + ports.index("CG")] == "cgn"
 
 
 def test_cut_of_a_missing_instance_fails():

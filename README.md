@@ -20,20 +20,20 @@ alap_core holds the follower and both current followers, alap_ana every analog b
 
 ## Results at tt
 
-Figures at tt from the spec table of the sign-off run of 2026-12-25 04:38 UTC (`signoff run signoff/alap.toml`, verdict SIGNOFF OPEN). Every figure is from the schematic, with estimated wire loads; no layout is extracted yet.
+Figures at tt from the spec table of the sign-off run that ended at 2026-12-25 04:48 UTC (`signoff run signoff/alap.toml`, verdict SIGNOFF OPEN). Every figure is from the schematic, with estimated wire loads; no layout is extracted yet.
 
 | Row | Limit | tt | Source |
 |---|---|---|---|
 | -3 dB bandwidth | at least 120 MHz | 187 MHz | schematic |
 | gain error, two-point slope | at most 1.5% | 0.17% | schematic |
-| gain error, 20 mismatch samples | at most 1.5% | 0.21% worst | schematic |
+| gain error, 20 mismatch samples | at most 1.5% | 0.20% worst | schematic |
 | transfer error at 1.0, 1.15 and 1.3 V | at most 2% | 0.089% | schematic |
 | supply rejection at 1 MHz | at least 40 dB | 46.3 dB | schematic |
 | pad error 250 ns after EN | at most 15 mV | below 0.01 mV | schematic |
 | active supply current | at most 4.5 mA | 3.28 mA | schematic |
 | power-down current | at most 2 uA | 0.0008 uA (0.028 uA at ff_hot) | schematic |
 | test-mode error | at most 2% | 0.002% | schematic |
-| test-mode error, 20 mismatch samples | at most 2% | 1.12% worst | schematic |
+| test-mode error, 20 mismatch samples | at most 2% | 1.11% worst | schematic |
 | settling to 1% after a 0.3 V input step | at most 20 ns | 12.4 ns | schematic |
 | current-feedback loop phase margin | at least 45 deg | 49.1 deg | schematic |
 | follower loop phase margin | at least 45 deg | 58.8 deg | schematic |

@@ -61,7 +61,7 @@ Conditions: load 2 pF ∥ 1 kΩ to 1.5 V, PROBE driven through 100 Ω, VREF 0.75
 |---|---|---|---|---|
 | Bandwidth, -3 dB | at least 120 MHz | 187 MHz | 145 MHz (ss_hot) | sch |
 | Gain error, slope from 1.0 to 1.3 V against 2.000 | at most 1.5% | 0.17% | 0.21% (ss_hot) | sch |
-| Gain error, 20 mismatch samples at tt | at most 1.5% | | 0.21% | sch |
+| Gain error, 20 mismatch samples at tt | at most 1.5% | | 0.20% | sch |
 | Transfer error against 2·Vin − 0.75 V | at most 2% | 0.089% | 0.11% (ff_hot) | sch |
 | Supply rejection at 1 MHz | at least 40 dB | 46.3 dB | 44.3 dB (ss_cold_lowr) | sch |
 | Pad error 250 ns after EN | at most 15 mV | below 0.01 mV | below 0.01 mV | sch |
@@ -69,7 +69,7 @@ Conditions: load 2 pF ∥ 1 kΩ to 1.5 V, PROBE driven through 100 Ω, VREF 0.75
 | Power-down VDD current | at most 2 µA | 0.0008 µA | 0.028 µA (ff_hot) | sch |
 | VDD current after VDD_CORE is removed while active | at most 2 µA | 0.0005 µA | 0.028 µA (ff_hot) | sch |
 | Test-mode error against 2·0.35·VDD − 0.75 V | at most 2% | 0.002% | 0.015% (ss_hot) | sch |
-| Test-mode error, 20 mismatch samples at tt | at most 2% | | 1.12% | sch |
+| Test-mode error, 20 mismatch samples at tt | at most 2% | | 1.11% | sch |
 | Settling to 1% after a 1.0 to 1.3 V step | at most 20 ns | 12.4 ns | | sch |
 | Phase margin, current-feedback loop | at least 45° | 49.1° | 45.7° (ss_cold_lowr) | sch |
 | Phase margin, follower loop | at least 45° | 58.8° | 58.0° (ff_hot) | sch |

@@ -13,7 +13,7 @@ XISO2 OUT VDD VSS isolbox w=14u l=42u $ p-well around xm5
 XM6 VSS pgate OUT OUT sg13_hv_pmos w=600u l=0.4u ng=60 $ 3.75x xm2
 
 * power-down
-XM7 ngate BIAS_ENB VSS VSS sg13_hv_nmos w=2u l=0.45u
+XM7 ngate BIAS_ENB VSS VSS sg13_hv_nmos w=2u l=0.45u $ holds the output gates off against leakage at ff_hot
 XM8 pgate BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.4u
 
 * wire loads

@@ -6,7 +6,7 @@ XM2 PROBE SEL_PROBEB Y VDD sg13_hv_pmos w=2u l=0.4u $ barely conducts below 1.3 
 
 * tap switch
 XM3 tap SEL_TAP Y VSS sg13_hv_nmos w=2u l=0.45u $ static, sees 15 kohm of divider
-XM4 tap SEL_TAPB Y VDD sg13_hv_pmos w=2u l=0.4u
+XM4 tap SEL_TAPB Y VDD sg13_hv_pmos w=2u l=0.4u $ as xm3
 
 * divider, 7 of 20 equal units below the tap
 XR1 VDD top1 VSS rppd w=4u l=50.65u $ 3.3 kohm, 0.11% sigma per unit
@@ -34,7 +34,7 @@ XR20 bottom6 foot VSS rppd w=4u l=50.65u
 XM5 foot DIV_EN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 $ 25 ohm at ss_hot
 
 * power-down hold
-XM6 Y BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XM6 Y BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum, every selector is off while it conducts
 
 * wire loads
 XCW1 Y VSS cparasitic c=10f

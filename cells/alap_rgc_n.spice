@@ -13,15 +13,15 @@ XB1 bf2 dnz bt bt sg13_hv_pmos w=10u l=0.5u $ sense on the output side, so it in
 XB2 bf1 VRN bt bt sg13_hv_pmos w=10u l=0.5u
 XBS1 bf1 NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=2 $ 20 uA, 10 uA left for the cascode
 XBS2 bf2 NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=2
-XBC1 bm NCAS bf1 VSS sg13_hv_nmos w=2u l=0.5u
+XBC1 bm NCAS bf1 VSS sg13_hv_nmos w=2u l=0.5u $ 5 uA/um, the ncas density
 XBC2 BOOST NCAS bf2 VSS sg13_hv_nmos w=2u l=0.5u
 XBP1 be1 bm VDD VDD sg13_hv_pmos w=4u l=1u $ 10 uA low-voltage cascode mirror
 XBP2 be2 bm VDD VDD sg13_hv_pmos w=4u l=1u
-XBPC1 bm PCAS be1 VDD sg13_hv_pmos w=4u l=0.5u
+XBPC1 bm PCAS be1 VDD sg13_hv_pmos w=4u l=0.5u $ 2.5 uA/um, the pcas density
 XBPC2 BOOST PCAS be2 VDD sg13_hv_pmos w=4u l=0.5u
 
 * power-down
-XSN1 BOOST BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSN1 BOOST BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ minimum, off while active
 XSN2 Z BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ z drives the diamond's gates
 XSP1 bm BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 

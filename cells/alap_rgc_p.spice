@@ -10,15 +10,15 @@ XB1 bf2 dpz bt VSS sg13_hv_nmos w=10u l=0.5u $ sense on the output side, so it i
 XB2 bf1 VRP bt VSS sg13_hv_nmos w=10u l=0.5u
 XBS1 bf1 PBIAS VDD VDD sg13_hv_pmos w=8u l=1u ng=2 $ 20 uA, 10 uA left for the cascode
 XBS2 bf2 PBIAS VDD VDD sg13_hv_pmos w=8u l=1u ng=2
-XBC1 bm PCAS bf1 VDD sg13_hv_pmos w=4u l=0.5u
+XBC1 bm PCAS bf1 VDD sg13_hv_pmos w=4u l=0.5u $ 2.5 uA/um, the pcas density
 XBC2 BOOST PCAS bf2 VDD sg13_hv_pmos w=4u l=0.5u
 XBN1 be1 bm VSS VSS sg13_hv_nmos w=2u l=1u $ 10 uA low-voltage cascode mirror
 XBN2 be2 bm VSS VSS sg13_hv_nmos w=2u l=1u
-XBNC1 bm NCAS be1 VSS sg13_hv_nmos w=2u l=0.5u
+XBNC1 bm NCAS be1 VSS sg13_hv_nmos w=2u l=0.5u $ 5 uA/um, the ncas density
 XBNC2 BOOST NCAS be2 VSS sg13_hv_nmos w=2u l=0.5u
 
 * power-down
-XSP1 BOOST BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XSP1 BOOST BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u $ minimum, off while active
 XSN1 bm BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * wire loads

@@ -12,12 +12,12 @@ XMC1 n1 NCAS f1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ 75 uA, sets the fold pole
 XMC2 GN NCAS f2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
 XMP1 e1 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4 $ low-voltage cascode mirror
 XMP2 e2 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4
-XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4
+XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 $ density of the pcas reference
 XMPC2 GP PCAS e2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
 
 * class-ab control, output branch and its replica in the mirror branch
 XMA GN vabp GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ about 35 uA each at rest
-XMB GP vabn GN VSS sg13_hv_nmos w=10u l=0.5u
+XMB GP vabn GN VSS sg13_hv_nmos w=10u l=0.5u $ half of ma for the nmos mobility
 XMA1 n1 vabp p1 VDD sg13_hv_pmos w=20u l=0.5u ng=2
 XMB1 p1 vabn n1 VSS sg13_hv_nmos w=10u l=0.5u
 
@@ -31,8 +31,8 @@ XMRNS vabn PBIAS VDD VDD sg13_hv_pmos w=12u l=1u ng=3 $ 30 uA
 
 * class-ab output, cascoded like the copies in the current followers
 XMPX dpx GP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ MP_X, 330 uA at rest at tt, same as its copy
-XMPCX X CGP dpx VDD sg13_hv_pmos w=80u l=0.5u ng=8
-XMNCX X CGN dnx VSS sg13_hv_nmos w=80u l=0.5u ng=8
+XMPCX X CGP dpx VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dpx tracks dpz
+XMNCX X CGN dnx VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dnx tracks dnz
 XMNX dnx GN VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ MN_X, same as its copy
 
 * miller compensation
@@ -41,10 +41,10 @@ XCCN GN X cap_cmim w=32u l=32u $ 1.5 pF, follower crossing near 70 MHz
 XCCP GP X cap_cmim w=32u l=32u
 
 * power-down
-XSP1 GP BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u
+XSP1 GP BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u $ empties 1.7 pF within 1 us, small off-state load
 XSP2 p1 BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u
 XSP3 vabp BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
-XSN1 GN BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XSN1 GN BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ nmos half the pmos width for the same pull
 XSN2 vabn BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * wire loads

@@ -30,8 +30,8 @@ The plan of ALAP was reviewed twice by reading and hand calculation before any c
    * - R4
      - Running the controller at transistor level in wake, supply and testmode, with mismatch samples, would exceed CI's time.
      - serious
-     - Only the wake bench runs alap with the controller; the other benches drive alap_ana through kit buffers. One wake run at ss_cold took 136 s.
-     - the wall time printed by .ci/run.
+     - Only the wake bench runs alap with the controller; the other benches drive alap_ana through kit buffers. One wake run at ss_cold took 136 s (`signoff sim signoff/alap.toml wake --corner ss_cold`, 2026-12-25).
+     - the wall time printed by .ci/run, 179 s for the whole run on this 8-core machine (2026-12-25).
    * - R5
      - Through the current-feedback loop the follower's load becomes (Rf || Rg)(1 + wc/s), which a leaf-cell bench does not see.
      - minor
@@ -66,7 +66,7 @@ The plan of ALAP was reviewed twice by reading and hand calculation before any c
      - The follower's loop gain is (Rf || Rg)/(wL), so L of 50 nH puts its crossing near 1 GHz, beyond the X pole at ss_hot; a larger L takes margin from the current-feedback loop.
      - serious
      - Simulation confirmed it, and worse: compensated by gate capacitance alone, the follower is unstable when the current-feedback loop is opened, so neither margin can be read. Miller capacitors of 1.5 pF from X to GP and GN make the follower's crossing load-independent (about 70 MHz), and the capacitor at Z keeps the current-feedback crossing near 125 MHz. Note that the copies now also carry the Miller current, which the plan's estimate of L did not include.
-     - stability bench at every corner; all three margins stay above 45 deg, the smallest being the current-feedback loop at ss_cold_lowr.
+     - stability bench at every corner; in the sign-off run named in the README all three margins stay above 45 deg, the smallest being 45.7 deg for the current-feedback loop at ss_cold_lowr.
    * - S4
      - After wake-up a user stops CLK; a later change of TEST then never reaches the selectors.
      - minor

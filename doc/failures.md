@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what failed, why, and what was changed. Figures come from `signoff sim signoff/alap.toml BENCH --corner tt` on the schematic, unless a note says otherwise.
+Each note gives what failed, why, and what was changed. The figures come from `signoff sim signoff/alap.toml BENCH --corner tt` runs on the schematic as it stood at that step, or from the block's own scratch benches at the corners named, and were not rerun on the final circuit.
 
 ## Current-feedback loop unstable with only parasitic capacitance at Z
 

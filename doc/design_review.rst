@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ALAP was reviewed twice by reading and hand calculation before any circuit existed. The first review gave findings R1 to R8, and the second gave cases S1 to S4. Every case below held for the plan. The table gives the fix that the first cut of the circuit carries and the bench or run that covers it. Figures name the run that made them.
+The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case below holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The table gives the fix that the first cut of the circuit carries and the bench or run that covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1

@@ -20,8 +20,8 @@ let supply = -i(vdd)
 meas tran supply_on avg supply from=0.8u to=0.95u
 meas tran supply_off avg supply from=2.6u to=2.8u
 meas tran core_after avg v(vdd_core) from=2.6u to=2.8u
-let active_ma = supply_on*1e3
+let supply_before_ma = supply_on*1e3
 let coreloss_ua = supply_off*1e6
-print active_ma coreloss_ua core_after
+print supply_before_ma coreloss_ua core_after
 .endc
 .end

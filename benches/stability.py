@@ -3,7 +3,7 @@ import argparse
 import re
 import sys
 
-from levels import CELLS, LEVELS, PROBE_MODE, NetlistError, bench_deck, level_text, signoff_environment, simulate
+from levels import CELLS, LEVELS, PROBE_MODE, NetlistError, bench_deck, level_text, signoff_environment, simulate, subcircuits
 from loopgain import MeasureError, measure, worst_crossing
 
 # loop: level that holds the break, instance, port cut off its net, whether the cut port is the loop's output
@@ -17,11 +17,10 @@ PATH_TO = {"alap_core": "xdut.xcore.", "alap_ana": "xdut."}
 
 
 def leaf_ports(leaf):
-    text = (CELLS / f"{leaf}.spice").read_text()
-    match = re.search(rf"(?im)^\.subckt\s+{leaf}\s+(.*)$", text)
-    if not match:
+    found = subcircuits((CELLS / f"{leaf}.spice").read_text()).get(leaf.lower())
+    if not found:
         raise MeasureError(f"no .subckt {leaf}")
-    return match[1].split()
+    return found[0]
 
 
 def cut(text, instance, port):

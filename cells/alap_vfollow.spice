@@ -12,7 +12,7 @@ XMC1 n1 NCAS f1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ 75 uA, sets the fold pole
 XMC2 GN NCAS f2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
 XMP1 e1 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4 $ low-voltage cascode mirror
 XMP2 e2 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4
-XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 $ density of the pcas reference
+XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 $ 1.9 uA/um, near the pcas reference density
 XMPC2 GP PCAS e2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
 
 * class-ab control, output branch and its replica in the mirror branch
@@ -41,7 +41,7 @@ XCCN GN X cap_cmim w=32u l=32u $ 1.5 pF, follower crossing near 70 MHz
 XCCP GP X cap_cmim w=32u l=32u
 
 * power-down
-XSP1 GP BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u $ empties 1.7 pF within 1 us, small off-state load
+XSP1 GP BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u $ small, off while active
 XSP2 p1 BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u
 XSP3 vabp BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XSN1 GN BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ nmos half the pmos width for the same pull

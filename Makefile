@@ -8,7 +8,7 @@ LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE   := $(STDCELL)/spice/sg13g2_stdcell.spice
 CTRL_PINS   := CLK RST_N EN TEST BIAS_EN WAKE SEL_PROBE SEL_TAP DIV_EN READY
 
-.PHONY: all logic test check oplist main clean
+.PHONY: all deps logic test check oplist main clean
 all: logic
 
 # logic
@@ -40,8 +40,12 @@ $(LOGIC_BUILD)/alap_ctrl.v $(LOGIC_BUILD)/alap_ctrl.json &: logic/alap_ctrl.sv
 $(LOGIC_BUILD)/alap_ctrl.spice: $(LOGIC_BUILD)/alap_ctrl.json logic/netlist_spice.py
 	$(PYTHON) logic/netlist_spice.py $< $(KIT_SPICE) --top alap_ctrl --pins $(CTRL_PINS) -o $@
 
+# python packages of the measurement scripts, their tests and the plots
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # checks
-test: logic
+test: logic deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 check: test
@@ -53,9 +57,41 @@ oplist: logic
 	@cat $(BUILD)/oplist/spec/oplist/ss_cold/oplist.txt
 
 # step and ac at tt, with the datasheet's plots
-main: logic
-	signoff sim signoff/alap.toml step ac --corner tt --out $(BUILD)/main
-	$(PYTHON) doc/plots.py $(BUILD)/main doc
+# the plots are drawn even when a row is missed, and the run's status is kept
+main: logic deps
+	signoff sim signoff/alap.toml step ac --corner tt --out $(BUILD)/main; status=$$?; \
+	$(PYTHON) doc/plots.py $(BUILD)/main doc && exit $$status
 
 clean:
 	rm -rf $(BUILD)
+
+# runs outside CI, recorded in doc/crossings.md and doc/mismatch.md
+# each keeps the simulation's status and prints its table even when a run fails or a row is missed
+CROSSINGS_CORNERS := tt,ss_cold,ff_hot_lowv,ss_lowr_lowv,ff_highr_hot
+CROSSINGS_BENCHES := dc testmode supply coreloss zres ac psrr
+PATHS_CORNERS     := tt,ss_cold_lowr
+
+.PHONY: crossings mismatch psrr-paths
+
+# each block's shortest bench at the crossings of the specification's ranges
+crossings:
+	signoff sim signoff/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 \
+		--out $(BUILD)/crossings; status=$$?; \
+	$(PYTHON) benches/run_table.py corners $(BUILD)/crossings --corners $(CROSSINGS_CORNERS) \
+		> $(BUILD)/crossings/table.md; table=$$?; cat $(BUILD)/crossings/table.md; \
+	[ $$status -eq 0 ] && [ $$table -eq 0 ]
+
+# dc and testmode with 100 fixed-seed mismatch samples at tt
+mismatch:
+	signoff sim signoff/alap.toml dc testmode --corner tt --samples 100 -j 2 --out $(BUILD)/mismatch; status=$$?; \
+	$(PYTHON) benches/run_table.py samples $(BUILD)/mismatch --corners tt --samples 100 \
+		> $(BUILD)/mismatch/table.md; table=$$?; cat $(BUILD)/mismatch/table.md; \
+	[ $$status -eq 0 ] && [ $$table -eq 0 ]
+
+# supply rejection at 1 MHz by block, beside the psrr bench
+psrr-paths:
+	signoff sim signoff/crossings.toml psrr_paths psrr --corner $(PATHS_CORNERS) -j 2 --out $(BUILD)/psrr_paths; \
+	status=$$?; \
+	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_paths --bench psrr_paths psrr --corners $(PATHS_CORNERS) \
+		> $(BUILD)/psrr_paths/table.md; table=$$?; cat $(BUILD)/psrr_paths/table.md; \
+	[ $$status -eq 0 ] && [ $$table -eq 0 ]

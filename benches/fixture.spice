@@ -7,7 +7,7 @@ vcore vdd_core 0 pwl(0 {vdd_core*supply_from} {supply_rise} {vdd_core} {core_off
 
 * references and load
 vref vref_src 0 {0.75 + 0}
-rref vref_src vref 1
+rref vref_src vref 2
 iref 0 ibias 50u
 rshunt ibias 0 10meg
 cload out 0 2p

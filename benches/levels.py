@@ -71,6 +71,42 @@ def mos_devices(subckts, top, instance):
     return found
 
 
+def leaf_ports(leaf):
+    found = subcircuits((CELLS / f"{leaf}.spice").read_text()).get(leaf.lower())
+    if not found:
+        raise NetlistError(f"no .subckt {leaf}")
+    return found[0]
+
+
+def cut(text, instance, port, new="brk"):
+    """Move one port of an instance onto the net new. Returns the text and the net it left."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0].lower() == instance:
+            nodes, leaf = words[1:-1], words[-1]
+            ports = leaf_ports(leaf)
+            if len(ports) != len(nodes):
+                raise NetlistError(f"{instance} has {len(nodes)} nodes, {leaf} has {len(ports)} ports")
+            names = [name.upper() for name in ports]
+            if port.upper() not in names:
+                raise NetlistError(f"{leaf} has no port {port}")
+            position = names.index(port.upper())
+            net = nodes[position]
+            nodes[position] = new
+            lines[index] = " ".join([words[0], *nodes, leaf])
+            return "\n".join(lines), net
+    raise NetlistError(f"no instance {instance}")
+
+
+def add_lines(text, level, lines):
+    """The text with lines added at the end of the subcircuit level."""
+    found = re.subn(rf"(?im)^\.ends\s+{level}\s*$", lambda _: "\n".join([*lines, f".ends {level}"]), text)
+    if found[1] != 1:
+        raise NetlistError(f"no single .ends {level}")
+    return found[0]
+
+
 def bench_deck(title, header, netlist, levels, body):
     """A deck with the fixture of the benches, the given level texts and the bench's own lines."""
     return "\n".join([title, f".include {header}", f".include {netlist}", levels["alap_core"], levels["alap_ana"],

@@ -8,6 +8,8 @@ from levels import LEVELS, PROBE_MODE, NetlistError, bench_deck, level_text, mos
 FIELDS = ("ids", "vds", "vdss", "vgs")
 # a device that carries less than this is off
 OFF_AMPS = 1e-7
+# a conducting device needs this much vds beyond its saturation voltage
+MARGIN_VOLTS = 0.1
 # gates on these nets are switches, and every device of the level shifter is logic
 CONTROL = re.compile(r"(bias_en|wake|sel_probe|sel_tap|div_en)b?(_late)?", re.I)
 LOGIC_CELLS = ("alap_lshift",)
@@ -24,7 +26,13 @@ def classify(values, device, cell, gate):
         return "switch"
     if abs(values["ids"]) < OFF_AMPS:
         return "off"
-    return "saturated" if abs(values["vds"]) >= abs(values["vdss"]) else "triode"
+    if abs(values["vds"]) < abs(values["vdss"]):
+        return "triode"
+    return "saturated" if margin(values) >= MARGIN_VOLTS else "thin"
+
+
+def margin(values):
+    return abs(values["vds"]) - abs(values["vdss"])
 
 
 def listing_body(devices, inputs):
@@ -56,11 +64,43 @@ def read_points(text, devices, inputs):
     return points
 
 
+def tabulate(points, found, inputs):
+    """(table text, warnings, most devices short of margin at one input, (smallest margin, device, input)).
+
+    The smallest margin is taken over conducting devices that are neither switches nor logic.
+    """
+    table, warnings, worst, smallest = [], [], 0, None
+    for vin in map(str, inputs):
+        counts = {"saturated": 0, "thin": 0, "triode": 0, "off": 0, "switch": 0, "logic": 0}
+        table.append(f"vin = {vin} V")
+        table.append(f"{'device':<48}{'ids':>12}{'vgs':>10}{'vds':>10}{'vdsat':>10}{'margin':>10}  region")
+        for device, cell, gate in found:
+            values = points[vin][device]
+            kind = classify(values, device, cell, gate)
+            counts[kind] += 1
+            name = device.removeprefix("n.").rsplit(".", 1)[0]
+            table.append(f"{name:<48}{values['ids']:>12.3e}{values['vgs']:>10.3f}{values['vds']:>10.3f}"
+                         f"{values['vdss']:>10.3f}{margin(values):>10.3f}  {kind}")
+            if kind in ("thin", "triode"):
+                warnings.append(f"at vin {vin} V: {name} has {margin(values) * 1e3:.0f} mV beyond saturation, "
+                                f"vds {values['vds']:.3f} against {values['vdss']:.3f}")
+            if kind in ("saturated", "thin", "triode") and (smallest is None or margin(values) < smallest[0]):
+                smallest = (margin(values), name, vin)
+        table.append("  ".join(f"{count} {kind}" for kind, count in counts.items()))
+        table.append("")
+        worst = max(worst, counts["thin"] + counts["triode"])
+    if smallest is None:
+        raise ListingError("no conducting device")
+    return "\n".join(table) + "\n", warnings, worst, smallest
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Operating points of every MOS device in alap_ana at both ends of the "
-                                     "input range, with each conducting device that sits below its saturation voltage "
-                                     "listed. Closed switches, logic and devices that are off are counted apart. Run "
-                                     "by the sign-off tool, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.")
+                                     "input range. Each conducting device whose vds is less than 100 mV beyond its "
+                                     "saturation voltage is listed and counted (low_margin, the most at one input), "
+                                     "and the smallest margin is printed with its device. Closed switches, logic and "
+                                     "devices that are off are counted apart. Run by the sign-off tool, which sets "
+                                     "SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.")
     parser.add_argument("--vin", type=float, nargs="+", default=[1.0, 1.3])
     args = parser.parse_args(argv)
     try:
@@ -72,28 +112,18 @@ def main(argv=None):
         text = simulate(folder, "oplist", bench_deck("alap operating points", header, netlist, texts,
                                                     listing_body(devices, args.vin)))
         points = read_points(text, devices, args.vin)
-        worst = 0
-        with open(folder / "oplist.txt", "w") as table:
-            for vin in map(str, args.vin):
-                counts = {"saturated": 0, "triode": 0, "off": 0, "switch": 0, "logic": 0}
-                table.write(f"vin = {vin} V\n{'device':<48}{'ids':>12}{'vgs':>10}{'vds':>10}{'vdsat':>10}  region\n")
-                for device, cell, gate in found:
-                    values = points[vin][device]
-                    kind = classify(values, device, cell, gate)
-                    counts[kind] += 1
-                    name = device.removeprefix("n.").rsplit(".", 1)[0]
-                    table.write(f"{name:<48}{values['ids']:>12.3e}{values['vgs']:>10.3f}{values['vds']:>10.3f}"
-                                f"{values['vdss']:>10.3f}  {kind}\n")
-                    if kind == "triode":
-                        print(f"at vin {vin} V: {name} below saturation, vds {values['vds']:.3f} against {values['vdss']:.3f}",
-                              file=sys.stderr)
-                table.write("  ".join(f"{count} {kind}" for kind, count in counts.items()) + "\n\n")
-                worst = max(worst, counts["triode"])
+        table, warnings, worst, smallest = tabulate(points, found, args.vin)
+        (folder / "oplist.txt").write_text(table)
     except (OSError, NetlistError, ListingError) as error:
         print(f"oplist.py: {error}", file=sys.stderr)
         return 1
+    for warning in warnings:
+        print(warning, file=sys.stderr)
+    print(f"oplist.py: the smallest margin, {smallest[0] * 1e3:.1f} mV, is {smallest[1]}'s at vin {smallest[2]} V",
+          file=sys.stderr)
     print(f"devices = {len(devices)}")
-    print(f"unsaturated = {worst}")
+    print(f"low_margin = {worst}")
+    print(f"min_margin_mv = {smallest[0] * 1e3:.2f}")
     return 0
 
 

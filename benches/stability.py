@@ -1,52 +1,41 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import sys
 
-from levels import CELLS, LEVELS, PROBE_MODE, NetlistError, bench_deck, level_text, signoff_environment, simulate, subcircuits
+from levels import LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, signoff_environment, simulate
 from loopgain import MeasureError, measure, worst_crossing
+from ringdown import decays, ringdown
+from settle import read_waveform
 
 # loop: level that holds the break, instance, port cut off its net, whether the cut port is the loop's output
 LOOPS = {
     "cfa": ("alap_ana", "xfb", "X", True),
-    "follower": ("alap_core", "xvf", "XFB", False),
-    "rgc_n": ("alap_core", "xrn", "BOOST", True),
-    "rgc_p": ("alap_core", "xrp", "BOOST", True),
+    "follower": ("alap_ana", "xcore", "XFB", False),
+    "rgc_nz": ("alap_ana", "xcore", "BNZ", True),
+    "rgc_nx": ("alap_ana", "xcore", "BNX", True),
+    "rgc_pz": ("alap_ana", "xcore", "BPZ", True),
+    "rgc_px": ("alap_ana", "xcore", "BPX", True),
 }
 PATH_TO = {"alap_core": "xdut.xcore.", "alap_ana": "xdut."}
+INPUTS = (1.0, 1.15, 1.3)
 
-
-def leaf_ports(leaf):
-    found = subcircuits((CELLS / f"{leaf}.spice").read_text()).get(leaf.lower())
-    if not found:
-        raise MeasureError(f"no .subckt {leaf}")
-    return found[0]
-
-
-def cut(text, instance, port):
-    """Move one port of an instance onto the new net brk. Returns the text and the net it left."""
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].lower() == instance:
-            nodes, leaf = words[1:-1], words[-1]
-            ports = leaf_ports(leaf)
-            if len(ports) != len(nodes):
-                raise MeasureError(f"{instance} has {len(nodes)} nodes, {leaf} has {len(ports)} ports")
-            position = [p.upper() for p in ports].index(port.upper())
-            net = nodes[position]
-            nodes[position] = "brk"
-            lines[index] = " ".join([words[0], *nodes, leaf])
-            return "\n".join(lines), net
-    raise MeasureError(f"no instance {instance}")
+# closed-loop kick: a 5 mV input step moves the pad 10 mV, which must settle within 2% of it
+KICK_VOLTS = 5e-3
+KICK_AT = 5.25e-9
+KICK_BAND = 0.2e-3
 
 
 def probe(text, level, after, before):
-    probe_lines = f"vinj {after} mid dc 0 ac {{vac}}\niinj 0 mid dc 0 ac {{iac}}\nvsense mid {before} dc 0\n"
-    return re.sub(rf"(?im)^\.ends\s+{level}\s*$", probe_lines + f".ends {level}", text)
+    return add_lines(text, level, [f"vinj {after} mid dc 0 ac {{vac}}", "iinj 0 mid dc 0 ac {iac}",
+                                   f"vsense mid {before} dc 0"])
 
 
-def deck(loop, run, output, header, netlist, vin):
+def output_name(loop, run, vin):
+    return f"{loop}_{run}_{vin:g}.txt"
+
+
+def deck(loop, run, folder, header, netlist, inputs):
+    """One deck of a Tian probe run at every input, each writing its own file in folder."""
     level, instance, port, port_is_output = LOOPS[loop]
     texts = {name: level_text(name) for name in LEVELS}
     texts[level], net = cut(texts[level], instance, port)
@@ -54,42 +43,82 @@ def deck(loop, run, output, header, netlist, vin):
     texts[level] = probe(texts[level], level, after, before)
     prefix = PATH_TO[level]
     vac, iac = (1, 0) if run == "voltage" else (0, 1)
-    if run == "voltage":
-        # vinj holds after one volt above mid, and vsense holds before at mid
-        write = f"let after = v({prefix}mid) + 1\nlet before = v({prefix}mid)\nwrdata {output} after before"
-    else:
-        write = f"wrdata {output} v.{prefix}vinj#branch v.{prefix}vsense#branch"
+    sweeps = []
+    for vin in inputs:
+        output = folder / output_name(loop, run, vin)
+        if run == "voltage":
+            # vinj holds after one volt above mid, and vsense holds before at mid
+            write = [f"let after = v({prefix}mid) + 1", f"let before = v({prefix}mid)", f"wrdata {output} after before"]
+        else:
+            write = [f"wrdata {output} v.{prefix}vinj#branch v.{prefix}vsense#branch"]
+        sweeps += [f"alter vin dc = {vin}", "ac dec 30 1 1e10", *write]
     body = "\n".join([
         f".param vac={vac} iac={iac}",
         *PROBE_MODE,
-        f"vin probe_src 0 dc {vin}",
-        ".control", "ac dec 30 1 1e10", write, ".endc"])
+        f"vin probe_src 0 dc {inputs[0]}",
+        ".control", *sweeps, ".endc"])
     return bench_deck(f"alap loop gain, {loop}, {run} injection", header, netlist, texts, body)
+
+
+def kick_deck(output, header, netlist, vin):
+    texts = {name: level_text(name) for name in LEVELS}
+    rise = KICK_AT - 0.25e-9
+    body = "\n".join([
+        *PROBE_MODE,
+        f"vin probe_src 0 pwl(0 {vin} {rise:.4g} {vin} {rise + 0.5e-9:.4g} {vin + KICK_VOLTS:.6g})",
+        ".control", "tran 10p 65n", f"wrdata {output} v(out)", ".endc"])
+    return bench_deck(f"alap closed loop after a {KICK_VOLTS * 1e3:g} mV kick at {vin} V", header, netlist, texts, body)
+
+
+def worst_over_inputs(margins):
+    """(input, crossing) with the smallest phase margin, from {input: [crossings]}."""
+    return min(((vin, worst_crossing(crossings)) for vin, crossings in margins.items()),
+               key=lambda pair: pair[1].phase_margin)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase margins of the loops of alap_ana, each opened by a Tian probe "
-                                     "with every other loop closed. Run by the sign-off tool, which sets SIGNOFF_DIR, "
-                                     "SIGNOFF_HEADER and SIGNOFF_NETLIST.")
-    parser.add_argument("--vin", type=float, default=1.15, help="probe pin voltage (default 1.15 V)")
+                                     "with every other loop closed, the worst over the probe pin voltages, after a "
+                                     "check that the closed loop rings down after a small input step at each of "
+                                     "them. Run by the sign-off tool, which sets SIGNOFF_DIR, SIGNOFF_HEADER and "
+                                     "SIGNOFF_NETLIST.")
+    parser.add_argument("--vin", type=float, nargs="+", default=list(INPUTS),
+                        help="probe pin voltages (default 1.0, 1.15 and 1.3 V)")
     parser.add_argument("--loops", nargs="*", default=list(LOOPS), choices=list(LOOPS))
     args = parser.parse_args(argv)
     margins = {}
     try:
         folder, header, netlist = signoff_environment()
+
+        # closed loop first, since a margin means nothing on a loop that oscillates
+        residues = []
+        for vin in args.vin:
+            output = folder / f"kick_{vin:g}.txt"
+            output.unlink(missing_ok=True)
+            simulate(folder, f"kick_{vin:g}", kick_deck(output, header, netlist, vin))
+            found = ringdown(*read_waveform(output), KICK_AT)
+            if not decays(found, KICK_BAND):
+                peaks = ", ".join(f"{peak * 1e3:.4g}" for peak in found.peaks)
+                raise MeasureError(f"the closed loop at Vin {vin} V does not ring down after a {KICK_VOLTS * 1e3:g} mV "
+                                   f"step: window peaks {peaks} mV, band {KICK_BAND * 1e3:g} mV")
+            residues.append(found.residue)
+        print(f"kick_residue_uv = {max(residues) * 1e6:.3f}")
+
         for loop in args.loops:
-            files = []
             for run in ("voltage", "current"):
-                output = folder / f"{loop}_{run}.txt"
-                output.unlink(missing_ok=True)
-                simulate(folder, f"{loop}_{run}", deck(loop, run, output, header, netlist, args.vin))
-                files.append(output)
-            crossings = measure(*files)
-            worst = worst_crossing(crossings)
-            if len(crossings) > 1:
-                listed = ", ".join(f"{c.frequency / 1e6:.1f} MHz {c.phase_margin:.1f} deg" for c in crossings)
-                print(f"stability.py: {loop} crosses unity {len(crossings)} times ({listed}); the worst is taken",
-                      file=sys.stderr)
+                for vin in args.vin:
+                    (folder / output_name(loop, run, vin)).unlink(missing_ok=True)
+                simulate(folder, f"{loop}_{run}", deck(loop, run, folder, header, netlist, args.vin))
+            by_input = {vin: measure(folder / output_name(loop, "voltage", vin), folder / output_name(loop, "current", vin))
+                        for vin in args.vin}
+            for vin, crossings in by_input.items():
+                if len(crossings) > 1:
+                    listed = ", ".join(f"{c.frequency / 1e6:.1f} MHz {c.phase_margin:.1f} deg" for c in crossings)
+                    print(f"stability.py: {loop} at {vin} V crosses unity {len(crossings)} times ({listed}); the worst "
+                          "is taken", file=sys.stderr)
+            vin, worst = worst_over_inputs(by_input)
+            listed = ", ".join(f"{worst_crossing(c).phase_margin:.1f} deg at {v} V" for v, c in by_input.items())
+            print(f"stability.py: {loop} margins {listed}; the worst is at {vin} V", file=sys.stderr)
             margins[loop] = worst.phase_margin
             print(f"{loop}_ugf_mhz = {worst.frequency / 1e6:.4f}")
             print(f"{loop}_pm_deg = {worst.phase_margin:.2f}")
@@ -97,8 +126,9 @@ def main(argv=None):
         print(f"stability.py: {error}", file=sys.stderr)
         return 1
 
-    if "rgc_n" in margins and "rgc_p" in margins:
-        print(f"rgc_pm_deg = {min(margins['rgc_n'], margins['rgc_p']):.2f}")
+    boosters = [margins[loop] for loop in LOOPS if loop.startswith("rgc_") and loop in margins]
+    if len(boosters) == 4:
+        print(f"rgc_pm_deg = {min(boosters):.2f}")
     return 0
 
 

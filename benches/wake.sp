@@ -21,16 +21,16 @@ cready ready 0 10f
 vin probe_src 0 dc 1.3
 xdut probe vref ibias out vdd vdd_core 0 clk rst_n en test ready alap
 
+.save v(out) v(vdd) v(en) v(test) v(xdut.xana.wake)
 .control
 tran 0.2n 1000n
-meas tran out_wake find v(out) at=360.4n
 meas tran out_final avg v(out) from=560n to=600n
 meas tran out_tap avg v(out) from=960n to=1000n
 meas tran supply_tap avg v(vdd) from=960n to=1000n
-let wake_error_mv = abs(out_wake - out_final)*1e3
 let settled_error_pct = abs(out_final - (2*1.3 - 0.75))/(2*1.3 - 0.75)*100
 let predicted = 2*0.35*supply_tap - 0.75
 let tap_error_pct = abs(out_tap - predicted)/predicted*100
-print wake_error_mv settled_error_pct tap_error_pct
+print settled_error_pct tap_error_pct
+wrdata wake_out.txt v(out) v(en) v(test) v(xdut.xana.wake)
 .endc
 .end

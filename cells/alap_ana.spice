@@ -17,7 +17,7 @@ xls5 DIV_EN_C div_en div_enb VDD VDD_CORE VSS alap_lshift
 * signal path
 xbias IBIAS VDD VSS bias_en bias_enb wake wakeb nbias pbias ncas pcas vrn vrp alap_bias
 xinsel PROBE y VDD VSS sel_probe sel_probeb sel_tap sel_tapb div_en bias_enb alap_insel
-xcore y x z VDD VSS nbias pbias ncas pcas vrn vrp bias_en bias_enb alap_core
+xcore y x x z VDD VSS nbias pbias ncas pcas vrn vrp bias_en bias_enb bnz bnz bnx bnx bpz bpz bpx bpx alap_core
 xdia z OUT VDD VSS nbias pbias bias_en bias_enb alap_diamond
 xfb OUT x VREF VSS alap_fbnet
 

@@ -2,8 +2,15 @@
 .include alap_rgc_n.spice
 .include alap_rgc_p.spice
 
-.subckt alap_core Y X Z VDD VSS NBIAS PBIAS NCAS PCAS VRN VRP BIAS_EN BIAS_ENB
-xvf Y X X gp gn cgp cgn VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB alap_vfollow
-xrn gn Z cgn cgn VRN VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB alap_rgc_n
-xrp gp Z cgp cgp VRP VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB alap_rgc_p
+* loop breaks come out in pairs, joined one level up: XFB and X close the follower loop,
+* each booster output B* drives the cascode gate C* of the same name
+.subckt alap_core Y X XFB Z VDD VSS NBIAS PBIAS NCAS PCAS VRN VRP BIAS_EN BIAS_ENB
++ BNZ CNZ BNX CNX BPZ CPZ BPX CPX
+xvf Y XFB X gp gn CPX CNX dpx dnx VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB alap_vfollow
+xrn gn Z CNZ BNZ dnx BNX VRN VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB alap_rgc_n
+xrp gp Z CPZ BPZ dpx BPX VRP VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB alap_rgc_p
+
+* dominant pole of the current-feedback loop
+XRZ Z zc VSS rppd w=2u l=3.8u $ 300 ohm, a zero near 650 MHz for phase at the crossing
+XCZ zc VSS cap_cmim w=21.5u l=21.5u $ 0.8 pF, sets the current-feedback crossing near 120 MHz
 .ends alap_core

@@ -1,8 +1,8 @@
-.subckt alap_vfollow Y XFB X GP GN CGP CGN VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB
+.subckt alap_vfollow Y XFB X GP GN CGP CGN DPX DNX VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB
 
 * input pair, pmos for headroom at 1.0 V input
 XMT tail PBIAS VDD VDD sg13_hv_pmos w=160u l=1u ng=40 $ 400 uA tail, 4u fingers like the pbias unit
-XM1 f1 XFB tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ feedback side, 2 uA/um for gm, body on tail
+XM1 f1 XFB tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ feedback side, l=1u halves the spread of l, body on tail
 XM2 f2 Y tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ output side
 
 * folded cascode
@@ -10,7 +10,7 @@ XMS1 f1 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30 $ 275 uA under ncas, 75 uA l
 XMS2 f2 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30
 XMC1 n1 NCAS f1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ 75 uA, sets the fold pole
 XMC2 GN NCAS f2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
-XMP1 e1 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4 $ low-voltage cascode mirror
+XMP1 e1 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4 $ low-voltage cascode mirror, long for matching
 XMP2 e2 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4
 XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 $ 1.9 uA/um, near the pcas reference density
 XMPC2 GP PCAS e2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
@@ -22,23 +22,23 @@ XMA1 n1 vabp p1 VDD sg13_hv_pmos w=20u l=0.5u ng=2
 XMB1 p1 vabn n1 VSS sg13_hv_nmos w=10u l=0.5u
 
 * class-ab references, one eighth of the output devices
-XMRP1 rp1 rp1 VDD VDD sg13_hv_pmos w=10u l=0.5u $ MP_X/8
+XMRP1 rp1 rp1 VDD VDD sg13_hv_pmos w=20u l=1u ng=2 $ MP_X/8
 XMRP2 vabp vabp rp1 VDD sg13_hv_pmos w=10u l=0.5u $ MA/2
 XMRPS vabp NBIAS VSS VSS sg13_hv_nmos w=6u l=1u ng=3 $ 30 uA
-XMRN1 rn1 rn1 VSS VSS sg13_hv_nmos w=10u l=0.5u $ MN_X/8
+XMRN1 rn1 rn1 VSS VSS sg13_hv_nmos w=20u l=1u ng=2 $ MN_X/8
 XMRN2 vabn vabn rn1 VSS sg13_hv_nmos w=5u l=0.5u $ MB/2
 XMRNS vabn PBIAS VDD VDD sg13_hv_pmos w=12u l=1u ng=3 $ 30 uA
 
 * class-ab output, cascoded like the copies in the current followers
-XMPX dpx GP VDD VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ MP_X, 330 uA at rest at tt, same as its copy
-XMPCX X CGP dpx VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dpx tracks dpz
-XMNCX X CGN dnx VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dnx tracks dnz
-XMNX dnx GN VSS VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ MN_X, same as its copy
+XMPX DPX GP VDD VDD sg13_hv_pmos w=160u l=1u ng=16 $ MP_X, long so the copy ratio holds under mismatch
+XMPCX X CGP DPX VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dpx tracks dpz
+XMNCX X CGN DNX VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dnx tracks dnz
+XMNX DNX GN VSS VSS sg13_hv_nmos w=160u l=1u ng=16 $ MN_X, same as its copy
 
 * miller compensation
 * no nulling resistor: it raises the x impedance and costs the current-feedback loop more than the zero does
-XCCN GN X cap_cmim w=32u l=32u $ 1.5 pF, follower crossing near 70 MHz
-XCCP GP X cap_cmim w=32u l=32u
+XCCN GN X cap_cmim w=40u l=40u $ 1.5 pF, follower crossing near 70 MHz
+XCCP GP X cap_cmim w=40u l=40u
 
 * power-down
 XSP1 GP BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u $ small, off while active

@@ -9,31 +9,43 @@ sys.path.insert(0, str(BENCHES))
 import levels  # noqa: E402
 import oplist  # noqa: E402
 import stability  # noqa: E402
-from loopgain import MeasureError  # noqa: E402
+from loopgain import Crossing  # noqa: E402
 
 
 def instance_line(text, name):
     return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
 
 
-@pytest.mark.parametrize("instance, leaf, port, net, other, other_net", [
-    # xvf has X on both XFB and X, so a cut by position must leave the output alone
-    ("xvf", "alap_vfollow", "XFB", "X", "X", "X"),
-    ("xrn", "alap_rgc_n", "BOOST", "cgn", "CG", "cgn"),
+@pytest.mark.parametrize("port, other", [
+    # the core has x on both XFB and X, so a cut by position must leave the other alone
+    ("XFB", "X"),
+    ("BNZ", "CNZ"),
+    ("CPX", "BPX"),
 ])
-def test_cut_moves_only_the_named_port(instance, leaf, port, net, other, other_net):
-    text, found = stability.cut(levels.level_text("alap_core"), instance, port)
-    words = instance_line(text, instance)
-    ports = stability.leaf_ports(leaf)
-    assert found == net
+def test_cut_moves_only_the_named_port(port, other):
+    original = levels.level_text("alap_ana")
+    text, found = levels.cut(original, "xcore", port)
+    words = instance_line(text, "xcore")
+    before = instance_line(original, "xcore")
+    ports = [name.upper() for name in levels.leaf_ports("alap_core")]
+    assert before[1 + ports.index(port)] == before[1 + ports.index(other)]
+    assert found == before[1 + ports.index(port)]
     assert words[1 + ports.index(port)] == "brk"
-    assert words[1 + ports.index(other)] == other_net
+    assert words[1 + ports.index(other)] == found
     assert words.count("brk") == 1
 
 
-def test_cut_of_a_missing_instance_fails():
-    with pytest.raises(MeasureError):
-        stability.cut(levels.level_text("alap_core"), "xnothing", "X")
+def test_cut_names_the_new_net():
+    text, found = levels.cut(levels.level_text("alap_ana"), "xfb", "X", "x_fb")
+    assert instance_line(text, "xfb")[2] == "x_fb"
+    assert found == "x"
+
+
+def test_cut_of_a_missing_instance_or_port_fails():
+    with pytest.raises(levels.NetlistError):
+        levels.cut(levels.level_text("alap_ana"), "xnothing", "X")
+    with pytest.raises(levels.NetlistError):
+        levels.cut(levels.level_text("alap_ana"), "xcore", "NOPORT")
 
 
 def test_probe_sits_inside_its_level():
@@ -42,6 +54,39 @@ def test_probe_sits_inside_its_level():
     assert lines[-1] == ".ends alap_core"
     assert "vinj brk mid dc 0 ac {vac}" in lines
     assert "vsense mid x dc 0" in lines
+
+
+def test_add_lines_needs_its_level():
+    with pytest.raises(levels.NetlistError):
+        levels.add_lines(".subckt other A\n.ends other", "alap_ana", ["r1 A 0 1"])
+
+
+def test_loop_deck_sweeps_every_input(tmp_path):
+    text = stability.deck("rgc_nx", "current", tmp_path, "header.spice", "cells.spice", [1.0, 1.15, 1.3])
+    control = text[text.index(".control"):text.index(".endc")].splitlines()
+    alters = [line for line in control if line.startswith("alter vin dc")]
+    writes = [line for line in control if line.startswith("wrdata")]
+    assert alters == ["alter vin dc = 1.0", "alter vin dc = 1.15", "alter vin dc = 1.3"]
+    assert [line.split()[1] for line in writes] == [str(tmp_path / f"rgc_nx_current_{vin}.txt")
+                                                    for vin in ("1", "1.15", "1.3")]
+    assert all(control.index(a) < control.index(w) for a, w in zip(alters, writes))
+    assert "brk" in " ".join(instance_line(text, "xcore"))
+
+
+def test_kick_deck_steps_the_input():
+    text = stability.kick_deck("kick.txt", "header.spice", "cells.spice", 1.15)
+    assert "vin probe_src 0 pwl(0 1.15 5e-09 1.15 5.5e-09 1.155)" in text.splitlines()
+    assert "brk" not in text
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.15, 1.3), (1.3, 1.15, 1.0)])
+def test_worst_margin_over_inputs(order):
+    margins = {1.0: 52.0, 1.15: 49.0, 1.3: 55.0}
+    crossings = {vin: [Crossing(100e6, margins[vin] + 10), Crossing(120e6 + vin, margins[vin])] for vin in order}
+    vin, worst = stability.worst_over_inputs(crossings)
+    assert vin == 1.15
+    assert worst.phase_margin == 49.0
+    assert worst.frequency == 120e6 + 1.15
 
 
 def test_mos_devices_walks_the_hierarchy():
@@ -65,12 +110,14 @@ def test_mos_devices_fails_on_an_unknown_model():
 
 @pytest.mark.parametrize("values, kind", [
     ({"ids": 1e-4, "vds": 0.5, "vdss": 0.2, "vgs": 0.9}, "saturated"),
+    ({"ids": 1e-4, "vds": 0.28, "vdss": 0.2, "vgs": 0.9}, "thin"),
     ({"ids": 1e-4, "vds": 0.1, "vdss": 0.2, "vgs": 0.9}, "triode"),
     ({"ids": -1e-4, "vds": -0.1, "vdss": -0.2, "vgs": -0.9}, "triode"),
+    ({"ids": -1e-4, "vds": -0.28, "vdss": -0.2, "vgs": -0.9}, "thin"),
     ({"ids": -1e-4, "vds": -0.5, "vdss": -0.2, "vgs": -0.9}, "saturated"),
     ({"ids": 1e-12, "vds": 0.0, "vdss": 0.2, "vgs": 0.0}, "off"),
 ])
-def test_classify_by_saturation_voltage(values, kind):
+def test_classify_by_margin(values, kind):
     assert oplist.classify(values, "n.xdut.xm1.nsg13_hv_nmos", "alap_diamond", "z") == kind
 
 
@@ -79,6 +126,38 @@ def test_classify_switches_and_logic():
     assert oplist.classify(values, "n.xdut.xm6.nsg13_hv_pmos", "alap_bias", "bias_enb") == "switch"
     assert oplist.classify(values, "n.xdut.xls1.xmn1.nsg13_hv_nmos", "alap_lshift", "in") == "logic"
     assert oplist.classify(values, "n.xdut.xm6.nsg13_hv_pmos", "alap_bias", "pbias") == "triode"
+
+
+def operating_points(first, second):
+    """Two inputs; at each, xm1 and xm2 conduct with the given margins in volts, and a switch sits in triode."""
+    found = [("n.xdut.xm1.nsg13_hv_nmos", "alap_diamond", "z"), ("n.xdut.xm2.nsg13_hv_pmos", "alap_bias", "pbias"),
+             ("n.xdut.xm3.nsg13_hv_nmos", "alap_bias", "bias_en")]
+    points = {}
+    for vin, (one, two) in (("1.0", first), ("1.3", second)):
+        points[vin] = {
+            found[0][0]: {"ids": 1e-4, "vds": 0.2 + one, "vdss": 0.2, "vgs": 0.9},
+            found[1][0]: {"ids": -1e-4, "vds": -(0.3 + two), "vdss": -0.3, "vgs": -0.9},
+            found[2][0]: {"ids": 1e-4, "vds": 0.01, "vdss": 0.3, "vgs": 1.5},
+        }
+    return points, found
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0.075, 0.094), (0.3, 0.3), (2, 0.075, "xdut.xm1", "1.0")),
+    ((0.3, 0.3), (0.094, 0.075), (2, 0.075, "xdut.xm2", "1.3")),
+    ((0.5, 0.087), (0.4, 0.25), (1, 0.087, "xdut.xm2", "1.0")),
+    ((0.4, 0.25), (-0.02, 0.5), (1, -0.02, "xdut.xm1", "1.3")),
+    ((0.4, 0.25), (0.5, 0.3), (0, 0.25, "xdut.xm2", "1.0")),
+], ids=["both_thin_first", "both_thin_last", "one_thin", "triode", "none"])
+def test_tabulate_counts_and_smallest_margin(first, second, expected):
+    points, found = operating_points(first, second)
+    table, warnings, worst, smallest = oplist.tabulate(points, found, [1.0, 1.3])
+    count, margin, device, vin = expected
+    assert worst == count
+    assert smallest[0] == pytest.approx(margin)
+    assert smallest[1:] == (device, vin)
+    assert len(warnings) == sum(m < 0.1 for m in (*first, *second))
+    assert "switch" in table
 
 
 def test_read_points_needs_every_device_at_every_input():

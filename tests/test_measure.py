@@ -66,15 +66,17 @@ def uneven_time(stop):
 def test_first_order_step(tmp_path, start, end):
     time = uneven_time(60e-9)
     path = write_waveform(tmp_path / "out.txt", time, first_order(time, 10e-9, start, end))
-    result = run("settle.py", path, "--t0", 10e-9, "--final-from", 50e-9)
+    result = run("settle.py", path, "--t0", 10e-9, "--final-window", 10e-9)
     assert result.returncode == 0, result.stderr
     assert figure(result, "settle_ns") == pytest.approx(math.log(100), abs=0.005)
+    assert figure(result, "settle_fine_ns") == pytest.approx(math.log(1000), abs=0.005)
+    assert figure(result, "settle_rise_ns" if end > start else "settle_fall_ns") == figure(result, "settle_ns")
 
 
 def test_band_option(tmp_path):
     time = uneven_time(60e-9)
     path = write_waveform(tmp_path / "out.txt", time, first_order(time, 10e-9, 0.0, 1.0))
-    result = run("settle.py", path, "--t0", 10e-9, "--final-from", 50e-9, "--band", 2)
+    result = run("settle.py", path, "--t0", 10e-9, "--final-window", 10e-9, "--band", 2)
     assert figure(result, "settle_ns") == pytest.approx(math.log(50), abs=0.005)
 
 
@@ -83,9 +85,74 @@ def test_t0_from_input_midpoint(tmp_path):
     stimulus = np.interp(time, [0, 9.75e-9, 10.25e-9, 60e-9], [1.0, 1.0, 1.3, 1.3])
     source = write_waveform(tmp_path / "in.txt", time, stimulus)
     output = write_waveform(tmp_path / "out.txt", time, first_order(time, 10e-9, 1.25, 1.85), ["time", "v(out)"])
-    result = run("settle.py", output, "--input", source, "--final-from", 50e-9)
+    result = run("settle.py", output, "--input", source, "--final-window", 10e-9)
     assert result.returncode == 0, result.stderr
     assert figure(result, "settle_ns") == pytest.approx(math.log(100), abs=0.005)
+
+
+def up_and_down(time, first, second, low, high, rise_tau, fall_tau):
+    """First-order steps at the times first and second, leaving low for high and back (or the reverse)."""
+    value = first_order(time, first, low, high, rise_tau if high > low else fall_tau)
+    later = time > second
+    settled = high + (low - high) * math.exp(-(second - first) / (rise_tau if high > low else fall_tau))
+    back_tau = fall_tau if high > low else rise_tau
+    value[later] = low + (settled - low) * np.exp(-(time[later] - second) / back_tau)
+    return value
+
+
+@pytest.mark.parametrize("low, high", [(1.25, 1.85), (1.85, 1.25)], ids=["up_first", "down_first"])
+@pytest.mark.parametrize("rise_tau, fall_tau", [(1e-9, 2e-9), (2e-9, 1e-9)], ids=["fall_slower", "rise_slower"])
+def test_both_edges_and_the_slower(tmp_path, low, high, rise_tau, fall_tau):
+    time = uneven_time(130e-9)
+    stimulus = np.interp(time, [0, 9.75e-9, 10.25e-9, 69.75e-9, 70.25e-9, 130e-9],
+                         [1.0, 1.0, 1.3, 1.3, 1.0, 1.0] if high > low else [1.3, 1.3, 1.0, 1.0, 1.3, 1.3])
+    source = write_waveform(tmp_path / "in.txt", time, stimulus)
+    output = write_waveform(tmp_path / "out.txt", time, up_and_down(time, 10e-9, 70e-9, low, high, rise_tau, fall_tau))
+    result = run("settle.py", output, "--input", source, "--final-window", 15e-9)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "settle_rise_ns") == pytest.approx(rise_tau * 1e9 * math.log(100), abs=0.005)
+    assert figure(result, "settle_fall_ns") == pytest.approx(fall_tau * 1e9 * math.log(100), abs=0.005)
+    assert figure(result, "settle_ns") == pytest.approx(2 * math.log(100), abs=0.005)
+    assert figure(result, "settle_fine_rise_ns") == pytest.approx(rise_tau * 1e9 * math.log(1000), abs=0.005)
+    assert figure(result, "settle_fine_fall_ns") == pytest.approx(fall_tau * 1e9 * math.log(1000), abs=0.005)
+    assert figure(result, "settle_fine_ns") == pytest.approx(2 * math.log(1000), abs=0.005)
+
+
+def test_edges_from_t0_list(tmp_path):
+    time = uneven_time(130e-9)
+    output = write_waveform(tmp_path / "out.txt", time, up_and_down(time, 10e-9, 70e-9, 0.0, 1.0, 1e-9, 3e-9))
+    result = run("settle.py", output, "--t0", 70e-9, 10e-9, "--final-window", 15e-9)
+    assert result.returncode == 0, result.stderr
+    assert figure(result, "settle_ns") == pytest.approx(3 * math.log(100), abs=0.005)
+    assert figure(result, "settle_rise_ns") == pytest.approx(math.log(100), abs=0.005)
+
+
+def test_input_edges_are_midpoint_crossings():
+    time = np.linspace(0, 130e-9, 13001)
+    stimulus = np.interp(time, [0, 10e-9, 10.5e-9, 70e-9, 70.5e-9, 130e-9], [1.0, 1.0, 1.3, 1.3, 1.0, 1.0])
+    edges = settle.input_edges(time, stimulus)
+    assert [start for start, _ in edges] == pytest.approx([10.25e-9, 70.25e-9], abs=1e-13)
+    assert [departure for _, departure in edges] == pytest.approx([10.005e-9, 70.005e-9], abs=1e-13)
+
+
+def test_two_edges_of_one_direction_fail(tmp_path):
+    time = uneven_time(130e-9)
+    value = first_order(time, 10e-9, 0.0, 1.0) + first_order(time, 70e-9, 0.0, 1.0)
+    output = write_waveform(tmp_path / "out.txt", time, value)
+    result = run("settle.py", output, "--t0", 10e-9, 70e-9, "--final-window", 15e-9)
+    assert result.returncode != 0
+    assert "settle_ns" not in result.stdout
+    assert "two edges rise" in result.stderr
+
+
+def test_fine_band_unsettled_fails(tmp_path):
+    # the 1% band is reached at 4.6 tau and the 0.1% band at 6.9 tau, after the final window starts
+    time = uneven_time(60e-9)
+    path = write_waveform(tmp_path / "out.txt", time, first_order(time, 10e-9, 0.0, 1.0, tau=6e-9))
+    result = run("settle.py", path, "--t0", 10e-9, "--final-window", 14e-9)
+    assert result.returncode != 0
+    assert "0.1% band" in result.stderr
+    assert "settle_ns" not in result.stdout
 
 
 def test_ringing_uses_last_exit():
@@ -127,7 +194,7 @@ def bad_waveform_cases(tmp_path):
 
 def test_bad_waveforms_fail(tmp_path):
     for name in bad_waveform_cases(tmp_path):
-        result = run("settle.py", tmp_path / name, "--t0", 10e-9, "--final-from", 50e-9)
+        result = run("settle.py", tmp_path / name, "--t0", 10e-9, "--final-window", 10e-9)
         assert result.returncode != 0, name
         assert "settle_ns" not in result.stdout, name
         assert result.stderr.strip(), name
@@ -137,15 +204,20 @@ def test_bad_input_file_fails(tmp_path):
     time = uneven_time(60e-9)
     output = write_waveform(tmp_path / "out.txt", time, first_order(time, 10e-9, 0.0, 1.0))
     flat = write_waveform(tmp_path / "flat.txt", time, np.ones_like(time))
-    for source in (tmp_path / "missing.txt", flat):
-        result = run("settle.py", output, "--input", source, "--final-from", 50e-9)
-        assert result.returncode != 0
+    stimulus = np.interp(time, [0, 9.75e-9, 10.25e-9, 60e-9], [1.0, 1.0, 1.3, 1.3])
+    garbled = write_waveform(tmp_path / "garbled.txt", time, stimulus)
+    garbled.write_text(garbled.read_text().replace("e-09", "e-O9", 1))
+    for source in (tmp_path / "missing.txt", flat, garbled):
+        result = run("settle.py", output, "--input", source, "--final-window", 10e-9)
+        assert result.returncode != 0, source
+        assert "settle_ns" not in result.stdout
+        assert result.stderr.strip()
 
 
 def test_short_run_fails(tmp_path):
     time = uneven_time(30e-9)
     path = write_waveform(tmp_path / "out.txt", time, first_order(time, 10e-9, 0.0, 1.0))
-    result = run("settle.py", path, "--t0", 10e-9, "--final-from", 50e-9)
+    result = run("settle.py", path, "--t0", 10e-9, "--final-window", 25e-9)
     assert result.returncode != 0
     assert "too short" in result.stderr
 
@@ -158,7 +230,7 @@ def test_unsettled_signal_fails(tmp_path, shape):
     else:
         value = 1 - (time > 10e-9) * (1 - 0.05 * np.sin(2 * np.pi * time / 5e-9))
     path = write_waveform(tmp_path / "out.txt", time, value)
-    result = run("settle.py", path, "--t0", 10e-9, "--final-from", 80e-9)
+    result = run("settle.py", path, "--t0", 10e-9, "--final-window", 20e-9)
     assert result.returncode != 0
     assert "final window" in result.stderr
 

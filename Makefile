@@ -8,8 +8,8 @@ LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE   := $(STDCELL)/spice/sg13g2_stdcell.spice
 CTRL_PINS   := CLK RST_N EN TEST BIAS_EN WAKE SEL_PROBE SEL_TAP DIV_EN READY
 
-.PHONY: all deps logic test check oplist main clean
-all: logic
+.PHONY: all deps logic layout rules test check oplist main clean
+all: logic layout
 
 # logic
 LOGIC_BUILD := $(BUILD)/logic
@@ -44,21 +44,40 @@ $(LOGIC_BUILD)/alap_ctrl.spice: $(LOGIC_BUILD)/alap_ctrl.json logic/netlist_spic
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# layout of the conveyor core
+LAYOUT_BUILD := $(BUILD)/layout
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(LAYOUT_BUILD)/alap_core.gds
+
+$(LAYOUT_BUILD)/alap_core.gds: layout/alap_core.py
+	@mkdir -p $(LAYOUT_BUILD)
+	klayout -zz -r layout/alap_core.py
+
+# the two kit rules that the project measures itself
+rules: layout
+	$(PYTHON) layout/rules.py $(LAYOUT_BUILD)/alap_core.gds --cell alap_core
+
 # checks
 test: logic deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-check: test
-	signoff run signoff/alap.toml; status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+# every configuration runs whole, even after one fails, and the open items are printed at the end
+check: test rules
+	status=0; \
+	signoff run signoff/alap_core.toml || status=1; \
+	signoff run signoff/alap.toml || status=1; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # operating points at ss_cold, both ends of the input range
-oplist: logic
+oplist: logic layout
 	signoff sim signoff/alap.toml oplist --corner ss_cold --out $(BUILD)/oplist
 	@cat $(BUILD)/oplist/spec/oplist/ss_cold/oplist.txt
 
 # step and ac at tt, with the datasheet's plots
 # the plots are drawn even when a row is missed, and the run's status is kept
-main: logic deps
+main: logic layout deps
 	signoff sim signoff/alap.toml step ac --corner tt --out $(BUILD)/main; status=$$?; \
 	$(PYTHON) doc/plots.py $(BUILD)/main doc && exit $$status
 
@@ -75,7 +94,7 @@ PATHS_CORNERS     := tt,ss_cold_lowr
 
 # each block's shortest bench at the crossings of the specification's ranges
 crossings:
-	signoff sim signoff/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 \
+	signoff sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 \
 		--out $(BUILD)/crossings; status=$$?; \
 	$(PYTHON) benches/run_table.py corners $(BUILD)/crossings --corners $(CROSSINGS_CORNERS) \
 		> $(BUILD)/crossings/table.md; table=$$?; cat $(BUILD)/crossings/table.md; \
@@ -90,7 +109,7 @@ mismatch:
 
 # supply rejection at 1 MHz by block, beside the psrr bench
 psrr-paths:
-	signoff sim signoff/crossings.toml psrr_paths psrr --corner $(PATHS_CORNERS) -j 2 --out $(BUILD)/psrr_paths; \
+	signoff sim sweeps/crossings.toml psrr_paths psrr --corner $(PATHS_CORNERS) -j 2 --out $(BUILD)/psrr_paths; \
 	status=$$?; \
 	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_paths --bench psrr_paths psrr --corners $(PATHS_CORNERS) \
 		> $(BUILD)/psrr_paths/table.md; table=$$?; cat $(BUILD)/psrr_paths/table.md; \

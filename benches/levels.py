@@ -107,9 +107,24 @@ def add_lines(text, level, lines):
     return found[0]
 
 
+def defined_in(netlist):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise NetlistError(f"{netlist} cannot be read ({error})")
+    return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def own_levels(netlist, levels):
+    """The level texts that the netlist does not already define. A drawn level comes extracted in the netlist."""
+    given = defined_in(netlist)
+    return [levels[name] for name in LEVELS if name not in given]
+
+
 def bench_deck(title, header, netlist, levels, body):
     """A deck with the fixture of the benches, the given level texts and the bench's own lines."""
-    return "\n".join([title, f".include {header}", f".include {netlist}", levels["alap_core"], levels["alap_ana"],
+    return "\n".join([title, f".include {header}", f".include {netlist}", *own_levels(netlist, levels),
                       f".include {BENCHES / 'fixture.spice'}", f".include {BENCHES / 'controls.spice'}", body, ".end", ""])
 
 

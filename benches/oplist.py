@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-from levels import LEVELS, PROBE_MODE, NetlistError, bench_deck, level_text, mos_devices, signoff_environment, simulate, subcircuits
+from levels import LEVELS, PROBE_MODE, NetlistError, bench_deck, level_text, mos_devices, own_levels, signoff_environment, simulate, subcircuits
 FIELDS = ("ids", "vds", "vdss", "vgs")
 # a device that carries less than this is off
 OFF_AMPS = 1e-7
@@ -106,7 +106,7 @@ def main(argv=None):
     try:
         folder, header, netlist = signoff_environment()
         texts = {name: level_text(name) for name in LEVELS}
-        subckts = subcircuits(Path(netlist).read_text() + "\n" + texts["alap_core"] + "\n" + texts["alap_ana"])
+        subckts = subcircuits("\n".join([Path(netlist).read_text(), *own_levels(netlist, texts)]))
         found = mos_devices(subckts, "alap_ana", "xdut")
         devices = [device for device, _, _ in found]
         text = simulate(folder, "oplist", bench_deck("alap operating points", header, netlist, texts,

@@ -105,6 +105,8 @@ def response_at(path, frequency):
 
 
 def rejection_db(response):
+    if response == 0:
+        raise MeasureError("a path with no response has no rejection in dB")
     return -20 * math.log10(abs(response))
 
 

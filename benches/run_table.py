@@ -11,11 +11,11 @@ LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+
 
 # bench, figure, unit, the blocks it shows working
 CROSSING_FIGURES = [
-    ("dc", "out_lo", "V", "follower, current followers, diamond, feedback network"),
-    ("dc", "out_mid", "V", "follower, current followers, diamond, feedback network"),
-    ("dc", "out_hi", "V", "follower, current followers, diamond, feedback network"),
-    ("dc", "gain_error_pct", "%", "follower, current followers, diamond, feedback network"),
-    ("dc", "transfer_error_pct", "%", "follower, current followers, diamond, feedback network"),
+    ("dc", "out_lo", "V", "signal path"),
+    ("dc", "out_mid", "V", "signal path"),
+    ("dc", "out_hi", "V", "signal path"),
+    ("dc", "gain_error_pct", "%", "signal path"),
+    ("dc", "transfer_error_pct", "%", "signal path"),
     ("testmode", "test_error_pct", "%", "input selector, divider"),
     ("supply", "active_ma", "mA", "bias block"),
     ("supply", "pd_ua", "uA", "bias block, power-down"),

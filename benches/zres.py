@@ -28,7 +28,9 @@ def levels(held):
 
 
 def deck(output, header, netlist, held, vin):
-    body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin}", ".control", "ac dec 10 1e-3 1e6",
+    # a booster output left floating by a wiring slip sits at a rail, which Newton finds only with every node
+    # shunted; 1 Tohm against Z's 1 Gohm or less moves the ratio by under 0.1%
+    body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin}", ".option rshunt=1e12", ".control", "ac dec 10 1e-3 1e6",
                       f"wrdata {output} v(xdut.z)", ".endc"])
     title = "alap z resistance" + (", cascode gates held" if held else "")
     return bench_deck(title, header, netlist, levels(held), body)

@@ -33,12 +33,12 @@ XM14 pcas_sink BIAS_EN PCAS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ drain side
 XM15 PCAS BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ pull-up
 
 * vrn and vrp divider
-XR3 VDD VRP VSS rppd w=1u l=50u $ vdd/8 per unit, about 30 uA
+XR3 VDD VRP VSS rppd w=1u l=62.5u $ vrp 0.147 vdd below VDD, for 100 mV of margin on MP_X at ss_hot
 XR4 VRP divider_upper VSS rppd w=1u l=150u $ three units
 XM16 divider_upper BIAS_EN divider_lower VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ opens the string in power-down
 XM17 divider_upper BIAS_ENB divider_lower VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ under 1% of the string
 XR5 divider_lower VRN VSS rppd w=1u l=150u $ three units
-XR6 VRN VSS VSS rppd w=1u l=50u $ one unit
+XR6 VRN VSS VSS rppd w=1u l=62.5u $ as xr3
 
 * replica gate line
 XM18 IBIAS wake_soft ibias_copy VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ charges the replica gates in about 1 ns
@@ -86,16 +86,21 @@ XM41 wakeb_late wake_soft VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ fast on
 XM42 wakeb_late wake_soft VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 $ slow off, after the clamps
 
 * divider replica
-XR15 VDD vrp_copy VSS rppd w=4u l=50u $ 4x the divider, same ratio
+XR15 VDD vrp_copy VSS rppd w=4u l=62.5u $ 4x the divider, same ratio
 XR16 vrp_copy copy_upper VSS rppd w=4u l=150u $ 4x
 XM43 copy_upper wake_late copy_lower VSS sg13_hv_nmos w=8u l=0.45u ng=4 $ 4x
 XM44 copy_upper wakeb_late copy_lower VDD sg13_hv_pmos w=16u l=0.4u ng=4 $ 4x
 XR17 copy_lower vrn_copy VSS rppd w=4u l=150u $ 4x
-XR18 vrn_copy VSS VSS rppd w=4u l=50u $ 4x
+XR18 vrn_copy VSS VSS rppd w=4u l=62.5u $ 4x
 XM45 vrp_copy wakeb_soft VRP VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ clamp, small for the 0.5 pF line
 XM46 VRP wake_soft VRP VDD sg13_hv_pmos w=0.5u l=0.4u ng=1 $ half the clamp
 XM47 vrn_copy wake_soft VRN VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ clamp, small for the 0.5 pF line
 XM48 VRN wakeb_soft VRN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ half the clamp
+
+* line decoupling
+* the sinks' drains couple into nbias during a step, and the clamps' release kicks both lines
+XCD1 NBIAS VSS cap_cmim w=36u l=36u $ 2 pF, holds nbias to its rail
+XCD2 PBIAS VDD cap_cmim w=36u l=36u $ 2 pF, holds pbias to VDD, which also helps supply rejection
 
 * wire loads
 XCW1 NBIAS VSS cparasitic c=50f $ routes to every block

@@ -6,7 +6,7 @@ XMNCZ Z CG dnz VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ same as the x-side cascode
 
 * copy booster, pmos-input folded cascode holding dnz at VRN
 XBT bt PBIAS VDD VDD sg13_hv_pmos w=8u l=1u ng=2 $ 20 uA tail
-XB1 bf2 dnz bt bt sg13_hv_pmos w=5u l=1u $ sense on the output side, so it inverts
+XB1 bf2 dnz bt bt sg13_hv_pmos w=5u l=1u $ sense on the output side, so it inverts; small gm keeps the loop near 100 MHz
 XB2 bf1 VRN bt bt sg13_hv_pmos w=5u l=1u
 XBS1 bf1 NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=2 $ 20 uA, 10 uA left for the cascode
 XBS2 bf2 NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=2
@@ -36,10 +36,4 @@ XSN2 Z BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ z drives the diamond's gates
 XSN3 BOOSTX BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XSP1 bm BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XSP2 xm BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
-
-* wire loads
-XCW1 dnz VSS cparasitic c=5f
-XCW2 BOOST VSS cparasitic c=5f
-XCW3 Z VSS cparasitic c=10f
-XCW4 BOOSTX VSS cparasitic c=5f
 .ends alap_rgc_n

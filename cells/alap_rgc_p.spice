@@ -6,7 +6,7 @@ XMPCZ Z CG dpz VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ same as the x-side cascode
 
 * copy booster, nmos-input folded cascode holding dpz at VRP
 XBT bt NBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=2 $ 20 uA tail
-XB1 bf2 dpz bt VSS sg13_hv_nmos w=5u l=1u $ sense on the output side, so it inverts
+XB1 bf2 dpz bt VSS sg13_hv_nmos w=5u l=1u $ sense on the output side, so it inverts; small gm keeps the loop near 140 MHz
 XB2 bf1 VRP bt VSS sg13_hv_nmos w=5u l=1u
 XBS1 bf1 PBIAS VDD VDD sg13_hv_pmos w=8u l=1u ng=2 $ 20 uA, 10 uA left for the cascode
 XBS2 bf2 PBIAS VDD VDD sg13_hv_pmos w=8u l=1u ng=2
@@ -35,9 +35,4 @@ XSP1 BOOST BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u $ minimum, off while active
 XSP2 BOOSTX BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XSN1 bm BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XSN2 xm BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
-
-* wire loads
-XCW1 dpz VSS cparasitic c=5f
-XCW2 BOOST VSS cparasitic c=5f
-XCW3 BOOSTX VSS cparasitic c=5f
 .ends alap_rgc_p

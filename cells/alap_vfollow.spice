@@ -2,16 +2,16 @@
 
 * input pair, pmos for headroom at 1.0 V input
 XMT tail PBIAS VDD VDD sg13_hv_pmos w=160u l=1u ng=40 $ 400 uA tail, 4u fingers like the pbias unit
-XM1 f1 XFB tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ feedback side, l=1u halves the spread of l, body on tail
+XM1 f1 XFB tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ feedback side, 2 uA/um; longer costs the falling step more than it gains in offset
 XM2 f2 Y tail tail sg13_hv_pmos w=100u l=0.5u ng=10 $ output side
 
 * folded cascode
-XMS1 f1 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30 $ 275 uA under ncas, 75 uA left for the cascode
-XMS2 f2 NBIAS VSS VSS sg13_hv_nmos w=60u l=1u ng=30
-XMC1 n1 NCAS f1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ 75 uA, sets the fold pole
+XMS1 f1 NBIAS VSS VSS sg13_hv_nmos w=144u l=2u ng=30 $ 330 uA, l=2u halves their share of the offset; 130 uA left keeps the fold poles fast against the drawn wiring
+XMS2 f2 NBIAS VSS VSS sg13_hv_nmos w=144u l=2u ng=30
+XMC1 n1 NCAS f1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ 130 uA, sets the fold pole
 XMC2 GN NCAS f2 VSS sg13_hv_nmos w=20u l=0.5u ng=2
-XMP1 e1 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4 $ low-voltage cascode mirror, long for matching
-XMP2 e2 p1 VDD VDD sg13_hv_pmos w=40u l=1u ng=4
+XMP1 e1 p1 VDD VDD sg13_hv_pmos w=30u l=0.75u ng=4 $ low-voltage cascode mirror, small so its pole stays far above the crossing
+XMP2 e2 p1 VDD VDD sg13_hv_pmos w=30u l=0.75u ng=4
 XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 $ 1.9 uA/um, near the pcas reference density
 XMPC2 GP PCAS e2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
 
@@ -30,14 +30,14 @@ XMRN2 vabn vabn rn1 VSS sg13_hv_nmos w=5u l=0.5u $ MB/2
 XMRNS vabn PBIAS VDD VDD sg13_hv_pmos w=12u l=1u ng=3 $ 30 uA
 
 * class-ab output, cascoded like the copies in the current followers
-XMPX DPX GP VDD VDD sg13_hv_pmos w=160u l=1u ng=16 $ MP_X, long so the copy ratio holds under mismatch
+XMPX DPX GP VDD VDD sg13_hv_pmos w=160u l=1u ng=16 $ MP_X, about 330 uA at rest; l=1u and 160 um so the copy ratio holds under mismatch
 XMPCX X CGP DPX VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dpx tracks dpz
 XMNCX X CGN DNX VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dnx tracks dnz
 XMNX DNX GN VSS VSS sg13_hv_nmos w=160u l=1u ng=16 $ MN_X, same as its copy
 
 * miller compensation
 * no nulling resistor: it raises the x impedance and costs the current-feedback loop more than the zero does
-XCCN GN X cap_cmim w=40u l=40u $ 1.5 pF, follower crossing near 70 MHz
+XCCN GN X cap_cmim w=40u l=40u $ 1.9 pF, follower crossing near 65 MHz, slow enough for the larger copies on GP and GN
 XCCP GP X cap_cmim w=40u l=40u
 
 * power-down
@@ -46,12 +46,4 @@ XSP2 p1 BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u
 XSP3 vabp BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 XSN1 GN BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u $ nmos half the pmos width for the same pull
 XSN2 vabn BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
-
-* wire loads
-XCW1 GP VSS cparasitic c=10f
-XCW2 GN VSS cparasitic c=10f
-XCW3 X VSS cparasitic c=15f
-XCW4 tail VSS cparasitic c=5f
-XCW5 p1 VSS cparasitic c=5f
-XCW6 X VSS cparasitic c=100f $ mim bottom plates
 .ends alap_vfollow

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case below holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The table gives the fix that the first cut of the circuit carries and the bench or run that covers it. Figures name the run that made them.
+The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case of those two holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The first cut of the circuit was then reviewed by simulation, which gave cases C1 to C11. The table gives the fix that the circuit carries and the bench or run that covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,58 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - minor
      - The datasheet's pin table and tester procedure state that CLK must run for at least six rising edges after every change of TEST (two synchroniser stages and three selector steps need five).
      - datasheet; the controller's own bench is not built yet and is listed as open.
+   * - C1
+     - The boosters drove the X-side cascode and the copy's cascode from one line, so the follower loop undid the regulation and Z had 0.99 times a plain cascode's resistance.
+     - serious
+     - The X-side cascodes have boosters of their own (four loops in all), regulating MN_X and MP_X's drains to VRN and VRP like the copies'. The loops' margins are in the stability bench.
+     - zres bench at every corner (project row zres_ratio, at least 100); stability bench (rgc_phase_margin and the four rgc_*_pm_deg figures); planted fault joined_cascode_lines, caught by zres_ratio.
+   * - C2
+     - Without the Z capacitor the loop oscillates at every Rf tried.
+     - serious
+     - Cz stays as the dominant-pole capacitor, now at the alap_core level with 800 ohm of rppd in series for phase at the crossing. The boosters have no capacitor. The datasheet lists every capacitor and its job.
+     - ac and stability benches; the datasheet's capacitor table.
+   * - C3
+     - Current-feedback margin of 45.7 deg at ss_cold_lowr, before extraction.
+     - serious
+     - Cz with its series zero, the Miller capacitors and the fold currents were set for about 55 deg on the schematic; the trade against bandwidth at ss_hot is written in the failure notes. The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
+     - stability bench at every corner with the core extracted (cfa, follower and rgc phase margin rows); project row peaking (at most 1 dB).
+   * - C4
+     - The step bench saw only the rising edge; the falling edge settled in 17.3 ns.
+     - serious
+     - The step goes up and back down; settle_ns is the slower edge, and 0.1% settling is printed beside it.
+     - step bench (step_settling row) and settle.py's tests.
+   * - C5
+     - The wake row sampled one instant, while the clamp release moved the pad by 43 mV.
+     - serious
+     - wake_error_mv is the largest distance from the settled value from EN + 250 ns until TEST rises; the bench prints when the pad last left the 15 mV band. The replicas' parking devices switch late, the clamps open through 100 kohm, and NBIAS and PBIAS are decoupled.
+     - wake bench (wake_up row, and the project row wake_release, at most 5 mV).
+   * - C6
+     - make main failed on a fresh machine without matplotlib.
+     - serious
+     - The Python packages are pinned in requirements.txt, which make deps installs before the main job and the tests.
+     - make main and make check on a clean clone with an empty HOME.
+   * - C7
+     - Pad offset sigma of 9.3 mV under mismatch.
+     - serious
+     - Copies and output devices at 160/1 um, fold sinks at 144/2 um. The aim of 3 mV sigma is not met; three attempts are in the failure notes and the figure is in the open items.
+     - dc bench in 20 mismatch samples (project row transfer_mismatch); make mismatch (100 samples, in doc/mismatch.md).
+   * - C8
+     - Supply rejection at 1 MHz of 44 to 48 dB with no known cause.
+     - minor
+     - A supply-injection run per block found the bias block and the core as the two largest paths, which largely cancel, with the diamond's path adding to what is left (doc/crossings.md). PBIAS is now decoupled to VDD.
+     - make psrr-paths; psrr bench at every corner (supply_rejection row).
+   * - C9
+     - The stability bench could not tell an unstable closed loop.
+     - minor
+     - Every stability run first steps the closed loop by 5 mV and fails unless the ringing decays and the pad settles.
+     - stability bench; ringdown.py's tests.
+   * - C10
+     - Low-voltage cascode sinks sat 75 to 99 mV above saturation.
+     - minor
+     - The saturation figure counts devices with less than 100 mV of margin; NCAS, PCAS, VRN and VRP were moved to give it.
+     - oplist bench at every corner (project row saturation).
+   * - C11
+     - Benches drove VREF from 1 ohm where the datasheet allows 2 ohm.
+     - minor
+     - Every bench drives VREF from 2 ohm.
+     - benches/fixture.spice, used by every bench.

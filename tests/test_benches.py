@@ -62,7 +62,9 @@ def test_add_lines_needs_its_level():
 
 
 def test_loop_deck_sweeps_every_input(tmp_path):
-    text = stability.deck("rgc_nx", "current", tmp_path, "header.spice", "cells.spice", [1.0, 1.15, 1.3])
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt alap_lshift A B\n.ends\n")
+    text = stability.deck("rgc_nx", "current", tmp_path, "header.spice", netlist, [1.0, 1.15, 1.3])
     control = text[text.index(".control"):text.index(".endc")].splitlines()
     alters = [line for line in control if line.startswith("alter vin dc")]
     writes = [line for line in control if line.startswith("wrdata")]
@@ -73,8 +75,10 @@ def test_loop_deck_sweeps_every_input(tmp_path):
     assert "brk" in " ".join(instance_line(text, "xcore"))
 
 
-def test_kick_deck_steps_the_input():
-    text = stability.kick_deck("kick.txt", "header.spice", "cells.spice", 1.15)
+def test_kick_deck_steps_the_input(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt alap_lshift A B\n.ends\n")
+    text = stability.kick_deck("kick.txt", "header.spice", netlist, 1.15)
     assert "vin probe_src 0 pwl(0 1.15 5e-09 1.15 5.5e-09 1.155)" in text.splitlines()
     assert "brk" not in text
 
@@ -169,3 +173,17 @@ def test_read_points_needs_every_device_at_every_input():
         oplist.read_points(text.replace("[vgs] = 1e-3", "[vgs] = garbled"), devices, [1.0])
     points = oplist.read_points(text, devices, [1.0])
     assert points["1.0"]["n.xdut.xm1.nsg13_hv_nmos"]["vds"] == 1e-3
+
+
+def test_own_levels_leaves_out_a_drawn_level(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* extracted\n.subckt ALAP_CORE Y X\nr1 Y X 1\n.ends\n")
+    texts = {"alap_core": "core text", "alap_ana": "ana text"}
+    assert levels.own_levels(netlist, texts) == ["ana text"]
+    netlist.write_text(".subckt alap_lshift A B\n.ends\n")
+    assert levels.own_levels(netlist, texts) == ["core text", "ana text"]
+
+
+def test_own_levels_needs_the_netlist(tmp_path):
+    with pytest.raises(levels.NetlistError):
+        levels.own_levels(tmp_path / "missing.spice", {"alap_core": "", "alap_ana": ""})

@@ -41,3 +41,45 @@ When WAKE fell, switching off the strong replicas at once kicked the IBIAS node 
 ## Wake bench operating point in power-down
 
 At ss_cold the wake bench could not find its operating point with EN low: gmin stepping, source stepping and the transient fallback all failed, because nearly every node of the powered-down buffer is held only by leakage. The bench now ramps VDD and VDD_CORE up from zero over 20 ns, with RST_N low until 40 ns, so the run starts from a trivial operating point and passes through power-up as a chip does.
+
+## One booster line for both NMOS and both PMOS cascodes
+
+The first cut drove the cascode of MN_X and the cascode of its copy from one booster, which sensed only the copy's drain. A correction at the copy then also moved MN_X's current, and the follower loop, restoring X, cancelled it at Z. Z had 0.99 times the resistance of a plain cascode. The X-side cascodes now have boosters of their own in alap_rgc_n and alap_rgc_p, regulating MN_X's and MP_X's drains to the same VRN and VRP as the copies. With the four loops the zres bench gave a ratio of 645 at tt on the extracted core (`signoff sim signoff/alap.toml zres --corner tt`, 09:05 UTC). The planted fault that joins the two NMOS lines again gave 1.09 in the same bench.
+
+## Loop-break decks without an operating point
+
+Once the X-side boosters were in, the Tian-probe decks of the stability bench stopped with "Transient op failed, timestep too small" at tt, although the plain ac deck of the same circuit converged. Gmin and source stepping failed too. Raising ngspice's iteration limit for the operating point (itl1=1000 in the [spice] options) lets the first Newton attempt finish, and every bench now uses it.
+
+## Pad offset under mismatch
+
+The review measured a pad offset of 9.3 mV sigma. Switching off the kit's mismatch device by device (mm_ok=0 on all others, 20 samples at tt) split the 10.3 mV of the first repaired circuit into the NMOS copy pair (8.9 mV), the PMOS copy pair (4.7 mV), the input pair (4.6 mV) and the fold sinks (4.0 mV). The kit spreads every device's length by 3 nm whatever its area, so at L = 0.5 um each device carries 0.6% of current spread that no width removes. Three attempts at a sigma of 3 mV are recorded:
+
+1. Input pair widened from 100 to 400 um at L = 0.5 um: the sigma did not move (10.3 mV), and the follower margin fell to 27 deg.
+2. Copies and MP_X, MN_X at L = 1.5 um (80 um NMOS, 160 um PMOS), input pair 200/1 um: 3.3 mV, but the extra gate capacitance on GP and GN took the current-feedback margin to 28 deg and the follower's to 33 deg at tt, with 6.5 dB of peaking. Fold sinks at L = 3 um with the same width carried less than the pair's current and the operating point failed.
+3. Copies at 320/1 um in weak inversion: 3.3 mV with 4.7 mS of output gm, but 9.5 dB of peaking. Miller capacitors of 5.4 pF removed the peaking and slowed the step to 27 ns, against the 20 ns row.
+
+Halving the output stage's rest current instead gave 7.2 mV and less margin. The circuit keeps 160/1 um copies and 144/2 um fold sinks, with the input pair at 100/0.5 um, because a 200/1 um pair took the falling step from 13 to 24 ns. The aim of 3 mV is not met and is listed with its figure in the open items. Every row that the offset feeds (transfer, test mode, gain error, in mismatch) holds with a wide margin.
+
+## Phase margin against bandwidth
+
+Cz sets both the current-feedback crossing at the lowest Rf (ss_cold_lowr) and the bandwidth at the highest (ss_hot). With the follower as it is, 0.1 pF of Cz moved the margin at ss_cold_lowr by about 3.4 deg and the bandwidth at ss_hot by about 11 MHz. A resistor in series with Cz adds a zero that buys margin without costing bandwidth, as long as it stays well below Rf. At 950 ohm it gave 56 deg at ss_cold_lowr, but there the loop gain above the zero levels out near Rz/Rf, close to one, and the bandwidth fell to 115 MHz. At 800 ohm the margin is about 55 deg and the bandwidth stays above 135 MHz at every corner. These figures are from `signoff sim` runs of the stability and ac benches on the schematic between 08:10 and 09:10 UTC.
+
+## Mirror of the folded cascode too small at ss_cold
+
+A 20/0.5 um PMOS mirror under the fold put its pole far out at tt, but at ss_cold the bandwidth fell to 87 MHz on the schematic (64 MHz extracted), with a 14 MHz hump and a slow ring-down in the stability bench's kick. At 30/0.75 um ss_cold gives 151 MHz on the schematic.
+
+## Falling step slowed by the drawn wiring of the fold nodes
+
+On the extracted core the falling step settled in 27 ns against 12 ns on the schematic. Deleting the extracted capacitors of one net at a time showed that the 90 fF on each fold node (f1, f2) and the wiring of n1 caused it: with 75 uA in the fold cascodes those nodes sat too close to the follower's crossing. The fold sinks now carry 330 uA, which leaves 130 uA in the cascodes, and the step settles in 11 to 13 ns at every corner with the core extracted.
+
+## Clamp release kicked the pad
+
+The review saw the pad move 43 mV when the wake clamps let go. The bias lines were right before the release (every replica within 3 mV of its generator in a DC run), so the kick came from the release itself. The weak devices that park the replicas were driven from WAKE and WAKEB and pulled NCAS about 90 mV through the clamps that were still closing. They now switch on the late copies of wake, which brought the kick to 14 mV. The clamps' gates are then driven through 100 kohm of rhigh, so they open over a few ns and their charge returns to the replicas (4.4 mV at tt, 3.7 mV at ss_cold on the schematic). Decoupling NBIAS and PBIAS with 2 pF each, which the falling step also needed, keeps the release below 5 mV at every corner.
+
+## Sinks' drains coupling into NBIAS
+
+With the fold sinks at L = 2 um their drain capacitance pulled NBIAS during a falling step, and the pad settled in 25 ns. A 2 pF MIM from NBIAS to VSS (and one from PBIAS to VDD) brought it to 13 ns on the schematic.
+
+## Saturation margin
+
+Counting devices with less than 100 mV between vds and vdsat found the fold sinks under NCAS, the low-voltage PMOS cascode sinks and mirrors of the boosters under PCAS, and at ss_hot MP_X and its copy. NCAS and PCAS now sit 0.45 V from their rails (rppd units of 86 and 80 um), and VRN and VRP 0.147 VDD from theirs (divider end units of 62.5 um). Widening the fold cascodes to lower their vdsat made it worse, because their sources rose with the lower vgs, and was undone.

@@ -85,7 +85,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - C3
      - Current-feedback margin of 45.7 deg at ss_cold_lowr, before extraction.
      - serious
-     - Cz with its series zero, the Miller capacitors and the fold currents were set for about 55 deg on the schematic; the trade against bandwidth at ss_hot is written in the failure notes. The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
+     - Cz with its series zero, the Miller capacitors and the fold currents were set for 55 deg on the schematic. The current-feedback loop reaches it at tt, ss_cold and ss_hot but has 53.6 deg at ss_cold_lowr and 50.4 deg at ff_hot, an open item; the trade against bandwidth is written in the failure notes. Extracted, the worst margin is 50.3 deg. The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
      - stability bench at every corner with the core extracted (cfa, follower and rgc phase margin rows); project row peaking (at most 1 dB).
    * - C4
      - The step bench saw only the rising edge; the falling edge settled in 17.3 ns.

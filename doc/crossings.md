@@ -1,6 +1,6 @@
 # Corner crossings
 
-The locked corners of the sign-off run put process, supply, temperature and passives at the ends that each row needs. The specification's ranges also allow the combinations in between: slow devices when cold, fast devices when hot at the low supply, and passives at the opposite end from the transistors. Before the corners count as closed, each block's shortest bench is run once at each of these crossings, on the schematic with estimated wire loads. These runs are make targets outside CI.
+The locked corners of the sign-off run put process, supply, temperature and passives at the ends that each row needs. The specification's ranges also allow the combinations in between: slow devices when cold, fast devices when hot at the low supply, and passives at the opposite end from the transistors. Before the corners count as closed, each block's shortest bench is run once at each of these crossings, with the conveyor core extracted and the other blocks as schematics. These runs are make targets outside CI.
 
 ## Corners
 
@@ -42,29 +42,29 @@ The benches in sweeps/crossings.toml are copies of those in signoff/alap.toml an
 
 ## Results
 
-Run on 2026-12-25 from 08:21 to 08:24 UTC, on the schematic with estimated wire loads. No layout was extracted.
+Run on 2026-12-25 from 09:50 to 09:56 UTC with `make crossings`. The conveyor core is simulated from its extracted layout, and the other blocks from their schematics with estimated wire loads.
 
 | Blocks | Figure | Row and limit | tt | ss_cold | ff_hot_lowv | ss_lowr_lowv | ff_highr_hot |
 |---|---|---|---|---|---|---|---|
-| signal path | dc.out_lo (V) | none | 1.25 | 1.25 | 1.25 | 1.249 | 1.25 |
-| signal path | dc.out_mid (V) | none | 1.549 | 1.549 | 1.549 | 1.549 | 1.549 |
-| signal path | dc.out_hi (V) | none | 1.849 | 1.849 | 1.849 | 1.849 | 1.849 |
-| signal path | dc.gain_error_pct (%) | gain_error, at most 1.5 | 0.099 | 0.0985 | 0.09033 | 0.1298 | 0.068 |
-| signal path | dc.transfer_error_pct (%) | transfer, at most 2 | 0.05884 | 0.05645 | 0.05417 | 0.0762 | 0.04121 |
-| input selector, divider | testmode.test_error_pct (%) | test_mode, at most 2 | 0.02073 | 0.01933 | 0.05625 | 0.01701 | 0.03631 |
-| bias block | supply.active_ma (mA) | active_current, at most 4.5 (at tt only) | 3.342 | 3.221 | 3.36 | 3.32 | 3.358 |
-| bias block, power-down | supply.pd_ua (uA) | powerdown_current, at most 2 | 0.002056 | 0.0003536 | 0.02548 | 0.0004076 | 0.02882 |
-| level shifters | coreloss.supply_before_ma (mA) | none | 3.391 | 3.27 | 3.41 | 3.369 | 3.407 |
-| level shifters | coreloss.coreloss_ua (uA) | core_loss_current, at most 2 | 0.0004574 | 0.0001963 | 0.02648 | 0.0001675 | 0.03043 |
-| regulated cascodes | zres.zres_mohm (Mohm) | none | 596.1 | 742.4 | 293.9 | 556.5 | 492.7 |
-| regulated cascodes | zres.zres_ratio | zres_ratio, at least 100 | 629.7 | 731.2 | 384.3 | 574.5 | 548.7 |
-| whole buffer | ac.bw_mhz (MHz) | bandwidth, at least 120 | 158.9 | 160.3 | 140.9 | 155 | 142.9 |
-| whole buffer | ac.peaking_db (dB) | peaking, at most 1 | 0.01747 | 0 | 0.247 | 0 | 0.5818 |
-| whole buffer | psrr.psrr_db (dB) | supply_rejection, at least 40 | 43.66 | 44.05 | 42.02 | 41.24 | 50.32 |
+| signal path | dc.out_lo (V) | none | 1.25 | 1.25 | 1.252 | 1.249 | 1.252 |
+| signal path | dc.out_mid (V) | none | 1.549 | 1.549 | 1.552 | 1.549 | 1.552 |
+| signal path | dc.out_hi (V) | none | 1.849 | 1.849 | 1.852 | 1.849 | 1.852 |
+| signal path | dc.gain_error_pct (%) | gain_error, at most 1.5 | 0.09917 | 0.09867 | 0.08633 | 0.13 | 0.068 |
+| signal path | dc.transfer_error_pct (%) | transfer, at most 2 | 0.04646 | 0.05309 | 0.1776 | 0.07045 | 0.1649 |
+| input selector, divider | testmode.test_error_pct (%) | test_mode, at most 2 | 0.03542 | 0.02365 | 0.2409 | 0.02437 | 0.1813 |
+| bias block | supply.active_ma (mA) | active_current, at most 4.5 (at tt only) | 3.26 | 3.17 | 3.265 | 3.261 | 3.258 |
+| bias block, power-down | supply.pd_ua (uA) | powerdown_current, at most 2 | 0.0009728 | 0.0005044 | 0.02491 | 0.0005065 | 0.02776 |
+| level shifters | coreloss.supply_before_ma (mA) | none | 3.309 | 3.219 | 3.317 | 3.31 | 3.31 |
+| level shifters | coreloss.coreloss_ua (uA) | core_loss_current, at most 2 | 0.001143 | 0.001103 | 0.02476 | 0.001085 | 0.02828 |
+| regulated cascodes | zres.zres_mohm (Mohm) | none | 981.3 | 1078 | 645.4 | 823.7 | 997.8 |
+| regulated cascodes | zres.zres_ratio | zres_ratio, at least 100 | 622.1 | 730.3 | 357.1 | 571.4 | 519.7 |
+| whole buffer | ac.bw_mhz (MHz) | bandwidth, at least 120 | 178.7 | 174.5 | 146.2 | 175.2 | 153 |
+| whole buffer | ac.peaking_db (dB) | peaking, at most 1 | 0.1529 | 0 | 0.4741 | 0 | 0.9389 |
+| whole buffer | psrr.psrr_db (dB) | supply_rejection, at least 40 | 44.24 | 44.66 | 41.75 | 41.7 | 50.4 |
 
-Every block works at every crossing, and no figure misses its row. The closest is supply rejection at ss_lowr_lowv, 41.2 dB against 40 dB. The lowest bandwidth is 140.9 MHz at ff_hot_lowv, and the Z resistance there is 294 Mohm, about half of that at tt. A peaking of 0 dB means that the response never rose above its low-frequency gain.
+Every block works at every crossing, and no figure misses its row. The closest are supply rejection at ss_lowr_lowv and ff_hot_lowv, 41.7 and 41.8 dB against 40 dB, and peaking at ff_highr_hot, 0.94 dB against the project's 1 dB. The lowest bandwidth is 146 MHz at ff_hot_lowv, where the Z resistance is also lowest (645 Mohm, a ratio of 357). A peaking of 0 dB means that the response never rose above its low-frequency gain.
 
-An earlier run of the same command at 07:59 UTC, on the circuit as it stood before later changes to alap_bias and alap_core, missed the peaking row at two crossings (1.16 dB at ff_hot_lowv and 1.69 dB at ff_highr_hot, with peaks near 94 and 78 MHz), and its zres run at tt stopped with "Transient op failed, timestep too small" in the run with the cascode gates held. Neither happens on the circuit recorded above.
+An earlier run of the same command, at 07:59 UTC on a circuit that was later changed, missed the peaking row at ff_hot_lowv (1.16 dB) and ff_highr_hot (1.69 dB), and its zres run at tt stopped with "Transient op failed, timestep too small" in the run with the cascode gates held. Neither happens on the circuit recorded above.
 
 The loop margins at the crossings are not part of this target. They can be run with `signoff sim sweeps/crossings.toml stability --corner ss_cold,ff_hot_lowv,ss_lowr_lowv,ff_highr_hot -j 2 --out build/crossings_stability`, which was not run on the circuit recorded above.
 
@@ -76,23 +76,23 @@ The supply rejection at 1 MHz is 43.7 dB at tt and 41.5 dB at ss_cold_lowr. To f
 make psrr-paths
 ```
 
-This runs `signoff sim sweeps/crossings.toml psrr_paths psrr --corner tt,ss_cold_lowr -j 2 --out build/psrr_paths` and writes the table of both benches to build/psrr_paths/table.md. The run below was made on 2026-12-25 from 08:23 to 08:25 UTC, on the same schematic as the crossings above.
+This runs `signoff sim sweeps/crossings.toml psrr_paths psrr --corner tt,ss_cold_lowr -j 2 --out build/psrr_paths` and writes the table of both benches to build/psrr_paths/table.md. The run below was made on 2026-12-25 from 09:56 to 09:58 UTC, on the same circuit as the crossings above, with the core extracted.
 
 | Block | Driven alone, tt (dB) | Quiet, tt (dB) | Driven alone, ss_cold_lowr (dB) | Quiet, ss_cold_lowr (dB) |
 |---|---|---|---|---|
-| xcore | 34.23 | 31.91 | 34.55 | 31.57 |
-| xdia | 49.26 | 49.89 | 51.71 | 44.58 |
-| xbias | 33.01 | 35.55 | 32.35 | 35.52 |
-| xinsel | 111.4 | 43.66 | 111.4 | 41.49 |
-| xls1 | 112.8 | 43.65 | 111.0 | 41.48 |
-| xls2 | 110.2 | 43.66 | 110.8 | 41.49 |
-| xls3 | 78.53 | 43.81 | 79.13 | 41.60 |
-| xls4 | 122.6 | 43.66 | 123.4 | 41.49 |
-| xls5 | 315.6 | 43.66 | 370.0 | 41.49 |
-| all together | 43.66 | | 41.49 | |
-| fixture VDD | 43.66 | | 41.49 | |
-| psrr bench | 43.66 | | 41.49 | |
+| xcore | 37.21 | 34.73 | 39.22 | 34.83 |
+| xdia | 49.21 | 51.39 | 51.83 | 45.26 |
+| xbias | 36.08 | 38.40 | 36.03 | 40.84 |
+| xinsel | 111.4 | 44.24 | 111.4 | 41.96 |
+| xls1 | 103.2 | 44.25 | 105.9 | 41.96 |
+| xls2 | 112.4 | 44.24 | 115.9 | 41.96 |
+| xls3 | 78.53 | 44.41 | 79.13 | 42.08 |
+| xls4 | 122.6 | 44.24 | 123.4 | 41.96 |
+| xls5 | 315.6 | 44.24 | 370.0 | 41.96 |
+| all together | 44.24 | | 41.96 | |
+| fixture VDD | 44.24 | | 41.96 | |
+| psrr bench | 44.24 | | 41.96 | |
 
-The bias block and the core are the two strong paths, at 33.0 and 34.2 dB alone at tt (22.4 and 19.4 mV/V). They are 182 deg apart, so they largely cancel, and together they leave 3.1 mV/V (50.2 dB). The diamond's own path is 3.4 mV/V (49.3 dB) and nearly in phase with that residue, so the two add to 6.6 mV/V (43.7 dB). At ss_cold_lowr the residue of the bias block and the core grows to 5.8 mV/V (44.8 dB) while the diamond falls to 2.6 mV/V (51.7 dB), and the total is 8.4 mV/V (41.5 dB).
+The bias block and the core are the two strong paths, at 36.1 and 37.2 dB alone at tt, and they largely cancel each other. A clean supply for either one alone makes the rejection worse (34.7 dB with the core quiet, 38.4 dB with the bias block quiet, at tt), because it removes the cancellation. The diamond's own path (49.2 dB at tt, 51.8 dB at ss_cold_lowr) adds to what is left of that cancellation. At tt a clean diamond supply would raise the rejection by 7.2 dB, and at ss_cold_lowr by 3.3 dB, where the residue of the bias block and the core dominates. The selector and the level shifters do not matter: the largest, the probe-select shifter xls3, moves the total by 0.17 dB.
 
-The rejection at 1 MHz is therefore set by how closely the core's supply sensitivity is cancelled by that of the bias lines. At ss_cold_lowr that residue alone would give 44.6 dB, and the diamond costs a further 3.1 dB. At tt the residue and the diamond are equal, and a clean diamond supply would raise the rejection by 6.2 dB. A clean supply for the core alone or for the bias block alone would make the rejection worse (31.9 and 35.5 dB at tt), because it would remove the cancellation. The selector and the level shifters do not matter: the largest of them, the probe-select shifter xls3, is 78.5 dB alone and moves the total by 0.16 dB.
+The supply rejection at 1 MHz is therefore set by how closely the core's sensitivity to VDD is matched by that of the bias lines, which are referenced to VDD for that reason. The worst corner moved from 41.5 dB in an earlier run of this target (08:23 UTC, schematic core) to 42.0 dB here, after PBIAS was decoupled to VDD among other changes; the share of that decoupling was not run apart. Raising it further, toward the plan's 60 dB, needs the two paths matched across corners or the diamond's supply path cut, which is not done; the row's 40 dB holds at every locked corner and crossing.

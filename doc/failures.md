@@ -58,11 +58,11 @@ The review measured a pad offset of 9.3 mV sigma. Switching off the kit's mismat
 2. Copies and MP_X, MN_X at L = 1.5 um (80 um NMOS, 160 um PMOS), input pair 200/1 um: 3.3 mV, but the extra gate capacitance on GP and GN took the current-feedback margin to 28 deg and the follower's to 33 deg at tt, with 6.5 dB of peaking. Fold sinks at L = 3 um with the same width carried less than the pair's current and the operating point failed.
 3. Copies at 320/1 um in weak inversion: 3.3 mV with 4.7 mS of output gm, but 9.5 dB of peaking. Miller capacitors of 5.4 pF removed the peaking and slowed the step to 27 ns, against the 20 ns row.
 
-Halving the output stage's rest current instead gave 7.2 mV and less margin. The circuit keeps 160/1 um copies and 144/2 um fold sinks, with the input pair at 100/0.5 um, because a 200/1 um pair took the falling step from 13 to 24 ns. The aim of 3 mV is not met and is listed with its figure in the open items. Every row that the offset feeds (transfer, test mode, gain error, in mismatch) holds with a wide margin.
+Halving the output stage's rest current instead gave 7.2 mV and less margin. The circuit keeps 160/1 um copies and 144/2 um fold sinks, with the input pair at 100/0.5 um, because a 200/1 um pair took the falling step from 13 to 24 ns. It gives a sigma of 4.1 mV in 100 samples with the core extracted (`make mismatch`, 09:50 to 10:09 UTC). The aim of 3 mV is not met and is listed with its figure in the open items. Every row that the offset feeds (transfer, test mode, gain error, in mismatch) holds with a wide margin.
 
 ## Phase margin against bandwidth
 
-Cz sets both the current-feedback crossing at the lowest Rf (ss_cold_lowr) and the bandwidth at the highest (ss_hot). With the follower as it is, 0.1 pF of Cz moved the margin at ss_cold_lowr by about 3.4 deg and the bandwidth at ss_hot by about 11 MHz. A resistor in series with Cz adds a zero that buys margin without costing bandwidth, as long as it stays well below Rf. At 950 ohm it gave 56 deg at ss_cold_lowr, but there the loop gain above the zero levels out near Rz/Rf, close to one, and the bandwidth fell to 115 MHz. At 800 ohm the margin is about 55 deg and the bandwidth stays above 135 MHz at every corner. These figures are from `signoff sim` runs of the stability and ac benches on the schematic between 08:10 and 09:10 UTC.
+Cz sets both the current-feedback crossing at the lowest Rf (ss_cold_lowr) and the bandwidth at the highest (ss_hot). With the follower as it is, 0.1 pF of Cz moved the margin at ss_cold_lowr by about 3.4 deg and the bandwidth at ss_hot by about 11 MHz. A resistor in series with Cz adds a zero that buys margin without costing bandwidth, as long as it stays well below Rf. At 950 ohm it gave 56 deg at ss_cold_lowr, but there the loop gain above the zero levels out near Rz/Rf, close to one, and the bandwidth fell to 115 MHz. At 800 ohm the bandwidth stays above 135 MHz at every corner. These figures are from `signoff sim` runs of the stability and ac benches on the schematic between 08:10 and 09:10 UTC, at Vin 1.0 V. On the final circuit (`signoff sim signoff/alap.toml stability --schematic`, all five corners, 09:58 to 10:03 UTC, worst of the three inputs) the current-feedback margin is 56.7 deg at tt but 53.6 deg at ss_cold_lowr and 50.4 deg at ff_hot, below the aim of 55 deg, while the follower and booster loops have 61.7 deg or more. The attempts on Cz (0.7 and 0.8 pF), on Rz (300, 500, 650, 800 and 950 ohm) and on the Miller capacitors (1.5 to 2.4 pF) are recorded above; each step that raised the margin at ss_cold_lowr or ff_hot cost the bandwidth at ss_hot or ss_cold_lowr, or the falling step. The extracted core keeps 50.3 deg at ff_hot, above the 45 deg row, because the drawn wiring moved the current-feedback margin by less than 1 deg; the boosters lost about 8 deg to it (54.2 deg worst).
 
 ## Mirror of the folded cascode too small at ss_cold
 

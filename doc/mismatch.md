@@ -12,15 +12,15 @@ This runs `signoff sim signoff/alap.toml dc testmode --corner tt --samples 100 -
 
 ## Results
 
-Run on 2026-12-25 from 08:24 to 08:31 UTC at tt, on the schematic with estimated wire loads, with the default seeds of signoff. Sigma is the sample standard deviation, and the nominal column is the run without mismatch.
+Run on 2026-12-25 from 09:50 to 10:09 UTC at tt with `make mismatch`, with the conveyor core extracted from its layout and the other blocks as schematics, and with the default seeds of signoff. Sigma is the sample standard deviation, and the nominal column is the run without mismatch.
 
 | Figure | Nominal | Mean | Sigma | Least | Greatest | Samples |
 |---|---|---|---|---|---|---|
-| pad at Vin 1.0 V, dc.out_lo (V) | 1.2495 | 1.2488 | 0.00641 | 1.2342 | 1.2653 | 100 |
-| pad at Vin 1.15 V, dc.out_mid (V) | 1.5492 | 1.5485 | 0.00643 | 1.5338 | 1.565 | 100 |
-| pad at Vin 1.3 V, dc.out_hi (V) | 1.8489 | 1.8482 | 0.00645 | 1.8334 | 1.8647 | 100 |
-| transfer error, dc.transfer_error_pct (%) | 0.058836 | 0.43548 | 0.285 | 0.028282 | 1.2656 | 100 |
-| gain error, dc.gain_error_pct (%) | 0.099 | 0.098753 | 0.0204 | 0.036 | 0.13933 | 100 |
-| test-mode error, testmode.test_error_pct (%) | 0.020728 | 0.34083 | 0.222 | 0.00026305 | 1.0403 | 100 |
+| pad at Vin 1.0 V, dc.out_lo (V) | 1.2497 | 1.2494 | 0.00406 | 1.2377 | 1.2602 | 100 |
+| pad at Vin 1.15 V, dc.out_mid (V) | 1.5494 | 1.5491 | 0.00406 | 1.5375 | 1.5599 | 100 |
+| pad at Vin 1.3 V, dc.out_hi (V) | 1.8491 | 1.8488 | 0.00406 | 1.8372 | 1.8596 | 100 |
+| transfer error, dc.transfer_error_pct (%) | 0.046458 | 0.26861 | 0.188 | 0.019119 | 0.98124 | 100 |
+| gain error, dc.gain_error_pct (%) | 0.099167 | 0.09526 | 0.0203 | 0.021667 | 0.1325 | 100 |
+| test-mode error, testmode.test_error_pct (%) | 0.03542 | 0.21798 | 0.159 | 0.0015179 | 0.79015 | 100 |
 
-The pad's sigma is 6.4 mV at all three inputs, so the spread is an offset and not a gain error. The review of the first cut set a target of at most 3 mV for the pad's offset sigma, and that target is not met. Every sample meets the transfer limit of 2% (worst 1.27%), the gain-error limit of 1.5% (worst 0.14%) and the test-mode limit of 2% (worst 1.04%). A Gaussian estimate from the mean and sigma at Vin 1.0 V, where 2% is 25 mV, puts about 0.012% of parts outside the transfer limit.
+The pad's sigma is 4.1 mV at all three inputs, so the spread is an offset and not a gain error. The review of the first cut set an aim of at most 3 mV for the pad's offset sigma, and that aim is not met (it was 9.3 mV before the repairs); the attempts are in the failure notes. Every sample meets the transfer limit of 2% (worst 0.98%), the gain-error limit of 1.5% (worst 0.13%) and the test-mode limit of 2% (worst 0.79%). A Gaussian estimate at Vin 1.0 V, where 2% is 25 mV, puts the limit 6 sigma from the mean.

@@ -37,7 +37,7 @@ XMNX DNX GN VSS VSS sg13_hv_nmos w=160u l=1u ng=16 $ MN_X, same as its copy
 
 * miller compensation
 * no nulling resistor: it raises the x impedance and costs the current-feedback loop more than the zero does
-XCCN GN X cap_cmim w=40u l=40u $ 1.9 pF, follower crossing near 65 MHz, slow enough for the larger copies on GP and GN
+XCCN GN X cap_cmim w=40u l=40u $ 2.4 pF, follower crossing near 50 MHz, slow enough for the larger copies on GP and GN
 XCCP GP X cap_cmim w=40u l=40u
 
 * power-down

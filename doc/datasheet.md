@@ -58,7 +58,7 @@ The divider draws about 50 µA from VDD only in test mode.
 | Capacitor | Value | Block | Job |
 |---|---|---|---|
 | Cz (XCZ) with Rz (XRZ) | 0.8 pF MIM in series with 800 Ω of rppd | alap_core | dominant pole of the current-feedback loop; Rz's zero near 250 MHz adds phase at the crossing |
-| Miller capacitors (XCCN, XCCP) | 1.9 pF MIM each, from X to GN and to GP | alap_vfollow | compensation of the Y-to-X follower, crossing near 50 MHz at tt |
+| Miller capacitors (XCCN, XCCP) | 2.4 pF MIM each, from X to GN and to GP | alap_vfollow | compensation of the Y-to-X follower, crossing near 50 MHz at tt |
 | NBIAS decoupling (XCD1) | 2 pF MIM to VSS | alap_bias | holds NBIAS against the fold sinks' drains and the clamp release |
 | PBIAS decoupling (XCD2) | 2 pF MIM to VDD | alap_bias | as XCD1, and keeps the PMOS sources quiet against supply ripple |
 | Level-shifter hold (XMC1) | about 18 fF MOS | alap_lshift | holds the latch through a fast VDD ramp |

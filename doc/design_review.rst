@@ -31,7 +31,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - Running the controller at transistor level in wake, supply and testmode, with mismatch samples, would exceed CI's time.
      - serious
      - Only the wake bench runs alap with the controller; the other benches drive alap_ana through kit buffers. One wake run at ss_cold took 136 s (`signoff sim signoff/alap.toml wake --corner ss_cold`, 2026-12-25).
-     - the wall time printed by .ci/run, 179 s for the whole run on this 8-core machine (2026-12-25).
+     - the wall time printed by .ci/run, 966 s for the whole run with both configurations and the core extracted, on a clean clone on this 8-core machine (2026-12-25, 10:10 UTC).
    * - R5
      - Through the current-feedback loop the follower's load becomes (Rf || Rg)(1 + wc/s), which a leaf-cell bench does not see.
      - minor

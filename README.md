@@ -20,7 +20,7 @@ alap_core holds the follower, both current followers and the Z network (Cz with 
 
 ## Results
 
-Figures from the spec table of the sign-off run of 2026-12-25, 09:32 to 09:47 UTC (`signoff run signoff/alap.toml`, verdict SIGNOFF FAIL with the open items below, before the saturation row was listed as open). The conveyor core is extracted from its layout in every run, and the other blocks are schematics with estimated wire loads. `signoff run signoff/alap_core.toml` (DRC, LVS, extraction and the bandwidth row at five corners) gave SIGNOFF PASS at 09:32 UTC.
+Figures from the spec table of the sign-off run of 2026-12-25, 09:32 to 09:47 UTC (`signoff run signoff/alap.toml`, verdict SIGNOFF FAIL, because the saturation row was not yet listed as open and the planted circuit fault ended in a convergence failure instead of a caught row; the zres bench has shunted every node since, and the row is listed). The conveyor core is extracted from its layout in every run, and the other blocks are schematics with estimated wire loads. `signoff run signoff/alap_core.toml` (DRC, LVS, extraction and the bandwidth row at five corners) gave SIGNOFF PASS at 09:32 UTC.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-It installs the pinned Python packages of requirements.txt, builds the controller's netlist with Yosys and the core's layout with KLayout, runs the project's own tests with pytest and its own rule script on the layout, then runs `signoff run signoff/alap_core.toml` and `signoff run signoff/alap.toml` whole, and prints the open items of signoff/pending.
+On a clean clone on an 8-core machine `.ci/run` took 966 s (2026-12-25, 10:10 UTC), with SIGNOFF PASS for alap_core and SIGNOFF OPEN for alap. It installs the pinned Python packages of requirements.txt, builds the controller's netlist with Yosys and the core's layout with KLayout, runs the project's own tests with pytest and its own rule script on the layout, then runs `signoff run signoff/alap_core.toml` and `signoff run signoff/alap.toml` whole, and prints the open items of signoff/pending.
 
 The main job, the step and AC benches at tt with their plots (doc/step_tt.png and doc/ac_tt.png):
 

@@ -16,7 +16,7 @@ XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=40u l=0.5u ng=4 $ 1.9 uA/um, near the pcas r
 XMPC2 GP PCAS e2 VDD sg13_hv_pmos w=40u l=0.5u ng=4
 
 * class-ab control, output branch and its replica in the mirror branch
-XMA GN vabp GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ about 35 uA each at rest
+XMA GN vabp GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ about 65 uA each at rest
 XMB GP vabn GN VSS sg13_hv_nmos w=10u l=0.5u $ half of ma for the nmos mobility
 XMA1 n1 vabp p1 VDD sg13_hv_pmos w=20u l=0.5u ng=2
 XMB1 p1 vabn n1 VSS sg13_hv_nmos w=10u l=0.5u
@@ -30,7 +30,7 @@ XMRN2 vabn vabn rn1 VSS sg13_hv_nmos w=5u l=0.5u $ MB/2
 XMRNS vabn PBIAS VDD VDD sg13_hv_pmos w=12u l=1u ng=3 $ 30 uA
 
 * class-ab output, cascoded like the copies in the current followers
-XMPX DPX GP VDD VDD sg13_hv_pmos w=160u l=1u ng=16 $ MP_X, about 330 uA at rest; l=1u and 160 um so the copy ratio holds under mismatch
+XMPX DPX GP VDD VDD sg13_hv_pmos w=160u l=1u ng=16 $ MP_X, about 230 uA at rest at tt; l=1u and 160 um so the copy ratio holds under mismatch
 XMPCX X CGP DPX VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dpx tracks dpz
 XMNCX X CGN DNX VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dnx tracks dnz
 XMNX DNX GN VSS VSS sg13_hv_nmos w=160u l=1u ng=16 $ MN_X, same as its copy

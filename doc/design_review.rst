@@ -16,7 +16,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - ss_cold, VDD 3.15 V, Vin 1.3 V: the diamond's output NMOS with its body on the substrate needs a gate above what the P input follower can reach, so the pad stops between 1.6 and 1.8 V.
      - serious
      - All four diamond devices have their body tied to their source, the NMOS in isolated p-wells (modelled with the kit's isolbox diode).
-     - dc bench at ss_cold (transfer and gain_error rows); ``make oplist``, which lists every device of alap_ana at ss_cold with Vin at 1.0 and 1.3 V and counts those below saturation (the saturation row, 0 at ss_cold).
+     - dc bench at ss_cold (transfer and gain_error rows); ``make oplist``, which lists every device of alap_ana at ss_cold with Vin at 1.0 and 1.3 V and counts those with less than 100 mV between vds and vdsat (the saturation row, 0 at ss_cold in the sign-off run named in the README, and missed at four other corners, an open item).
    * - R2
      - EN falls after active operation; GP, GN, the booster outputs, Z and the diamond's output gates keep their charge, so about 0.6 mA keeps flowing.
      - serious
@@ -25,8 +25,8 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - R3
      - Phase margin budgeted at the largest Rf; at the lowest Rf (bcs, -10 C) the loop crosses near 300 MHz and the inductive X input leaves 30 to 45 deg.
      - serious
-     - The margin is set at ss_cold_lowr. The follower is now Miller compensated (see S3), and a 0.8 pF capacitor at Z sets the current-feedback crossing near 125 MHz at tt.
-     - stability bench at every corner, with its Tian probes placed inside copies of alap_ana and alap_core (cfa_phase_margin row).
+     - The margin is set at ss_cold_lowr. The follower is Miller compensated (see S3), and 0.8 pF at Z with 800 ohm in series sets the current-feedback crossing near 120 MHz at tt (see C2 and C3).
+     - stability bench at every corner, with its Tian probes at loop-break pins that alap_core brings out and alap_ana joins (cfa_phase_margin row).
    * - R4
      - Running the controller at transistor level in wake, supply and testmode, with mismatch samples, would exceed CI's time.
      - serious
@@ -40,13 +40,13 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - R6
      - The test-mode budget left out the foot switch and VREF's source resistance and understated copy mismatch.
      - minor
-     - Foot switch of 25 ohm at ss_hot; VREF from 1 ohm in every bench and at most 2 ohm in the datasheet; mismatch terms added by RSS.
+     - Foot switch of 25 ohm at ss_hot; VREF from 2 ohm in every bench, the datasheet's worst (see C11); mismatch terms added by RSS.
      - testmode bench at every corner and in 20 mismatch samples (test_mode and test_mode_mismatch rows).
    * - R7
      - Wake-up margin was 40 ns; a stopped CLK and a short EN low pulse were undefined.
      - minor
      - The clamps release three cycles after the synchroniser; EN low clears the sequence asynchronously; the datasheet states that CLK must run during wake-up.
-     - wake bench with EN at the worst clock phase (wake_up row). The controller's own bench is not built yet and is listed as open.
+     - wake bench with EN at the worst clock phase (wake_up row, and the project row wake_release). The controller's own bench is not built yet and is listed as open.
    * - R8
      - Without VDD_CORE a shifter whose inputs are both low can start in either state.
      - minor
@@ -66,7 +66,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - The follower's loop gain is (Rf || Rg)/(wL), so L of 50 nH puts its crossing near 1 GHz, beyond the X pole at ss_hot; a larger L takes margin from the current-feedback loop.
      - serious
      - Simulation confirmed it, and worse: compensated by gate capacitance alone, the follower is unstable when the current-feedback loop is opened, so neither margin can be read. Miller capacitors of 1.5 pF from X to GP and GN make the follower's crossing load-independent (about 70 MHz), and the capacitor at Z keeps the current-feedback crossing near 125 MHz. Note that the copies now also carry the Miller current, which the plan's estimate of L did not include.
-     - stability bench at every corner; in the sign-off run named in the README all three margins stay above 45 deg, the smallest being 45.7 deg for the current-feedback loop at ss_cold_lowr.
+     - stability bench at every corner; in the sign-off run named in the README, with the core extracted, the smallest margins are 50.3 deg for the current-feedback loop (ff_hot), 62.8 deg for the follower and 54.2 deg for the weakest booster. The Miller capacitors are now 2.4 pF each (see C7 and the failure notes).
    * - S4
      - After wake-up a user stops CLK; a later change of TEST then never reaches the selectors.
      - minor

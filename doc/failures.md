@@ -44,7 +44,7 @@ At ss_cold the wake bench could not find its operating point with EN low: gmin s
 
 ## One booster line for both NMOS and both PMOS cascodes
 
-The first cut drove the cascode of MN_X and the cascode of its copy from one booster, which sensed only the copy's drain. A correction at the copy then also moved MN_X's current, and the follower loop, restoring X, cancelled it at Z. Z had 0.99 times the resistance of a plain cascode. The X-side cascodes now have boosters of their own in alap_rgc_n and alap_rgc_p, regulating MN_X's and MP_X's drains to the same VRN and VRP as the copies. With the four loops the zres bench gave a ratio of 645 at tt on the extracted core (`signoff sim signoff/alap.toml zres --corner tt`, 09:05 UTC). The planted fault that joins the two NMOS lines again gave 1.09 in the same bench.
+The first cut drove the cascode of MN_X and the cascode of its copy from one booster, which sensed only the copy's drain. A correction at the copy then also moved MN_X's current, and the follower loop, restoring X, cancelled it at Z. Z had 0.99 times the resistance of a plain cascode. The X-side cascodes now have boosters of their own in alap_rgc_n and alap_rgc_p, regulating MN_X's and MP_X's drains to the same VRN and VRP as the copies. With the four loops the zres bench gives a ratio of 622 at tt and 387 at ff_hot on the final circuit with the core extracted (`signoff sim signoff/alap.toml zres` at all five corners, 09:49 UTC). The planted fault that joins the two NMOS lines again gave 1.09 at tt in a copy of the project (09:22 UTC), and the sign-off run catches it.
 
 ## Loop-break decks without an operating point
 

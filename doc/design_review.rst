@@ -46,7 +46,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - Wake-up margin was 40 ns; a stopped CLK and a short EN low pulse were undefined.
      - minor
      - The clamps release three cycles after the synchroniser; EN low clears the sequence asynchronously; the datasheet states that CLK must run during wake-up.
-     - wake bench with EN at the worst clock phase (wake_up row, and the project row wake_release). The controller's own bench is not built yet and is listed as open.
+     - wake bench with EN at the worst clock phase (wake_up row, and the project row wake_release); the controller's logic bench in Icarus, on the RTL and the gate netlist, with EN rising at several phases of the clock, EN low pulses shorter and longer than a cycle during wake-up, and CLK stopped and restarted (logic_bench row, planted fault selector_order).
    * - R8
      - Without VDD_CORE a shifter whose inputs are both low can start in either state.
      - minor
@@ -71,7 +71,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - After wake-up a user stops CLK; a later change of TEST then never reaches the selectors.
      - minor
      - The datasheet's pin table and tester procedure state that CLK must run for at least six rising edges after every change of TEST (two synchroniser stages and three selector steps need five).
-     - datasheet; the controller's own bench is not built yet and is listed as open.
+     - datasheet; the logic bench changes TEST with CLK stopped and checks that the selectors follow once it restarts (logic_bench row).
    * - C1
      - The boosters drove the X-side cascode and the copy's cascode from one line, so the follower loop undid the regulation and Z had 0.99 times a plain cascode's resistance.
      - serious

@@ -75,11 +75,11 @@ oplist: logic layout
 	signoff sim signoff/alap.toml oplist --corner ss_cold --out $(BUILD)/oplist
 	@cat $(BUILD)/oplist/spec/oplist/ss_cold/oplist.txt
 
-# step and ac at tt, with the datasheet's plots
+# step, ac, wake and model at tt, with the datasheet's curves and the layout's picture
 # the plots are drawn even when a row is missed, and the run's status is kept
 main: logic layout deps
-	signoff sim signoff/alap.toml step ac --corner tt --out $(BUILD)/main; status=$$?; \
-	$(PYTHON) doc/plots.py $(BUILD)/main doc && exit $$status
+	signoff sim signoff/alap.toml step ac wake model --corner tt -j 4 --out $(BUILD)/main; status=$$?; \
+	$(PYTHON) doc/plots.py $(BUILD)/main doc && klayout -zz -r layout/plot_layout.py && exit $$status
 
 clean:
 	rm -rf $(BUILD)

@@ -83,3 +83,15 @@ With the fold sinks at L = 2 um their drain capacitance pulled NBIAS during a fa
 ## Saturation margin
 
 Counting devices with less than 100 mV between vds and vdsat found the fold sinks under NCAS, the low-voltage PMOS cascode sinks and mirrors of the boosters under PCAS, and at ss_hot MP_X and its copy. NCAS and PCAS now sit 0.45 V from their rails (rppd units of 86 and 80 um), and VRN and VRP 0.147 VDD from theirs (divider end units of 62.5 um). Widening the fold cascodes to lower their vdsat made it worse, because their sources rose with the lower vgs, and was undone.
+
+## Model closed with plain feedback resistors
+
+The first closure of the model treated Rf and Rg as plain resistors. With the same block responses it gave 163 MHz at tt against the circuit's 178.7 MHz, a 9% error with almost no margin to the 10% row. The rsil resistors' substrate capacitance delays the current returned from OUT and loads X. The feedback network is now simulated alone, and the model carries Rf's lag and the capacitance at X.
+
+## Model parameters read at 100 MHz
+
+Reading the poles, the follower's inductance and the Z branch at 100 MHz missed the circuit's bandwidth by about 13% at some corners, because the lumped forms then match the blocks below the roll-off rather than in it. They are read at 150 MHz, inside the band where the closed loop falls. The bench's figures at all five corners are in the model's reference page. The fit stays sensitive to this frequency, and at ff_hot it leaves Ct slightly negative (−0.006 pF), so Cz holds all of Z's capacitance there.
+
+## Model fault with a feedback resistor typed wrong
+
+A dropped decimal point in one segment of Rf was tried first as the planted fault that moves a model figure. The gain rose to about 3.1, the follower's gain as the loop sees it peaked above 1 at 150 MHz, no single pole fits such a peak, and the model bench stopped with an error instead of a figure. The reader does not handle a peaking follower. The planted fault is now a diamond output device typed 30 µm wide instead of 300 µm, which the model follows, and its bandwidth row catches it.

@@ -114,3 +114,33 @@ psrr-paths:
 	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_paths --bench psrr_paths psrr --corners $(PATHS_CORNERS) \
 		> $(BUILD)/psrr_paths/table.md; table=$$?; cat $(BUILD)/psrr_paths/table.md; \
 	[ $$status -eq 0 ] && [ $$table -eq 0 ]
+
+# records of the model outside CI, written into their sections of doc/model.md
+# each keeps the simulation's status and writes its section, failed runs included, even when a run fails
+MODEL_CORNERS := tt,ss_cold,ss_hot,ss_cold_lowr,ff_hot
+
+.PHONY: model-noise model-linearity model-window
+
+# output noise spectrum at tt from the block .noise sweeps, with doc/model_noise.png
+model-noise: layout
+	started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	signoff sim sweeps/model.toml noise_spectrum --corner tt --out $(BUILD)/model_noise; status=$$?; \
+	$(PYTHON) model/records.py table noise $(BUILD)/model_noise --corners tt --started "$$started" \
+		--plot doc/model_noise.png; table=$$?; \
+	[ $$status -eq 0 ] && [ $$table -eq 0 ]
+
+# transfer over the input range at tt from the gain at five inputs, beside the dc bench
+model-linearity: layout
+	started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	signoff sim sweeps/model.toml linearity dc --corner tt -j 2 --out $(BUILD)/model_linearity; status=$$?; \
+	$(PYTHON) model/records.py table linearity $(BUILD)/model_linearity --corners tt --started "$$started"; \
+	table=$$?; \
+	[ $$status -eq 0 ] && [ $$table -eq 0 ]
+
+# bandwidth, noise and settling at every corner for planning probe windows
+model-window: layout
+	started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	signoff sim sweeps/model.toml window --corner $(MODEL_CORNERS) -j 2 --out $(BUILD)/model_window; status=$$?; \
+	$(PYTHON) model/records.py table window $(BUILD)/model_window --corners $(MODEL_CORNERS) \
+		--started "$$started"; table=$$?; \
+	[ $$status -eq 0 ] && [ $$table -eq 0 ]

@@ -220,7 +220,8 @@ def noise_totals(found, where):
     sources = {name[len("onoise_"):]: value for name, value in found.items()
                if name.startswith("onoise_") and name != "onoise_spectrum"}
     # a source's parts (thermal, flicker, idid...) are listed beside it, so only names that extend no other are kept
-    totals = {name: value for name, value in sources.items() if not any(name.startswith(other + "_") for other in sources)}
+    totals = {name: value for name, value in sources.items()
+              if not any(name[k] == "_" and name[:k] in sources for k in range(len(name)))}
     total = found["onoise_spectrum"]
     summed = math.sqrt(sum(value**2 for value in totals.values()))
     if total <= 0 or abs(summed / total - 1) > 0.01:
@@ -247,7 +248,8 @@ def read_raw(path):
         count, points = int(fields["No. Variables"]), int(fields["No. Points"])
     except (KeyError, ValueError):
         raise MeasureError(f"{path}: no number of variables or points")
-    names = re.findall(r"(?m)^\t(\d+)\t(\S+)\t", head.partition("\nVariables:\n")[2])
+    # the kit's resistor models name their noise sources with spaces ("nr1_body 1/f noise")
+    names = re.findall(r"(?m)^\t(\d+)\t([^\t\n]+)\t", head.partition("\nVariables:\n")[2])
     if [int(index) for index, _ in names] != list(range(count)):
         raise MeasureError(f"{path}: {len(names)} variables listed, expected {count}")
     tokens = body.split()

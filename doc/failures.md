@@ -95,3 +95,7 @@ Reading the poles, the follower's inductance and the Z branch at 100 MHz missed 
 ## Model fault with a feedback resistor typed wrong
 
 A dropped decimal point in one segment of Rf was tried first as the planted fault that moves a model figure. The gain rose to about 3.1, the follower's gain as the loop sees it peaked above 1 at 150 MHz, no single pole fits such a peak, and the model bench stopped with an error instead of a figure. The reader does not handle a peaking follower. The planted fault is now a diamond output device typed 30 µm wide instead of 300 µm, which the model follows, and its bandwidth row catches it.
+
+## Model noise above 20 MHz
+
+The model's output noise follows the circuit's .noise within 5% below 20 MHz, but reads up to 2.1 times high near 100 MHz at tt, so its integrated output noise from 100 kHz to 1 GHz (585 µV rms) is about 45% above the circuit's (403 µV rms). Z's noise current is read with X open for AC, and there it rises near the resonance of the follower's own loop, which the closed circuit does not show. It is not fixed. The model's integrated noise is a pessimistic planning figure, and the circuit's is listed beside it in the model's records.

@@ -11,9 +11,10 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import model as bench  # noqa: E402
 import records  # noqa: E402
-from alap_model import Noise, Parameters, closed_loop, dc_gain, output_noise  # noqa: E402
+from alap_model import Noise, closed_loop, dc_gain, output_noise  # noqa: E402
 from records import RecordError  # noqa: E402
 from settle import MeasureError  # noqa: E402
+from test_model import typical  # noqa: E402
 
 TAU = 1e-9
 
@@ -25,13 +26,6 @@ def one_pole(frequency, gain=1.0, tau=TAU, delay=0.0):
 def noise(frequency, follower=5e-9, selector=1e-9, z_current=10e-12):
     return Noise(follower_v=follower, selector_v=selector, z_current_a=z_current, source_ohm=100.0,
                  temperature_c=27.0, frequency_hz=frequency)
-
-
-def typical():
-    return Parameters(input_pole_hz=4.1e9, alpha=0.999, alpha_pole_hz=237e6, alpha_delay_s=42e-12, rx_ohm=-0.0004,
-                      lx_henry=596e-9, beta=0.9993, rt_ohm=988e6, ct_farad=0.154e-12, cz_farad=0.805e-12,
-                      rz_ohm=722.0, gamma=0.905, gamma_pole_hz=793e6, rf_ohm=1000.0, rf_lag_s=38.7e-12,
-                      rg_ohm=1000.0, cx_farad=0.156e-12)
 
 
 # step response and settling

@@ -20,7 +20,7 @@ alap_core holds the follower, both current followers and the Z network (Cz with 
 
 ## Results
 
-Figures from the spec table of the sign-off run of 2026-12-25, 09:32 to 09:47 UTC (`signoff run signoff/alap.toml`, verdict SIGNOFF FAIL, because the saturation row was not yet listed as open and the planted circuit fault ended in a convergence failure instead of a caught row; the zres bench has shunted every node since, and the row is listed). The conveyor core is extracted from its layout in every run, and the other blocks are schematics with estimated wire loads. `signoff run signoff/alap_core.toml` (DRC, LVS, extraction and the bandwidth row at five corners) gave SIGNOFF PASS at 09:32 UTC.
+Figures from the sign-off run of 2026-12-25, 12:06 to 12:24 UTC (`make check` in the working tree, `signoff run signoff/alap.toml`, verdict SIGNOFF OPEN, with the saturation row the only open item and all three planted faults caught). The conveyor core is extracted from its layout in every run, and the other blocks are schematics with estimated wire loads. `signoff run signoff/alap_core.toml` (DRC, LVS, extraction and the bandwidth row at five corners) gave SIGNOFF PASS in the same run.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -38,12 +38,15 @@ Figures from the spec table of the sign-off run of 2026-12-25, 09:32 to 09:47 UT
 | current-feedback loop phase margin | at least 45 deg | 56.4 deg | 50.3 deg (ff_hot) | extracted core |
 | follower loop phase margin | at least 45 deg | 64.7 deg | 62.8 deg (ff_hot) | extracted core |
 | booster loop phase margin, weakest of four | at least 45 deg | 54.2 deg | 54.2 deg (ss_cold_lowr) | extracted core |
-| model bandwidth against the transistors | at most 10% | not built | | |
-| controller bench, reset test, slack and routing | | not built | | |
+| model bandwidth against the transistors | at most 10% | 2.9% | 2.9% (tt) | model and extracted core |
+| controller bench, mismatches against the reference model | 0 | 0 | | RTL and gate netlist |
+| controller outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
+| controller setup and hold slack, 5% derate | at least 0 ns | 9.17 ns setup (slow), 0.123 ns hold (fast) | | routed |
+| controller router violations | 0 | 0 | | routed |
 | bandwidth, stretch | at least 200 MHz | 179 MHz | 138 MHz (missed) | extracted core |
 | input noise at 10 MHz, stretch | at most 20 nV/rtHz | 9.9 nV/rtHz | | extracted core |
 
-The project's own rows in the same run: Z resistance with the boosters 626 times that with plain cascodes at tt (389 at ff_hot, at least 100), peaking 0.58 dB worst (at most 1 dB), pad move at the clamp release 1.28 mV worst (at most 5 mV), settled and test-mode pad in the wake run within 0.21%, and VDD current after VDD_CORE is lost 0.028 uA worst. The saturation row, which counts device fingers with less than 100 mV between vds and vdsat, is missed at four corners and is an open item. The full table per corner and in mismatch is in the datasheet, and the open items are listed in signoff/pending.
+The project's own rows in the same run: Z resistance with the boosters 622 times that with plain cascodes at tt (387 at ff_hot, at least 100), peaking 0.58 dB worst (at most 1 dB), pad move at the clamp release 1.28 mV worst (at most 5 mV), settled and test-mode pad in the wake run within 0.21%, VDD current after VDD_CORE is lost 0.028 uA worst, the model's own bandwidth 134 MHz at worst (ss_hot, at least 120 MHz), and both of the flow's netlists proven equal to the controller netlist that the wake bench simulates. The saturation row, which counts device fingers with less than 100 mV between vds and vdsat, is missed at four corners and is an open item. Every row at every corner, and in mismatch, is in the datasheet, and the open items are listed in signoff/pending.
 
 ## Commands
 
@@ -53,15 +56,15 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-On a clean clone on an 8-core machine `.ci/run` took 966 s (2026-12-25, 10:10 UTC), with SIGNOFF PASS for alap_core and SIGNOFF OPEN for alap. It installs the pinned Python packages of requirements.txt, builds the controller's netlist with Yosys and the core's layout with KLayout, runs the project's own tests with pytest and its own rule script on the layout, then runs `signoff run signoff/alap_core.toml` and `signoff run signoff/alap.toml` whole, and prints the open items of signoff/pending.
+On an 8-core machine `make check` took 1105 s (2026-12-25, 12:06 UTC), with SIGNOFF PASS for alap_core and SIGNOFF OPEN for alap. `.ci/run` installs the pinned Python packages of requirements.txt, builds the controller's netlist with Yosys and the core's layout with KLayout, runs the project's own tests with pytest and its own rule script on the layout, then runs `signoff run signoff/alap_core.toml` and `signoff run signoff/alap.toml` whole, and prints the open items of signoff/pending.
 
-The main job, the step and AC benches at tt with their plots (doc/step_tt.png and doc/ac_tt.png):
+The main job, the step, AC, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/wake_tt.png, doc/model_tt.png) and the layout picture (doc/layout.png):
 
 ```
 make main
 ```
 
-Runs outside CI, each recorded in doc/crossings.md or doc/mismatch.md:
+Runs outside CI, each recorded in doc/crossings.md, doc/mismatch.md or doc/model.md:
 
 | Target | What it runs |
 |---|---|
@@ -69,15 +72,20 @@ Runs outside CI, each recorded in doc/crossings.md or doc/mismatch.md:
 | `make mismatch` | dc and testmode with 100 fixed-seed mismatch samples at tt |
 | `make psrr-paths` | supply rejection at 1 MHz block by block, at tt and ss_cold_lowr |
 | `make oplist` | operating point of every device at ss_cold with the input at 1.0 and at 1.3 V |
+| `make model-noise` | the model's output and input noise spectrum at tt, beside the circuit's .noise |
+| `make model-linearity` | the model's transfer over the input range at tt, beside the dc bench |
+| `make model-window` | the probe-window table: bandwidth, noise and settling by corner |
 | `make layout` | the core's layout into build/layout/alap_core.gds (no GDS is committed) |
+| `make logic` | the controller's Yosys netlist on the kit's standard cells, and its SPICE for the wake bench |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Yosys, KLayout, Magic, netgen and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Python 3 runs the measurement scripts and their tests with the packages pinned in requirements.txt (numpy, scipy, matplotlib, pytest), and the layout scripts use KLayout's own Python.
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog 13 or later, the OpenROAD flow scripts under FLOW_HOME with their ihp-sg13g2 platform, and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Python 3 runs the measurement scripts, the model and their tests with the packages pinned in requirements.txt (numpy, scipy, matplotlib, pytest), and the layout scripts use KLayout's own Python.
 
 ## Documents
 
-- doc/datasheet.md: functions, pins, wake-up sequence, tester procedure and characteristics.
+- doc/datasheet.md: functions, pins, wake-up sequence, controller, tester procedure, characteristics by corner and the model's agreement.
+- doc/model.md: the model's equations, its block benches and its records.
 - doc/design_review.rst: the review findings and the bench that covers each.
 - doc/failures.md: design failures, each with its cause and fix.
 - doc/crossings.md and doc/mismatch.md: the runs outside CI and their figures.

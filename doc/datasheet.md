@@ -4,7 +4,7 @@ ALAP copies one on-die node, usually a core supply rail, onto a probe pad at a g
 
 ALAP stays powered down until it is enabled. A small controller on the 1.2 V core supply sequences wake-up and test mode, and level shifters carry its outputs into the 3.3 V domain.
 
-Every figure below is marked with its source: the schematic (sch), the model (mod) or the schematic with the conveyor core drawn and extracted (ext). The model is not built yet. Unless a row names another run, figures come from the sign-off run of 2026-12-25, 09:32 to 09:47 UTC (`signoff run signoff/alap.toml`, which simulates alap_core from its extracted layout and the other blocks from their schematics).
+Every figure below is marked with its source: the schematic (sch), the model (mod) or the schematic with the conveyor core drawn and extracted (ext). Unless a row names another run, figures come from the sign-off run of 2026-12-25, 12:06 to 12:24 UTC (`signoff run signoff/alap.toml` under `make check`, which simulates alap_core from its extracted layout and the other blocks from their schematics).
 
 ## Functions
 
@@ -41,7 +41,46 @@ VDD and VDD_CORE may come up in either order. With VDD_CORE absent every level s
 
 EN high enables the bias and the wake clamps at once, through a combinational path of the controller and the level shifters, and connects PROBE to the follower. EN then passes a two-stage synchroniser. The clamps, which pre-charge every bias line from low-impedance replicas, are released on the third rising edge after that, which is the fifth edge after EN. READY rises ten edges later. The pad is within 15 mV of its final value 250 ns after EN rises, with EN arriving at the worst clock phase.
 
+| Event | Rising edge of CLK after EN | Time after EN at 50 MHz |
+|---|---|---|
+| bias_en, wake and sel_probe high | none, at once | |
+| EN taken by the synchroniser | second | 20 to 40 ns |
+| wake low, clamps released | fifth | 80 to 100 ns, and about 2 ns through the level shifter |
+| READY high | fifteenth | 280 to 300 ns |
+
 EN low clears the sequence asynchronously, so a low pulse of any length restarts it. With CLK stopped the clamps stay on and READY stays low.
+
+![Wake-up and test-mode entry at tt](wake_tt.png)
+
+In the wake run at tt (the sign-off run above) EN rises just after a clock edge, the worst phase, with PROBE at 1.3 V. The clamps release 101.6 ns after EN, the pad moves by 0.69 mV at the release, and it stays within 15 mV of its final value from 72 ns after EN on. TEST rises at 620 ns, and the pad moves to the tap's value through the break-before-make sequence, with one cycle in which neither input drives Y. The curve comes from the same bench in `make main` (2026-12-25, 11:41 to 11:46 UTC), which gave the same figures.
+
+## Controller
+
+alap_ctrl runs on the 1.2 V supply and drives the analog blocks through the level shifters. Every output is low in reset and while EN is low.
+
+| Output | Function |
+|---|---|
+| bias_en | EN and RST_N combined, with no clock; enables the bias block |
+| wake | high with EN, low on the fifth rising edge; holds the wake clamps |
+| sel_probe | high with EN; connects PROBE to the follower, low in test mode |
+| div_en | high in test mode; enables the divider, first on entering and last on leaving |
+| sel_tap | high in test mode once sel_probe is low; connects the 0.35·VDD tap |
+| READY | high on the fifteenth rising edge |
+
+TEST passes its own two-stage synchroniser. The selectors then step one clock apart, div_en, sel_probe and sel_tap on entering and the reverse on leaving, so PROBE and the tap never drive Y together.
+
+The RTL (logic/alap_ctrl.sv) is synthesised by Yosys onto the kit's standard cells (`make logic`), and the wake bench simulates that netlist on the cells' SPICE. A self-checking bench in Icarus holds the RTL and the same gate netlist against a reference model of the sequence above, with EN rising at several phases of the clock, EN low pulses shorter and longer than a cycle during wake-up, TEST changing with EN high and low and during a selector sequence, RST_N asserted in a sequence, CLK stopped and restarted, and a fixed-seed random order. The kit's stock OpenROAD flow places and routes the RTL with its slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries and a 5% derate.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| Mismatches against the reference model | 0 | 0 in 21 272 checks on each | RTL and gate netlist, Icarus |
+| Output bits still unknown after reset | 0 | 0 of 480 on each | RTL and gate netlist, Icarus |
+| Worst setup slack | at least 0 ns | 9.17 ns (slow) | routed |
+| Worst hold slack | at least 0 ns | 0.123 ns (fast) | routed |
+| Router violations | 0 | 0 | routed |
+| Flow netlists not proven equal to the simulated one | 0 | 0 of 2 | Yosys, from reset |
+
+The flow synthesises the RTL again with its own script, so its netlist is not the one that the wake bench simulates. The netlist of `make logic` has 36 cells and the flow's synthesis 35, with the same 13 flip-flops and a different choice of gates, because the flow runs abc with its own timing script. The routed netlist has 49 cells, adding a clock tree of three buffers with one inverter as a clock load, port buffers, and a buffer on the clear net, whose fanout exceeds the kit's limit of 8. The flow bench proves both of the flow's netlists, synthesised and routed, equal to the simulated one from the reset state (Yosys sat with temporal induction, the asynchronous clear taken as synchronous).
 
 ## Test mode and tester procedure
 
@@ -93,9 +132,73 @@ Conditions: load 2 pF ∥ 1 kΩ to 1.5 V, PROBE driven through 100 Ω, VREF 0.75
 | Z resistance with the boosters against plain cascodes | | 622 | 387 (ff_hot) | ext |
 | Input noise at 10 MHz | | 9.9 nV/√Hz | | ext |
 
-Every phase margin is the worst of Vin 1.0, 1.15 and 1.3 V, and every stability run first checks that a 5 mV input step rings down. The Z-resistance figures come from a rerun of the zres bench after its shunt option was added (`signoff sim signoff/alap.toml zres`, all five corners, 09:49 UTC). Z itself is 981 MΩ at tt with the boosters and 1.58 MΩ with every cascode gate held.
+Every phase margin is the worst of Vin 1.0, 1.15 and 1.3 V, and every stability run first checks that a 5 mV input step rings down. Z itself is 981 MΩ at tt with the boosters and 1.58 MΩ with every cascode gate held (`signoff sim signoff/alap.toml zres`, all five corners, 2026-12-25, 09:49 UTC, on the same circuit).
 
 Every device carries current in saturation, but not every one has 100 mV to spare. Below GN the fold cascodes and their sinks share about 0.19 V at ff_hot, and the device fingers with less than 100 mV of margin number 8 at tt and 80 at ff_hot. That figure is an open item.
+
+### By corner
+
+Every figure of the locked rows and of the project's own rows at each corner, from the same run. The analog rows are simulated with the conveyor core extracted (ext), model_bandwidth and model_bandwidth_planning come from the model (mod), and the controller's rows (logic_* and controller_netlist) from Icarus and the stock flow, which run once and are listed under tt. The row names are those of the sign-off configuration, and the mismatch rows give the spread of their 20 fixed-seed samples at tt.
+
+<!-- corner table begins -->
+
+Generated by doc/corner_table.py from the sign-off run of 2026-12-25, 12:06 to 12:24 UTC.
+
+| Row | Limit | tt | ss_cold | ss_hot | ss_cold_lowr | ff_hot |
+|---|---|---|---|---|---|---|
+| bandwidth | at least 120 MHz | 179 | 174 | 138 | 178 | 151 |
+| gain_error | at most 1.5 % | 0.0992 | 0.0987 | 0.0657 | 0.13 | 0.0883 |
+| supply_rejection | at least 40 dB | 44.2 | 44.7 | 46.2 | 42 | 42.3 |
+| wake_up | at most 15 mV | 0.0022 | 0.0008 | 0.0024 | 0.0022 | 0.0012 |
+| active_current | at most 4.5 mA | 3.26 |  |  |  |  |
+| powerdown_current | at most 2 uA | 0.000973 | 0.000504 | 0.00537 | 0.000511 | 0.0278 |
+| test_mode | at most 2 % | 0.0354 | 0.0237 | 0.203 | 0.00631 | 0.173 |
+| transfer | at most 2 % | 0.0465 | 0.0531 | 0.137 | 0.0725 | 0.139 |
+| step_settling | at most 20 ns | 11.4 |  |  |  |  |
+| cfa_phase_margin | at least 45 deg | 56.4 | 62.1 | 57.6 | 53.8 | 50.3 |
+| follower_phase_margin | at least 45 deg | 64.7 | 66.5 | 63.7 | 64.3 | 62.8 |
+| rgc_phase_margin | at least 45 deg | 54.2 | 54.5 | 54.7 | 54.2 | 54.3 |
+| model_bandwidth | at most 10 % | 2.9 | 2.32 | 2.47 | 1.19 | 2.68 |
+| bandwidth_stretch | at least 200 MHz (stretch) | 179 | 174 | 138 | 178 | 151 |
+| input_noise_stretch | at most 20 nV/rtHz (stretch) | 9.95 |  |  |  |  |
+| logic_bench | at most 0 | 0 |  |  |  |  |
+| logic_reset | at most 0 | 0 |  |  |  |  |
+| logic_setup_slack | at least 0 ns | 9.17 |  |  |  |  |
+| logic_hold_slack | at least 0 ns | 0.123 |  |  |  |  |
+| logic_route_violations | at most 0 | 0 |  |  |  |  |
+| wake_settled | at most 2 % | 0.0464 | 0.0531 | 0.0711 | 0.0725 | 0.0651 |
+| wake_tap | at most 2 % | 0.0354 | 0.0236 | 0.203 | 0.00631 | 0.173 |
+| core_loss_current | at most 2 uA | 0.00114 | 0.0011 | 0.00519 | 0.00109 | 0.0277 |
+| saturation | at most 0 | 8 | 0 | 72 | 60 | 80 |
+| wake_release | at most 5 mV | 0.694 | 0.747 | 0.811 | 0.892 | 1.28 |
+| peaking | at most 1 dB | 0.153 | 0 | 0.576 | 0 | 0.52 |
+| zres_ratio | at least 100 | 622 | 730 | 453 | 613 | 387 |
+| controller_netlist | at most 0 | 0 |  |  |  |  |
+| model_bandwidth_planning | at least 120 MHz | 174 | 170 | 134 | 180 | 155 |
+
+| Row | Limit | Samples | Mean | Sigma | Worst |
+|---|---|---|---|---|---|
+| gain_error_mismatch | at most 1.5 % | 20 | 0.0935 | 0.0123 | 0.121 |
+| test_mode_mismatch | at most 2 % | 20 | 0.248 | 0.163 | 0.573 |
+| transfer_mismatch | at most 2 % | 20 | 0.324 | 0.193 | 0.656 |
+
+<!-- corner table ends -->
+
+## Model
+
+The model computes the closed-loop response from lumped parameters of the blocks: the follower's gain with its pole and delay, the resistance and inductance at X, the current followers' gain, the resistance and capacitance of Z with the Cz and Rz branch, the diamond's gain and pole into its load, and Rf and Rg with their substrate capacitance. The model bench reads every parameter from block benches at the corner, with the core extracted, and runs the full circuit's AC beside it. Its equations, the frequency at which each parameter is read and its records (noise spectrum, linearity and a probe-window table) are in the model's reference page.
+
+| Corner | Model bandwidth (mod) | Circuit bandwidth (ext) | Difference | Gain error (mod) | Input noise at 10 MHz (mod) |
+|---|---|---|---|---|---|
+| tt | 173.6 MHz | 178.7 MHz | 2.9% | 0.099% | 10.1 nV/√Hz |
+| ss_cold | 170.4 MHz | 174.4 MHz | 2.3% | 0.099% | 9.5 nV/√Hz |
+| ss_hot | 134.1 MHz | 137.5 MHz | 2.5% | 0.066% | 13.6 nV/√Hz |
+| ss_cold_lowr | 179.7 MHz | 177.5 MHz | 1.2% | 0.130% | 8.6 nV/√Hz |
+| ff_hot | 155.1 MHz | 151.0 MHz | 2.7% | 0.088% | 12.1 nV/√Hz |
+
+The specification's limit on the difference is 10% at every corner. The model's settling times are shorter than the circuit's (6.8 ns against 11.4 ns to 1% at tt), because it has no slew limit, and above 20 MHz its noise reads high. Both are stated in the model's records.
+
+![Model against transistors at tt](model_tt.png)
 
 ## Mismatch
 
@@ -110,13 +213,9 @@ A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-25, 09:
 | Gain error | 0.095% | 0.020% | 0.13% | ext |
 | Test-mode error | 0.22% | 0.16% | 0.79% | ext |
 
-## Wake-up timing
-
-In the wake run at tt (the sign-off run above) the clamps release 101.6 ns after EN, the pad moves by 0.69 mV at the release, and it stays within 15 mV of its final value from 72 ns after EN on.
-
 ## Layout
 
-The conveyor core (alap_vfollow, both current followers, Cz and Rz) is drawn as one flat cell of 111 × 182 µm (20 290 µm²) by layout/alap_core.py with the kit's PCells. MP_X with its copy, MN_X with its copy, both cascode pairs and the input pair are interleaved ABBA with a dummy at each end. It passes the kit's DRC deck and LVS, and the kit's rules LU.b and the wide-line spacing are also measured by layout/rules.py (no violation). `signoff run signoff/alap_core.toml` (09:32 UTC) gave a bandwidth of 179 MHz at tt and 138 MHz at ss_hot with the core extracted.
+The conveyor core (alap_vfollow, both current followers, Cz and Rz) is drawn as one flat cell of 111 × 182 µm (20 290 µm²) by layout/alap_core.py with the kit's PCells. MP_X with its copy, MN_X with its copy, both cascode pairs and the input pair are interleaved ABBA with a dummy at each end. It passes the kit's DRC deck and LVS, and the kit's rules LU.b and the wide-line spacing are also measured by layout/rules.py (no violation). `signoff run signoff/alap_core.toml` in the same `make check` (2026-12-25, 12:06 UTC) gave SIGNOFF PASS, with a bandwidth of 179 MHz at tt and 138 MHz at ss_hot with the core extracted.
 
 ![alap_core layout](layout.png)
 
@@ -126,4 +225,4 @@ The conveyor core (alap_vfollow, both current followers, Cz and Rz) is drawn as 
 
 ![Closed-loop response at tt](ac_tt.png)
 
-Both plots come from `make main` (tt, core extracted), as written by doc/plots.py. The step runs up from 1.0 to 1.3 V and back down.
+These plots, the wake-up curve and the model's come from `make main` (2026-12-25, 11:41 to 11:46 UTC, tt, core extracted), as written by doc/plots.py, and the layout picture from the same target. The step runs up from 1.0 to 1.3 V and back down.

@@ -70,19 +70,31 @@ def figure(logged, name, where):
     return values[0]
 
 
-def rows(config):
-    """{bench.figure: [spec rows]} of a configuration and the files it includes."""
-    found, pending = {}, [ROOT / config]
-    while pending:
-        path = pending.pop()
-        with open(path, "rb") as handle:
+class ConfigError(Exception):
+    pass
+
+
+def spec_rows(config):
+    """[spec row] of a configuration, the rows of the files it includes first."""
+    path = Path(config)
+    try:
+        with open(path if path.is_absolute() else ROOT / path, "rb") as handle:
             data = tomllib.load(handle)
-        if "include" in data:
-            included = data["include"] if isinstance(data["include"], list) else [data["include"]]
-            pending += [ROOT / name for name in included]
-        for row in data.get("spec", []):
-            if not row.get("stretch") and not row.get("samples"):
-                found.setdefault(row["figure"], []).append(row)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ConfigError(f"{path}: {error}")
+    included = data.get("include", [])
+    found = []
+    for name in [included] if isinstance(included, str) else included:
+        found += spec_rows(name)
+    return found + data.get("spec", [])
+
+
+def rows(config):
+    """{bench.figure: [spec rows]} of a configuration and the files it includes, without stretch or mismatch rows."""
+    found = {}
+    for row in spec_rows(config):
+        if not row.get("stretch") and not row.get("samples"):
+            found.setdefault(row["figure"], []).append(row)
     return found
 
 
@@ -181,7 +193,7 @@ def main(argv=None):
             lines, notes = [], []
             for bench in args.bench:
                 lines += [*bench_table(args.out, bench, corners), ""]
-    except (RunError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (RunError, ConfigError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"run_table.py: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

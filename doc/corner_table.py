@@ -5,10 +5,11 @@ import math
 import re
 import statistics
 import sys
-import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from run_table import ConfigError, spec_rows  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ss_cold_lowr", "ff_hot")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
@@ -18,21 +19,6 @@ END = "<!-- corner table ends -->"
 
 class TableError(Exception):
     pass
-
-
-def spec_rows(config):
-    """[spec row] of a configuration, the rows of the files it includes first."""
-    path = Path(config)
-    try:
-        with open(path if path.is_absolute() else ROOT / path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: {error}")
-    included = data.get("include", [])
-    found = []
-    for name in [included] if isinstance(included, str) else included:
-        found += spec_rows(name)
-    return found + data.get("spec", [])
 
 
 def read_values(path):
@@ -141,7 +127,7 @@ def main(argv=None):
             print(f"updated {path}")
         else:
             print(text)
-    except TableError as error:
+    except (TableError, ConfigError) as error:
         print(f"corner_table.py: {error}", file=sys.stderr)
         return 1
     return 0

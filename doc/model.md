@@ -47,7 +47,7 @@ The noise figures come from .noise at 10 MHz with X open for AC. The follower's 
 
 ## Results
 
-The table lists the figures that `signoff sim signoff/alap.toml model --corner NAME` printed for each of the five corners, one corner a run, with the conveyor core extracted and the other blocks as schematics.
+The table lists the figures that the model bench printed at the five corners in the sign-off run of 2026-12-25, 12:06 to 12:24 UTC (`make check`), with the conveyor core extracted and the other blocks as schematics. Earlier runs of the same bench one corner at a time gave the same figures.
 
 | Corner | Model bandwidth | Circuit bandwidth | Bandwidth error | Model gain error | Model input noise at 10 MHz |
 |---|---|---|---|---|---|

@@ -20,9 +20,4 @@ XR14 g5 g6 VSS rsil w=4u l=70.5u
 XR15 g6 g7 VSS rsil w=4u l=70.5u
 XR16 g7 VREF VSS rsil w=4u l=70.5u
 
-* wire loads
-XCW1 OUT VSS cparasitic c=15f
-XCW2 X VSS cparasitic c=10f
-XCW3 VREF VSS cparasitic c=10f
-
 .ends alap_fbnet

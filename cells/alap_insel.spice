@@ -36,9 +36,4 @@ XM5 foot DIV_EN VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 $ 25 ohm at ss_hot
 * power-down hold
 XM6 Y BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.45u $ minimum, every selector is off while it conducts
 
-* wire loads
-XCW1 Y VSS cparasitic c=10f
-XCW2 PROBE VSS cparasitic c=10f
-XCW3 tap VSS cparasitic c=5f
-
 .ends alap_insel

@@ -9,7 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "rules.py"
-PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
+# the interpreter of the tests and of the rules target, which has the pinned packages
+PYTHON = sys.executable
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 
 import rule_layouts  # noqa: E402
@@ -170,3 +171,186 @@ def test_truncated_gds(layouts, tmp_path):
     path = tmp_path / "truncated.gds"
     path.write_bytes(whole[: len(whole) // 2])
     assert_error(run(path))
+
+
+# chain wiring, against the kit's typical sheet and cut resistances: Metal1 0.110, Metal2 0.088,
+# TopMetal2 0.011 ohm per square, Via1 to Via4 9 ohm, TopVia1 2.2 ohm and TopVia2 1.1 ohm a cut
+KIT_ITF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf"
+FEEDBACK = ("--only", "chains", "--chain", "rf", "OUT", "X", "--chain", "rg", "X", "VREF")
+CHAIN_FIGURE = re.compile(r"^(\w+) = (\d+(?:\.\d+)?)$")
+LEAD_SQUARES = 10.0 / 0.19
+
+
+def chain(path, *args, itf=KIT_ITF):
+    return run(path, *args, "--itf", itf)
+
+
+def chain_figures(result):
+    assert result.returncode == 0, result.stderr
+    parsed = [CHAIN_FIGURE.match(line) for line in result.stdout.splitlines()]
+    assert parsed and all(parsed), result.stdout
+    return {match.group(1): float(match.group(2)) for match in parsed}
+
+
+@pytest.mark.parametrize("metal, sheet", [("metal1", 0.110), ("metal2", 0.088), ("topmetal2", 0.011)])
+def test_chain_strip(layouts, metal, sheet):
+    found = chain_figures(chain(layouts[f"chain_strip_{metal}"], "--only", "chains", "--chain", "s", "A", "B"))
+    assert found == {"s_wiring_ohm": pytest.approx(98 * sheet, abs=0.002), "s_units": 0}
+
+
+@pytest.mark.parametrize(
+    "case, ohm, tolerance",
+    [("chain_stack_single", 18.0, 0.002), ("chain_stack_double", 13.5, 0.02), ("chain_stack_top", 3.3, 0.005)],
+)
+def test_chain_cuts(layouts, case, ohm, tolerance):
+    found = chain_figures(chain(layouts[case], "--only", "chains", "--chain", "s", "A", "B"))
+    assert found["s_wiring_ohm"] == pytest.approx(ohm, abs=tolerance)
+
+
+def test_chain_pair_known(layouts):
+    # four single cuts, and 115.8 squares of straight Metal2 between cut and pin edges plus their spreading
+    found = chain_figures(chain(layouts["chain_equal"], *FEEDBACK))
+    for name in ("rf", "rg"):
+        assert 36 + 0.088 * 115.8 < found[f"{name}_wiring_ohm"] < 36 + 0.088 * 118.0
+        assert found[f"{name}_units"] == 2
+    assert found["wiring_difference_ohm"] == pytest.approx(0, abs=0.001)
+
+
+def test_chain_body_drawn_in_gatpoly(layouts):
+    assert chain_figures(chain(layouts["chain_equal_poly_body"], *FEEDBACK)) == chain_figures(
+        chain(layouts["chain_equal"], *FEEDBACK))
+
+
+@pytest.mark.parametrize("case, longer", [("chain_rf_longer", "rf"), ("chain_rg_longer", "rg")])
+def test_chain_unequal(layouts, case, longer):
+    shorter = "rg" if longer == "rf" else "rf"
+    equal = chain_figures(chain(layouts["chain_equal"], *FEEDBACK))
+    found = chain_figures(chain(layouts[case], *FEEDBACK))
+    difference = found[f"{longer}_wiring_ohm"] - found[f"{shorter}_wiring_ohm"]
+    assert difference == pytest.approx(0.088 * LEAD_SQUARES, abs=0.005)
+    assert found[f"{shorter}_wiring_ohm"] == pytest.approx(equal[f"{shorter}_wiring_ohm"], abs=0.001)
+    assert found["wiring_difference_ohm"] == pytest.approx(0.088 * LEAD_SQUARES, abs=0.005)
+
+
+def test_chain_order_on_the_command_line(layouts):
+    forward = chain_figures(chain(layouts["chain_rf_longer"], *FEEDBACK))
+    backward = chain_figures(chain(layouts["chain_rf_longer"], "--only", "chains", "--chain", "rg", "X", "VREF",
+                                   "--chain", "rf", "OUT", "X"))
+    assert backward == forward
+
+
+def test_chain_double_cuts(layouts):
+    single = chain_figures(chain(layouts["chain_equal"], *FEEDBACK))
+    double = chain_figures(chain(layouts["chain_rf_double"], *FEEDBACK))
+    assert single["rf_wiring_ohm"] - double["rf_wiring_ohm"] == pytest.approx(9.0, abs=0.05)
+    assert double["wiring_difference_ohm"] == pytest.approx(9.0, abs=0.05)
+    both = chain_figures(chain(layouts["chain_both_double"], *FEEDBACK))
+    assert both["wiring_difference_ohm"] == pytest.approx(0, abs=0.001)
+
+
+def test_chain_missing_cut(layouts):
+    both = chain_figures(chain(layouts["chain_both_double"], *FEEDBACK))
+    missing = chain_figures(chain(layouts["chain_rf_double_one_missing"], *FEEDBACK))
+    assert missing["rf_wiring_ohm"] - both["rf_wiring_ohm"] == pytest.approx(4.5, abs=0.05)
+    assert missing["rg_wiring_ohm"] == pytest.approx(both["rg_wiring_ohm"], abs=0.001)
+    assert missing["wiring_difference_ohm"] == pytest.approx(4.5, abs=0.05)
+
+
+def test_chain_open(layouts):
+    assert_error(chain(layouts["chain_rf_open"], *FEEDBACK))
+
+
+def test_chain_parallel_path(layouts):
+    found = chain_figures(chain(layouts["chain_shorted"], *FEEDBACK))
+    assert found["rf_units"] == 0 and found["rg_units"] == 0
+
+
+def test_chain_dead_end(layouts):
+    dummy = chain_figures(chain(layouts["chain_dummy"], *FEEDBACK))
+    assert dummy == chain_figures(chain(layouts["chain_equal"], *FEEDBACK))
+
+
+def test_chain_with_the_rules(layouts):
+    found = chain_figures(chain(layouts["chain_equal"], "--chain", "rf", "OUT", "X"))
+    assert set(found) == {"lu_b_violations", "wide_space_violations", "rf_wiring_ohm", "rf_units"}
+
+
+# chain input
+@pytest.mark.parametrize(
+    "case, args",
+    [
+        ("chain_x_twice", FEEDBACK),
+        ("chain_equal", ("--only", "chains", "--chain", "rf", "OUT", "NOPE")),
+        ("chain_label_off_metal", ("--only", "chains", "--chain", "rf", "OUT", "Y")),
+        ("chain_equal", ("--only", "chains", "--chain", "rf", "OUT", "OUT")),
+        ("chain_equal", ("--only", "chains", "--chain", "rf", "OUT", "X", "--chain", "rf", "X", "VREF")),
+        ("chain_equal", ("--only", "chains")),
+        ("chain_equal", ("--only", "rules", "--chain", "rf", "OUT", "X")),
+    ],
+)
+def test_chain_bad_request(layouts, case, args):
+    assert_error(chain(layouts[case], *args))
+
+
+def itf_copy(tmp_path, pattern, replacement):
+    text = KIT_ITF.read_text()
+    changed = re.sub(pattern, replacement, text, flags=re.MULTILINE)
+    assert changed != text
+    path = tmp_path / "changed.itf"
+    path.write_text(changed)
+    return path
+
+
+def test_chain_sheet_from_the_file(layouts, tmp_path):
+    doubled = itf_copy(tmp_path, r"RPSQ=([\d.]+)", lambda match: f"RPSQ={2 * float(match.group(1))}")
+    strip = layouts["chain_strip_metal2"]
+    found = chain_figures(chain(strip, "--only", "chains", "--chain", "s", "A", "B", itf=doubled))
+    assert found["s_wiring_ohm"] == pytest.approx(2 * 98 * 0.088, abs=0.004)
+
+
+def test_chain_default_file(layouts):
+    environment = {**os.environ, "PDK_ROOT": str(KIT_ITF.parents[4])}
+    command = [PYTHON, str(SCRIPT), str(layouts["chain_strip_metal2"]), "--only", "chains", "--chain", "s", "A", "B"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=60, env=environment)
+    assert chain_figures(result)["s_wiring_ohm"] == pytest.approx(98 * 0.088, abs=0.002)
+    del environment["PDK_ROOT"]
+    assert_error(subprocess.run(command, capture_output=True, text=True, timeout=60, env=environment))
+
+
+@pytest.mark.parametrize(
+    "pattern, replacement",
+    [
+        (r"(CONDUCTOR Metal2 .*)RPSQ=[\d.]+", r"\1RPSQ=abc"),
+        (r"(CONDUCTOR Metal2 .*)RPSQ=[\d.]+", r"\1RPSQ=-0.088"),
+        (r"^CONDUCTOR Metal4 .*$", ""),
+        (r"^VIA Via2 .*$", ""),
+        (r"(VIA Via1 .*)FROM=Metal1", r"\1FROM=Metal3"),
+        (r"(VIA TopVia1 .*)RPV=[\d.]+", r"\1"),
+    ],
+)
+def test_chain_garbled_file(layouts, tmp_path, pattern, replacement):
+    garbled = itf_copy(tmp_path, pattern, replacement)
+    assert_error(chain(layouts["chain_equal"], *FEEDBACK, itf=garbled))
+
+
+def test_chain_missing_file(layouts, tmp_path):
+    assert_error(chain(layouts["chain_equal"], *FEEDBACK, itf=tmp_path / "absent.itf"))
+
+
+# the drawing against the netlist that is simulated
+def test_chain_netlist_agrees(layouts):
+    found = chain_figures(chain(layouts["chain_equal"], *FEEDBACK, "--netlist", layouts["chain_netlist_equal"]))
+    assert found["rf_units"] == 2 and found["rg_units"] == 2
+
+
+@pytest.mark.parametrize(
+    "netlist",
+    ["chain_netlist_rf_three", "chain_netlist_other_cell", "chain_netlist_short_line", "chain_netlist_no_ends"],
+)
+def test_chain_netlist_disagrees(layouts, netlist):
+    assert_error(chain(layouts["chain_equal"], *FEEDBACK, "--netlist", layouts[netlist]))
+
+
+def test_chain_netlist_missing(layouts, tmp_path):
+    assert_error(chain(layouts["chain_equal"], *FEEDBACK, "--netlist", tmp_path / "absent.spice"))
+    assert_error(chain(layouts["chain_equal"], "--netlist", layouts["chain_netlist_equal"]))

@@ -8,7 +8,7 @@ LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE   := $(STDCELL)/spice/sg13g2_stdcell.spice
 CTRL_PINS   := CLK RST_N EN TEST BIAS_EN WAKE SEL_PROBE SEL_TAP DIV_EN READY
 
-.PHONY: all deps logic layout rules test check oplist main clean
+.PHONY: all deps logic layout pictures rules test check oplist main clean
 all: logic layout
 
 # logic
@@ -44,30 +44,97 @@ $(LOGIC_BUILD)/alap_ctrl.spice: $(LOGIC_BUILD)/alap_ctrl.json logic/netlist_spic
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# layout of the conveyor core
+# layouts of the drawn blocks, each from its cells through the row module
 LAYOUT_BUILD := $(BUILD)/layout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
+CORE_CELLS   := cells/alap_core.spice cells/alap_vfollow.spice cells/alap_rgc_n.spice cells/alap_rgc_p.spice
 
-layout: $(LAYOUT_BUILD)/alap_core.gds
+layout: $(LAYOUT_BUILD)/alap_core.gds $(LAYOUT_BUILD)/alap_diamond.gds $(LAYOUT_BUILD)/alap_diamond.extracted.spice \
+	$(LAYOUT_BUILD)/alap_fbnet.gds $(LAYOUT_BUILD)/alap_insel.gds
 
-$(LAYOUT_BUILD)/alap_core.gds: layout/alap_core.py
+$(LAYOUT_BUILD)/alap_core.gds: layout/alap_core.py layout/rows.py $(CORE_CELLS)
 	@mkdir -p $(LAYOUT_BUILD)
 	klayout -zz -r layout/alap_core.py
 
-# the two kit rules that the project measures itself
-rules: layout
-	$(PYTHON) layout/rules.py $(LAYOUT_BUILD)/alap_core.gds --cell alap_core
+$(LAYOUT_BUILD)/alap_diamond.gds: layout/alap_diamond.py layout/rows.py cells/alap_diamond.spice
+	@mkdir -p $(LAYOUT_BUILD)
+	klayout -zz -r layout/alap_diamond.py
+
+$(LAYOUT_BUILD)/alap_fbnet.gds: layout/alap_fbnet.py layout/rows.py cells/alap_fbnet.spice
+	@mkdir -p $(LAYOUT_BUILD)
+	klayout -zz -r layout/alap_fbnet.py
+
+$(LAYOUT_BUILD)/alap_insel.gds: layout/alap_insel.py layout/rows.py cells/alap_insel.spice
+	@mkdir -p $(LAYOUT_BUILD)
+	klayout -zz -r layout/alap_insel.py
+
+# magic can't extract an isolated well, so the diamond is matched against its schematic without
+# the isolbox devices, and each drawn well is added back to magic's netlist at its drawn size
+$(LAYOUT_BUILD)/alap_diamond.extracted.spice: $(LAYOUT_BUILD)/alap_diamond.gds layout/isolbox.py layout/rows.py \
+		cells/alap_diamond.spice
+	$(PYTHON) layout/isolbox.py strip cells/alap_diamond.spice --cell alap_diamond --layout $< \
+		-o $(LAYOUT_BUILD)/alap_diamond.magic.spice --config $(LAYOUT_BUILD)/alap_diamond.magic.toml
+	signoff extract $(LAYOUT_BUILD)/alap_diamond.magic.toml alap_diamond
+	$(PYTHON) layout/isolbox.py add $< $(BUILD)/extracted/alap_diamond.spice --cell alap_diamond \
+		--schematic cells/alap_diamond.spice -o $@
+
+# the kit's own LVS deck on the diamond, which must log a match
+# the deck joins an isolbox's NWell terminal to no drawn shape, so its netlist gives each one a net
+# of its own, and isolbox.py check traces the ring's tap and its overlap with the nBuLay instead
+WELLS_BUILD := $(BUILD)/lvs_wells
+KIT_LVS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+
+.PHONY: lvs-wells
+lvs-wells: $(LAYOUT_BUILD)/alap_diamond.gds
+	rm -rf $(WELLS_BUILD) && mkdir -p $(WELLS_BUILD)
+	$(PYTHON) layout/isolbox.py check $< --cell alap_diamond --schematic cells/alap_diamond.spice
+	$(PYTHON) layout/isolbox.py netlist cells/alap_diamond.spice --cell alap_diamond -o $(WELLS_BUILD)/alap_diamond.cdl
+	$(PYTHON) $(KIT_LVS) --layout=$< --netlist=$(WELLS_BUILD)/alap_diamond.cdl --topcell=alap_diamond \
+		--run_mode=deep --run_dir=$(WELLS_BUILD) > $(WELLS_BUILD)/run_lvs.txt 2>&1 \
+		|| { tail -n 20 $(WELLS_BUILD)/run_lvs.txt; exit 1; }
+	$(PYTHON) layout/isolbox.py verdict $(WELLS_BUILD)/alap_diamond.log
+
+# small pictures of the drawn blocks for the documents, plotted at full size, then halved in 32 colours
+SHRINK = from PIL import Image; import sys; image = Image.open(sys.argv[1]).convert("RGB"); \
+	image.resize((image.width // 2, image.height // 2), Image.BOX).quantize(colors=32).save(sys.argv[2], optimize=True)
+
+pictures: $(LAYOUT_BUILD)/alap_core.gds $(LAYOUT_BUILD)/alap_diamond.gds
+	@mkdir -p $(BUILD)/pictures
+	for block in core diamond; do \
+		GDS=$(LAYOUT_BUILD)/alap_$$block.gds PNG=$(BUILD)/pictures/layout_$$block.png klayout -zz -r layout/plot_layout.py \
+		&& $(PYTHON) -c '$(SHRINK)' $(BUILD)/pictures/layout_$$block.png doc/layout_$$block.png || exit 1; \
+	done
+
+# the two kit rules that the project measures itself, on every drawn block, all of them even after one fails
+DRAWN := alap_core alap_diamond alap_fbnet alap_insel
+
+rules: layout deps
+	status=0; \
+	for block in $(DRAWN); do \
+		echo "$$block:"; $(PYTHON) layout/rules.py $(LAYOUT_BUILD)/$$block.gds --cell $$block || status=1; \
+	done; exit $$status
 
 # checks
 test: logic deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# every configuration runs whole, even after one fails, and the open items are printed at the end
-check: test rules
-	status=0; \
-	signoff run signoff/alap_core.toml || status=1; \
-	signoff run signoff/alap.toml || status=1; \
+# the tests and every configuration run side by side, each into its own log and run folder, and each runs
+# whole even after another fails; the logs are printed in order, then the open items
+CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel
+CHECK_LOG := $(BUILD)/check
+
+check: logic layout deps rules lvs-wells
+	@rm -rf $(CHECK_LOG) && mkdir -p $(CHECK_LOG)
+	@started=$$(date +%s); status=0; jobs=""; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests > $(CHECK_LOG)/tests.log 2>&1 & jobs="$$jobs tests:$$!"; \
+	for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml > $(CHECK_LOG)/$$config.log 2>&1 & jobs="$$jobs $$config:$$!"; \
+	done; \
+	for job in $$jobs; do \
+		wait $${job#*:} || status=1; \
+		echo "== $${job%%:*}, done by $$(( $$(date +%s) - started )) s"; cat $(CHECK_LOG)/$${job%%:*}.log; \
+	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # operating points at ss_cold, both ends of the input range
@@ -113,6 +180,17 @@ psrr-paths:
 	status=$$?; \
 	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_paths --bench psrr_paths psrr --corners $(PATHS_CORNERS) \
 		> $(BUILD)/psrr_paths/table.md; table=$$?; cat $(BUILD)/psrr_paths/table.md; \
+	[ $$status -eq 0 ] && [ $$table -eq 0 ]
+
+# supply rejection at 1 MHz line by line, each bias and control line cut at its driver, beside the psrr bench
+LINES_CORNERS := tt,ss_cold_lowr,ss_lowr_lowv
+
+.PHONY: psrr-lines
+psrr-lines:
+	signoff sim sweeps/crossings.toml psrr_lines psrr --corner $(LINES_CORNERS) -j 2 --out $(BUILD)/psrr_lines; \
+	status=$$?; \
+	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_lines --bench psrr_lines psrr --corners $(LINES_CORNERS) \
+		> $(BUILD)/psrr_lines/table.md; table=$$?; cat $(BUILD)/psrr_lines/table.md; \
 	[ $$status -eq 0 ] && [ $$table -eq 0 ]
 
 # records of the model outside CI, written into their sections of doc/model.md

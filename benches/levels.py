@@ -1,5 +1,6 @@
 """The hierarchy above the leaf cells, as the command benches simulate it."""
 
+import math
 import os
 import re
 import subprocess
@@ -120,6 +121,39 @@ def own_levels(netlist, levels):
     """The level texts that the netlist does not already define. A drawn level comes extracted in the netlist."""
     given = defined_in(netlist)
     return [levels[name] for name in LEVELS if name not in given]
+
+
+def nodesets(text):
+    """.nodeset lines for every circuit node that an ngspice `print all` after an operating point lists."""
+    found = []
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([a-z_][\w.]*)\s*=\s*(\S+)\s*", line, re.I)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise NetlistError(f"operating point of {match[1]} is {match[2]!r}, not a number")
+        found.append(f".nodeset v({match[1]})={value:.9g}")
+    if not found:
+        raise NetlistError("the operating point run listed no node voltage")
+    return found
+
+
+def operating_point(folder, header, netlist, vin):
+    """.nodeset lines from the closed circuit at one probe voltage.
+
+    Decks that open a loop start from them: Newton then converges without gmin stepping, which took most of each
+    run's time, and lands on the same operating point within the run's tolerance.
+    """
+    texts = {name: level_text(name) for name in LEVELS}
+    # the shunt lets Newton find a node that a wiring slip leaves floating, as the zres decks do
+    body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin}", ".option rshunt=1e12", ".control", "op", "print all",
+                      ".endc"])
+    return nodesets(simulate(folder, "operating_point", bench_deck(f"alap operating point at {vin} V", header, netlist,
+                                                                    texts, body)))
 
 
 def bench_deck(title, header, netlist, levels, body):

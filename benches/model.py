@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from levels import LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, signoff_environment, simulate
+from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, operating_point,  # noqa: E402
+                    signoff_environment, simulate)
 from settle import MeasureError, read_wrdata
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -301,7 +302,7 @@ def noise_figures(at_x, at_z, input_gain, zt_noise, temperature):
                  temperature_c=temperature, frequency_hz=NOISE_HZ)
 
 
-def block_deck(folder, header, netlist, vin):
+def block_deck(folder, header, netlist, vin, start=()):
     """The circuit at its operating point with Rf's OUT end held for AC by a capacitor and fed from vfeed."""
     texts = {name: level_text(name) for name in LEVELS}
     text, out = cut(texts["alap_ana"], "xfb", "OUT", "out_feed")
@@ -313,7 +314,7 @@ def block_deck(folder, header, netlist, vin):
         f"cload_end load_end 0 {HOLD_FARAD:g}"])
     files = {name: folder / f"block_{name}.txt" for name in ("input", "feedback", "z")}
     body = "\n".join([
-        *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", ".control",
+        *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", *start, ".control", "save xdut.y xdut.z out",
         BLOCK_SWEEP, f"wrdata {files['input']} v(xdut.y) v(xdut.z)",
         "alter vin acmag = 0", "alter @v.xdut.vfeed[acmag] = 1",
         BLOCK_SWEEP, f"wrdata {files['feedback']} v(xdut.z)",
@@ -343,12 +344,12 @@ def open_x_texts():
     return texts
 
 
-def noise_deck(header, netlist, vin):
+def noise_deck(header, netlist, vin, start=()):
     """The conveyor with X open for AC, noise at X and at Z."""
     texts = open_x_texts()
     point = f"lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1"
     body = "\n".join([
-        *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", ".control",
+        *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", *start, ".control",
         f"noise v(xdut.x) vin {point}", "echo noise marker x", "print all",
         f"noise v(xdut.z) vin {point}", "echo noise marker z", "print all",
         ".endc"])
@@ -414,9 +415,9 @@ def circuit_noise(folder, header, netlist, vin, sweep=NOISE_SWEEP):
     return columns["frequency"], columns["onoise_spectrum"], columns["inoise_spectrum"]
 
 
-def closed_deck(output, header, netlist, vin):
+def closed_deck(output, header, netlist, vin, start=()):
     texts = {name: level_text(name) for name in LEVELS}
-    body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", ".control", CLOSED_SWEEP,
+    body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", *start, ".control", "save out", CLOSED_SWEEP,
                       f"wrdata {output} v(out)", ".endc"])
     return bench_deck(f"alap model closed loop at {vin} V", header, netlist, texts, body)
 
@@ -431,9 +432,9 @@ def temperature():
     return value
 
 
-def run_blocks(folder, header, netlist, vin, with_noise=True):
+def run_blocks(folder, header, netlist, vin, with_noise=True, start=()):
     """Parameters and noise figures of the model from the block benches at one input."""
-    deck, files = block_deck(folder, header, netlist, vin)
+    deck, files = block_deck(folder, header, netlist, vin, start)
     for path in files.values():
         path.unlink(missing_ok=True)
     simulate(folder, f"blocks_{vin:g}", deck)
@@ -449,7 +450,7 @@ def run_blocks(folder, header, netlist, vin, with_noise=True):
     if not with_noise:
         return parameters, None
 
-    text = simulate(folder, f"noise_{vin:g}", noise_deck(header, netlist, vin))
+    text = simulate(folder, f"noise_{vin:g}", noise_deck(header, netlist, vin, start))
     frequency = blocks["z"].frequency
     input_gain = abs(value_at(frequency, blocks["input"]["y"], NOISE_HZ))
     zt_noise = abs(value_at(frequency, blocks["z"]["z"], NOISE_HZ))
@@ -458,10 +459,10 @@ def run_blocks(folder, header, netlist, vin, with_noise=True):
     return parameters, noise
 
 
-def circuit_bandwidth(folder, header, netlist, vin):
+def circuit_bandwidth(folder, header, netlist, vin, start=()):
     output = folder / f"closed_{vin:g}.txt"
     output.unlink(missing_ok=True)
-    simulate(folder, f"closed_{vin:g}", closed_deck(output, header, netlist, vin))
+    simulate(folder, f"closed_{vin:g}", closed_deck(output, header, netlist, vin, start))
     closed = Response(output, ["out"])
     return bandwidth_hz(closed.frequency, closed["out"])
 
@@ -504,8 +505,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folder, header, netlist = signoff_environment()
-        parameters, noise = run_blocks(folder, header, netlist, args.vin)
-        circuit_hz = circuit_bandwidth(folder, header, netlist, args.vin)
+        start = operating_point(folder, header, netlist, args.vin)
+        parameters, noise = run_blocks(folder, header, netlist, args.vin, start=start)
+        circuit_hz = circuit_bandwidth(folder, header, netlist, args.vin, start)
         found = figures(parameters, noise, circuit_hz)
         terms = output_noise_terms(parameters, noise)
         write_responses(folder / "model_response.txt", Response(folder / f"closed_{args.vin:g}.txt", ["out"]),

@@ -2,7 +2,8 @@
 import argparse
 import sys
 
-from levels import LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, signoff_environment, simulate
+from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, operating_point,
+                    signoff_environment, simulate)
 from loopgain import MeasureError, measure, worst_crossing
 from ringdown import decays, ringdown
 from settle import read_waveform
@@ -24,6 +25,9 @@ KICK_VOLTS = 5e-3
 KICK_AT = 5.25e-9
 KICK_BAND = 0.2e-3
 
+# every crossing lies between 1 MHz and 3 GHz, and the loops still have gain above 1 at 10 kHz
+SWEEP = "ac dec 30 1e4 1e10"
+
 
 def probe(text, level, after, before):
     return add_lines(text, level, [f"vinj {after} mid dc 0 ac {{vac}}", "iinj 0 mid dc 0 ac {iac}",
@@ -34,8 +38,8 @@ def output_name(loop, run, vin):
     return f"{loop}_{run}_{vin:g}.txt"
 
 
-def deck(loop, run, folder, header, netlist, inputs):
-    """One deck of a Tian probe run at every input, each writing its own file in folder."""
+def deck(loop, run, folder, header, netlist, inputs, start=()):
+    """One deck of a Tian probe run at every input, each writing its own file in folder, from the .nodeset lines start."""
     level, instance, port, port_is_output = LOOPS[loop]
     texts = {name: level_text(name) for name in LEVELS}
     texts[level], net = cut(texts[level], instance, port)
@@ -51,22 +55,25 @@ def deck(loop, run, folder, header, netlist, inputs):
             write = [f"let after = v({prefix}mid) + 1", f"let before = v({prefix}mid)", f"wrdata {output} after before"]
         else:
             write = [f"wrdata {output} v.{prefix}vinj#branch v.{prefix}vsense#branch"]
-        sweeps += [f"alter vin dc = {vin}", "ac dec 30 1 1e10", *write]
+        sweeps += [f"alter vin dc = {vin}", SWEEP, *write]
+    saved = f"save {prefix}mid" if run == "voltage" else f"save v.{prefix}vinj#branch v.{prefix}vsense#branch"
     body = "\n".join([
         f".param vac={vac} iac={iac}",
         *PROBE_MODE,
         f"vin probe_src 0 dc {inputs[0]}",
-        ".control", *sweeps, ".endc"])
+        *start,
+        ".control", saved, *sweeps, ".endc"])
     return bench_deck(f"alap loop gain, {loop}, {run} injection", header, netlist, texts, body)
 
 
-def kick_deck(output, header, netlist, vin):
+def kick_deck(output, header, netlist, vin, start=()):
     texts = {name: level_text(name) for name in LEVELS}
     rise = KICK_AT - 0.25e-9
     body = "\n".join([
         *PROBE_MODE,
         f"vin probe_src 0 pwl(0 {vin} {rise:.4g} {vin} {rise + 0.5e-9:.4g} {vin + KICK_VOLTS:.6g})",
-        ".control", "tran 10p 65n", f"wrdata {output} v(out)", ".endc"])
+        *start,
+        ".control", "save out", "tran 20p 65n", f"wrdata {output} v(out)", ".endc"])
     return bench_deck(f"alap closed loop after a {KICK_VOLTS * 1e3:g} mV kick at {vin} V", header, netlist, texts, body)
 
 
@@ -89,13 +96,14 @@ def main(argv=None):
     margins = {}
     try:
         folder, header, netlist = signoff_environment()
+        start = operating_point(folder, header, netlist, args.vin[len(args.vin) // 2])
 
         # closed loop first, since a margin means nothing on a loop that oscillates
         residues = []
         for vin in args.vin:
             output = folder / f"kick_{vin:g}.txt"
             output.unlink(missing_ok=True)
-            simulate(folder, f"kick_{vin:g}", kick_deck(output, header, netlist, vin))
+            simulate(folder, f"kick_{vin:g}", kick_deck(output, header, netlist, vin, start))
             found = ringdown(*read_waveform(output), KICK_AT)
             if not decays(found, KICK_BAND):
                 peaks = ", ".join(f"{peak * 1e3:.4g}" for peak in found.peaks)
@@ -108,7 +116,7 @@ def main(argv=None):
             for run in ("voltage", "current"):
                 for vin in args.vin:
                     (folder / output_name(loop, run, vin)).unlink(missing_ok=True)
-                simulate(folder, f"{loop}_{run}", deck(loop, run, folder, header, netlist, args.vin))
+                simulate(folder, f"{loop}_{run}", deck(loop, run, folder, header, netlist, args.vin, start))
             by_input = {vin: measure(folder / output_name(loop, "voltage", vin), folder / output_name(loop, "current", vin))
                         for vin in args.vin}
             for vin, crossings in by_input.items():

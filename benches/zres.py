@@ -4,7 +4,8 @@ import sys
 
 import numpy as np
 
-from levels import LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, signoff_environment, simulate
+from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, operating_point,
+                    signoff_environment, simulate)
 from settle import MeasureError, read_wrdata
 
 # each inductor is a short for the operating point and an open at the reading frequency
@@ -27,11 +28,11 @@ def levels(held):
     return texts
 
 
-def deck(output, header, netlist, held, vin):
+def deck(output, header, netlist, held, vin, start=()):
     # a booster output left floating by a wiring slip sits at a rail, which Newton finds only with every node
     # shunted; 1 Tohm against Z's 1 Gohm or less moves the ratio by under 0.1%
-    body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin}", ".option rshunt=1e12", ".control", "ac dec 10 1e-3 1e6",
-                      f"wrdata {output} v(xdut.z)", ".endc"])
+    body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin}", ".option rshunt=1e12", *start, ".control",
+                      "save xdut.z", "ac dec 10 1e-2 1e2", f"wrdata {output} v(xdut.z)", ".endc"])
     title = "alap z resistance" + (", cascode gates held" if held else "")
     return bench_deck(title, header, netlist, levels(held), body)
 
@@ -80,11 +81,12 @@ def main(argv=None):
     found = {}
     try:
         folder, header, netlist = signoff_environment()
+        start = operating_point(folder, header, netlist, args.vin)
         for held in (False, True):
             name = "zres_plain" if held else "zres"
             output = folder / f"{name}.txt"
             output.unlink(missing_ok=True)
-            simulate(folder, name, deck(output, header, netlist, held, args.vin))
+            simulate(folder, name, deck(output, header, netlist, held, args.vin, start))
             found[name] = resistance(output, args.frequency, args.flatness)
     except (MeasureError, NetlistError) as error:
         print(f"zres.py: {error}", file=sys.stderr)

@@ -187,3 +187,34 @@ def test_own_levels_leaves_out_a_drawn_level(tmp_path):
 def test_own_levels_needs_the_netlist(tmp_path):
     with pytest.raises(levels.NetlistError):
         levels.own_levels(tmp_path / "missing.spice", {"alap_core": "", "alap_ana": ""})
+
+
+def test_nodesets_take_node_voltages_only():
+    printed = "\n".join([
+        "Circuit: alap operating point",
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+        "xdut.xcore.xvf.gp = 2.345000e+00",
+        "out = 1.550000e+00",
+        "n.xdut.xbias.xm1.nsg13_hv_nmos#gp = 9.1e-01",
+        "vin#branch = -1.0e-06",
+        "xdut.z = -4.0e-03",
+    ])
+    assert levels.nodesets(printed) == [".nodeset v(xdut.xcore.xvf.gp)=2.345", ".nodeset v(out)=1.55",
+                                        ".nodeset v(xdut.z)=-0.004"]
+
+
+@pytest.mark.parametrize("printed", ["", "Circuit: alap operating point\nNo. of Data Rows : 1", "out = nan(x)", "out = nan", "xdut.z = inf"])
+def test_nodesets_fail_on_a_missing_or_garbled_operating_point(printed):
+    with pytest.raises(levels.NetlistError):
+        levels.nodesets(printed)
+
+
+def test_loop_deck_starts_from_the_operating_point(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt alap_lshift A B\n.ends\n")
+    start = [".nodeset v(xdut.z)=1.2"]
+    text = stability.deck("cfa", "voltage", tmp_path, "header.spice", netlist, [1.0], start)
+    lines = text.splitlines()
+    assert lines.index(start[0]) < lines.index(".control")
+    assert "save xdut.mid" in lines
+    assert start[0] in stability.kick_deck("kick.txt", "header.spice", netlist, 1.0, start).splitlines()

@@ -14,10 +14,15 @@ vcdiv cdiv 0 0
 vin probe_src 0 dc 1.15
 * the supply source of the fixture carries the ripple
 .control
+save out
 alter @vdd[acmag]=1
-ac dec 20 1e4 1e8
+ac dec 20 1e5 1e9
 meas ac pad_db find vdb(out) at=1e6
+meas ac pad_10mhz_db find vdb(out) at=1e7
+meas ac pad_100mhz_db find vdb(out) at=1e8
 let psrr_db = -pad_db
-print psrr_db
+let psrr_10mhz_db = -pad_10mhz_db
+let psrr_100mhz_db = -pad_100mhz_db
+print psrr_db psrr_10mhz_db psrr_100mhz_db
 .endc
 .end

@@ -21,13 +21,15 @@ XM8 PBIAS BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ pull-up
 
 * ncas
 XM9 NCAS PBIAS VDD VDD sg13_hv_pmos w=8u l=1u ng=2 $ 20 uA
-XM10 NCAS NCAS ncas_source VSS sg13_hv_nmos w=4u l=0.5u ng=2 $ a cascode at 5 uA/um
-XR1 ncas_source VSS VSS rppd w=1u l=86u $ 0.45 V at 20 uA, 100 mV above saturation for the sinks under ncas
+XM10 NCAS NCAS ncas_source VSS sg13_hv_nmos w=2u l=0.5u ng=1 $ 10 uA/um, about six times the cascodes' density
+* the cascodes' sources then sit xr1's drop plus a vgs difference that grows with their vdsat, and only
+* the smaller first part follows rppd's corner; the sinks and the cascodes keep 100 mV at ff with either passives
+XR1 ncas_source VSS VSS rppd w=1u l=60u $ 0.3 V at 20 uA
 XM11 NCAS BIAS_ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ pull-down
 
 * pcas
-XR2 VDD pcas_source VSS rppd w=1u l=80u $ 0.45 V at the sink's 21.6 uA, as xr1
-XM12 PCAS PCAS pcas_source VDD sg13_hv_pmos w=8u l=0.5u ng=2 $ a cascode at 2.5 uA/um, well on vdd
+XR2 VDD pcas_source VSS rppd w=1u l=35u $ 0.2 V at the sink's 21.6 uA
+XM12 PCAS PCAS pcas_source VDD sg13_hv_pmos w=2u l=0.5u ng=1 $ 10.8 uA/um, as xm10; well on vdd
 XM13 pcas_sink IBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=2 $ 20 uA
 XM14 pcas_sink BIAS_EN PCAS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ drain side
 XM15 PCAS BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 $ pull-up
@@ -59,21 +61,21 @@ XM28 nbias_copy wake_soft NBIAS VSS sg13_hv_nmos w=4u l=0.45u ng=1 $ clamp, same
 
 * ncas replica
 XM29 ncas_copy pbias_copy VDD VDD sg13_hv_pmos w=32u l=1u ng=8 $ 4x
-XM30 ncas_copy ncas_copy ncas_copy_source VSS sg13_hv_nmos w=16u l=0.5u ng=8 $ 4x
-XR7 ncas_copy_source VSS VSS rppd w=1u l=86u $ four of the generator unit
-XR8 ncas_copy_source VSS VSS rppd w=1u l=86u $ as xr7
-XR9 ncas_copy_source VSS VSS rppd w=1u l=86u $ as xr7
-XR10 ncas_copy_source VSS VSS rppd w=1u l=86u $ as xr7
+XM30 ncas_copy ncas_copy ncas_copy_source VSS sg13_hv_nmos w=8u l=0.5u ng=4 $ 4x
+XR7 ncas_copy_source VSS VSS rppd w=1u l=60u $ four of the generator unit
+XR8 ncas_copy_source VSS VSS rppd w=1u l=60u $ as xr7
+XR9 ncas_copy_source VSS VSS rppd w=1u l=60u $ as xr7
+XR10 ncas_copy_source VSS VSS rppd w=1u l=60u $ as xr7
 XM31 ncas_copy wakeb_late VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 $ weak pull-down, late as xm22
 XM32 ncas_copy wake_soft NCAS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ clamp, its charge offsets the p half
 XM33 ncas_copy wakeb_soft NCAS VDD sg13_hv_pmos w=4u l=0.4u ng=1 $ clamp, p half
 
 * pcas replica
-XR11 VDD pcas_copy_source VSS rppd w=1u l=80u $ four of the generator unit
-XR12 VDD pcas_copy_source VSS rppd w=1u l=80u $ as xr11
-XR13 VDD pcas_copy_source VSS rppd w=1u l=80u $ as xr11
-XR14 VDD pcas_copy_source VSS rppd w=1u l=80u $ as xr11
-XM34 pcas_copy pcas_copy pcas_copy_source VDD sg13_hv_pmos w=32u l=0.5u ng=8 $ 4x
+XR11 VDD pcas_copy_source VSS rppd w=1u l=35u $ four of the generator unit
+XR12 VDD pcas_copy_source VSS rppd w=1u l=35u $ as xr11
+XR13 VDD pcas_copy_source VSS rppd w=1u l=35u $ as xr11
+XR14 VDD pcas_copy_source VSS rppd w=1u l=35u $ as xr11
+XM34 pcas_copy pcas_copy pcas_copy_source VDD sg13_hv_pmos w=8u l=0.5u ng=4 $ 4x
 XM35 pcas_copy ibias_copy VSS VSS sg13_hv_nmos w=16u l=1u ng=8 $ 4x
 XM36 pcas_copy wake_late VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 $ weak pull-up, late as xm22
 XM37 pcas_copy wake_soft PCAS VSS sg13_hv_nmos w=2u l=0.45u ng=1 $ clamp, its charge offsets the p half

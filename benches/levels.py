@@ -142,6 +142,26 @@ def nodesets(text):
     return found
 
 
+def carried(start, pairs, prefix="xdut."):
+    """start with a .nodeset line for each net that a cut made, at the voltage of the net it was cut from.
+
+    A new net left at 0 V can lead Newton to another operating point of the boosted loops, so every cut net gets one.
+    """
+    values = {}
+    for line in start:
+        match = re.fullmatch(r"\.nodeset v\((\S+)\)=(\S+)", line)
+        if not match:
+            raise NetlistError(f"not a .nodeset line: {line!r}")
+        values[match[1].lower()] = match[2]
+    added = []
+    for new, old in pairs:
+        value = values.get(f"{prefix}{old}".lower())
+        if value is None:
+            raise NetlistError(f"the operating point has no voltage for {prefix}{old}, which {new} was cut from")
+        added.append(f".nodeset v({prefix}{new.lower()})={value}")
+    return [*start, *added]
+
+
 def operating_point(folder, header, netlist, vin):
     """.nodeset lines from the closed circuit at one probe voltage.
 

@@ -2,7 +2,7 @@
 import argparse
 import sys
 
-from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, operating_point,
+from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, carried, cut, level_text, operating_point,
                     signoff_environment, simulate)
 from loopgain import MeasureError, measure, worst_crossing
 from ringdown import decays, ringdown
@@ -46,6 +46,7 @@ def deck(loop, run, folder, header, netlist, inputs, start=()):
     after, before = ("brk", net) if port_is_output else (net, "brk")
     texts[level] = probe(texts[level], level, after, before)
     prefix = PATH_TO[level]
+    start = carried(start, [("brk", net), ("mid", net)], prefix) if start else []
     vac, iac = (1, 0) if run == "voltage" else (0, 1)
     sweeps = []
     for vin in inputs:

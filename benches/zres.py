@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, operating_point,
+from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, carried, cut, level_text, operating_point,
                     signoff_environment, simulate)
 from settle import MeasureError, read_wrdata
 
@@ -14,27 +14,36 @@ HOLD_FARAD = 1.0
 JOINS = ("NZ", "NX", "PZ", "PX")
 
 
-def levels(held):
-    """The level texts with the current-feedback loop opened for AC at X, and the cascode gate lines held if asked."""
+def cut_levels(held):
+    """The level texts with the current-feedback loop opened for AC at X, and the cascode gate lines held if asked,
+    and the (new, old) pairs of the nets that the cuts made."""
     texts = {name: level_text(name) for name in LEVELS}
     text, net = cut(texts["alap_ana"], "xfb", "X", "x_fb")
+    pairs = [("x_fb", net)]
     lines = [f"lopen x_fb {net} {OPEN_HENRY:g}", "izres 0 z dc 0 ac 1"]
     if held:
         for join in JOINS:
             text, booster = cut(text, "xcore", f"C{join}", f"c{join.lower()}_held")
+            pairs.append((f"c{join.lower()}_held", booster))
             lines += [f"lhold_{join.lower()} {booster} c{join.lower()}_held {OPEN_HENRY:g}",
                       f"chold_{join.lower()} c{join.lower()}_held VSS {HOLD_FARAD:g}"]
     texts["alap_ana"] = add_lines(text, "alap_ana", lines)
-    return texts
+    return texts, pairs
+
+
+def levels(held):
+    return cut_levels(held)[0]
 
 
 def deck(output, header, netlist, held, vin, start=()):
     # a booster output left floating by a wiring slip sits at a rail, which Newton finds only with every node
     # shunted; 1 Tohm against Z's 1 Gohm or less moves the ratio by under 0.1%
+    texts, pairs = cut_levels(held)
+    start = carried(start, pairs) if start else []
     body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin}", ".option rshunt=1e12", *start, ".control",
                       "save xdut.z", "ac dec 10 1e-2 1e2", f"wrdata {output} v(xdut.z)", ".endc"])
     title = "alap z resistance" + (", cascode gates held" if held else "")
-    return bench_deck(title, header, netlist, levels(held), body)
+    return bench_deck(title, header, netlist, texts, body)
 
 
 def resistance(path, frequency, flatness):

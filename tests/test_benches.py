@@ -212,9 +212,27 @@ def test_nodesets_fail_on_a_missing_or_garbled_operating_point(printed):
 def test_loop_deck_starts_from_the_operating_point(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt alap_lshift A B\n.ends\n")
-    start = [".nodeset v(xdut.z)=1.2"]
+    start = [".nodeset v(xdut.z)=1.2", ".nodeset v(xdut.x)=1.05"]
     text = stability.deck("cfa", "voltage", tmp_path, "header.spice", netlist, [1.0], start)
     lines = text.splitlines()
     assert lines.index(start[0]) < lines.index(".control")
+    assert ".nodeset v(xdut.brk)=1.05" in lines and ".nodeset v(xdut.mid)=1.05" in lines
     assert "save xdut.mid" in lines
     assert start[0] in stability.kick_deck("kick.txt", "header.spice", netlist, 1.0, start).splitlines()
+
+
+def test_cut_nets_carry_the_voltage_of_their_net():
+    start = [".nodeset v(xdut.x)=1.05", ".nodeset v(xdut.bnz)=0.7", ".nodeset v(out)=1.55"]
+    assert levels.carried(start, [("x_fb", "x"), ("cnz_held", "BNZ")]) == [
+        *start, ".nodeset v(xdut.x_fb)=1.05", ".nodeset v(xdut.cnz_held)=0.7"]
+    assert levels.carried(start, [("cnz_held", "bnz"), ("x_fb", "x")])[-2:] == [
+        ".nodeset v(xdut.cnz_held)=0.7", ".nodeset v(xdut.x_fb)=1.05"]
+
+
+@pytest.mark.parametrize("start, pairs", [
+    ([".nodeset v(xdut.x)=1.05"], [("x_fb", "z")]),
+    (["out = 1.55"], [("x_fb", "x")]),
+])
+def test_cut_nets_fail_without_an_operating_point(start, pairs):
+    with pytest.raises(levels.NetlistError):
+        levels.carried(start, pairs)

@@ -99,9 +99,9 @@ lvs-wells: $(LAYOUT_BUILD)/alap_diamond.gds
 SHRINK = from PIL import Image; import sys; image = Image.open(sys.argv[1]).convert("RGB"); \
 	image.resize((image.width // 2, image.height // 2), Image.BOX).quantize(colors=32).save(sys.argv[2], optimize=True)
 
-pictures: $(LAYOUT_BUILD)/alap_core.gds $(LAYOUT_BUILD)/alap_diamond.gds
+pictures: layout
 	@mkdir -p $(BUILD)/pictures
-	for block in core diamond; do \
+	for block in core diamond fbnet insel; do \
 		GDS=$(LAYOUT_BUILD)/alap_$$block.gds PNG=$(BUILD)/pictures/layout_$$block.png klayout -zz -r layout/plot_layout.py \
 		&& $(PYTHON) -c '$(SHRINK)' $(BUILD)/pictures/layout_$$block.png doc/layout_$$block.png || exit 1; \
 	done
@@ -146,7 +146,7 @@ oplist: logic layout
 # the plots are drawn even when a row is missed, and the run's status is kept
 main: logic layout deps
 	signoff sim signoff/alap.toml step ac wake model --corner tt -j 4 --out $(BUILD)/main; status=$$?; \
-	$(PYTHON) doc/plots.py $(BUILD)/main doc && klayout -zz -r layout/plot_layout.py && exit $$status
+	$(PYTHON) doc/plots.py $(BUILD)/main doc && $(MAKE) pictures && exit $$status
 
 clean:
 	rm -rf $(BUILD)

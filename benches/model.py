@@ -14,7 +14,7 @@ from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut
 from settle import MeasureError, read_wrdata
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from alap_model import ModelError, Noise, Parameters, bandwidth_hz, gain_error_pct, input_noise, laplace  # noqa: E402
+from alap_model import NONE_HZ, ModelError, Noise, Parameters, bandwidth_hz, gain_error_pct, input_noise, laplace  # noqa: E402
 from alap_model import closed_loop, model_bandwidth_hz, network_admittances, output_noise_terms  # noqa: E402
 
 VIN = 1.15
@@ -86,13 +86,18 @@ def pole_from_phase(normalised, at):
 
 
 def pole_and_delay(normalised, at):
-    """Single pole from the magnitude and an excess delay from the phase left over, both at frequency at."""
+    """Single pole, or single zero where the magnitude is above 1, from the magnitude, and an excess delay from the
+    phase left over, both at frequency at. Returns (pole, zero, delay), the unused one at NONE_HZ."""
     magnitude = abs(normalised)
-    if not 0 < magnitude < 1:
-        raise MeasureError(f"a magnitude of {magnitude:.4f} at {at:g} Hz is no single pole")
-    pole = at / math.sqrt(1 / magnitude**2 - 1)
-    delay = -(np.angle(normalised) + math.atan(at / pole)) / (2 * np.pi * at)
-    return pole, float(delay)
+    if not 0 < magnitude < math.inf:
+        raise MeasureError(f"a magnitude of {magnitude:.4g} at {at:g} Hz is neither a pole nor a zero")
+    pole = zero = NONE_HZ
+    if magnitude < 1:
+        pole = at / math.sqrt(1 / magnitude**2 - 1)
+    elif magnitude > 1:
+        zero = at / math.sqrt(magnitude**2 - 1)
+    delay = -(np.angle(normalised) + math.atan(at / pole) - math.atan(at / zero)) / (2 * np.pi * at)
+    return pole, zero, float(delay)
 
 
 def read_network(transfer_low, transfer_band, own_low, own_band, low, band):
@@ -182,10 +187,11 @@ def read_parameters(blocks, network):
     # follower gain: the forward current against the feedback current, with the lumped Zx
     alpha_response = from_y * (1 + yxx * (rx + s * lx)) / (beta * yxx)
     alpha = at(alpha_response, LOW_HZ).real
-    alpha_pole, alpha_delay = pole_and_delay(at(alpha_response, BAND_HZ) / alpha, BAND_HZ)
+    alpha_pole, alpha_zero, alpha_delay = pole_and_delay(at(alpha_response, BAND_HZ) / alpha, BAND_HZ)
 
     input_pole = pole_from_phase(at(driven["y"], BAND_HZ) / at(driven["y"], LOW_HZ).real, BAND_HZ)
-    return Parameters(input_pole_hz=input_pole, alpha=alpha, alpha_pole_hz=alpha_pole, alpha_delay_s=alpha_delay,
+    return Parameters(input_pole_hz=input_pole, alpha=alpha, alpha_pole_hz=alpha_pole, alpha_zero_hz=alpha_zero,
+                      alpha_delay_s=alpha_delay,
                       rx_ohm=rx, lx_henry=lx, beta=beta, rt_ohm=rt, ct_farad=ct, cz_farad=cz, rz_ohm=rz,
                       gamma=gamma_low, gamma_pole_hz=gamma_pole, rf_ohm=rf, rf_lag_s=rf_lag, rg_ohm=rg, cx_farad=cx)
 
@@ -470,6 +476,7 @@ def circuit_bandwidth(folder, header, netlist, vin, start=()):
 def parameter_figures(p):
     return {
         "input_pole_mhz": p.input_pole_hz / 1e6, "alpha": p.alpha, "alpha_pole_mhz": p.alpha_pole_hz / 1e6,
+        "alpha_zero_mhz": p.alpha_zero_hz / 1e6,
         "alpha_delay_ps": p.alpha_delay_s * 1e12, "rx_ohm": p.rx_ohm, "lx_nh": p.lx_henry * 1e9, "beta": p.beta,
         "rt_mohm": p.rt_ohm / 1e6, "ct_pf": p.ct_farad * 1e12, "cz_pf": p.cz_farad * 1e12, "rz_ohm": p.rz_ohm,
         "gamma": p.gamma, "gamma_pole_mhz": p.gamma_pole_hz / 1e6, "rf_ohm": p.rf_ohm, "rf_lag_ps": p.rf_lag_s * 1e12,

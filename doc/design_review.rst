@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case of those two holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The first cut of the circuit was then reviewed by simulation, which gave cases C1 to C11. The table gives the fix that the circuit carries and the bench or run that covers it. Figures name the run that made them.
+The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case of those two holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The first cut of the circuit was then reviewed by simulation, which gave cases C1 to C11. A third review read the drawn core, the model and the controller (D1 to D6), and the plan for drawing every block and assembling the macro was reviewed by reading (L1 to L5, M1 to M3). D5, D6, L1 and L4 belong to the assembly of the macro and are not yet covered. The table gives the fix that the circuit carries and the bench or run that covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,53 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - minor
      - Every bench drives VREF from 2 ohm.
      - benches/fixture.spice, used by every bench.
+   * - D1
+     - Supply rejection of 42.0 dB at 1 MHz at ss_cold_lowr (41.7 dB at the ss_lowr_lowv crossing), with a mechanism that a split by block can't name.
+     - serious
+     - Each bias and control line was cut at its driver and driven alone, and its term at the pad (its own sensitivity times the ripple it carries) was added to VDD's direct path with every line held. No line mattered (PBIAS, the largest, alone gave 71.5 dB at tt). The residue was the Miller capacitor from GP to X: GP must move with VDD while X stays with the input, so the first stage had to feed that capacitor the ripple current. The Miller capacitance now sits mostly on GN (4.2 pF) with 0.6 pF on GP, which keeps GP's pole clear of the current-feedback crossing, and the rejection at 1 MHz is above 51 dB at every corner and crossing on the schematic. The table is in the corner crossings document.
+     - psrr bench at every corner, which also prints the rejection at 10 and 100 MHz (supply_rejection row); ``make psrr-lines``, whose table is in the corner crossings document (section Supply rejection line by line).
+   * - D2
+     - At ff_hot a device of the signal path sat 42 mV into triode and the fold sinks 15 mV above saturation, because the stack above GN and below GP had about one Vgs of MN_X or MP_X to share.
+     - serious
+     - MN_X and MP_X with their copies narrowed to 64/1 and 80/1 um, which lifts GN and GP's Vsg, the fold cascodes and the PMOS mirror widened or shortened for a lower vdsat, the mirror branch's PMOS class-AB device removed because p1 now sits above GP, and NCAS and PCAS generated at about six times the cascodes' density over a smaller rppd drop, so that they follow the cascodes' vdsat rather than the resistor corner. The copy matching lost to the narrower devices raised the pad offset sigma from 4.1 to 6.2 mV; that aim of the project is open.
+     - oplist bench at every corner with the drawn blocks extracted (project row saturation).
+   * - D3
+     - CI took 1677 s with one block drawn, near its 30-minute aim, with five blocks still to draw.
+     - serious
+     - The stability, zres and model benches first solve the closed circuit's operating point once and start every deck that opens a loop from it with .nodeset lines, so Newton no longer falls back to gmin stepping in each deck (about 8 s each at tt before, about 1 s after, with the same margins). Their decks save only the nodes that are read, the stability sweep starts at 10 kHz, zres sweeps 10 mHz to 100 Hz around its 1 Hz reading, and the closed-loop kicks step at 20 ps. ``make check`` runs the tests and every configuration side by side, each into its own folder.
+     - the wall time that .ci/run prints (see the README).
+   * - D4
+     - The core's layout script carried a hand copy of every device, so a size changed in a schematic reached the layout only as an LVS failure.
+     - minor
+     - One row module reads every drawn block's devices from its SPICE and draws device rows, dummies, rings, resistors, capacitors and straight tracks. Each block's script holds only its placement and matching.
+     - LVS of every drawn block in each configuration; the module's tests.
+   * - L2
+     - Magic can't extract the kit's isolbox, and dropping the isolated wells would lose about 0.3 pF at OUT.
+     - serious
+     - ``make layout`` builds the diamond's netlist for simulation from Magic's extraction of every transistor with one isolbox per drawn well added at its drawn size (0.42 pF on OUT at tt). The sign-off command's own LVS can't read isolbox in the schematic, so that item is open with a tool reason, and ``make lvs-wells`` stands in: the kit's KLayout deck matches the diamond, and every well ring is checked to overlap its buried layer.
+     - ``make lvs-wells`` in CI; pex of alap_diamond; ac bench in signoff/alap_diamond.toml (bandwidth row).
+   * - L3
+     - Each ohm in series with either feedback chain moves the gain by 0.05%, and a capacitance-only extraction can't see it.
+     - serious
+     - Rf and Rg units are interleaved with dummies at both ends, and every joint of both chains is the same Metal2 strap over the same Via1 cuts. The rule script solves each chain's metal and cuts as a resistor mesh with the kit's typical sheet and via resistances.
+     - project rows feedback_wiring (at most 1 ohm between the chains), feedback_rf_units and feedback_rg_units in signoff/alap_fbnet.toml; the rule script's tests.
+   * - L5
+     - The planted layout fault patched the device table that the row module replaces.
+     - serious
+     - The planted fault now drops the last drain column of every unit in the row module, a slip that only the drawing carries.
+     - planted fault layout_drain_column, caught by LVS of alap_core in signoff/alap_core.toml.
+   * - M1
+     - The diamond's matched pairs crossed device types.
+     - minor
+     - XM1 is drawn beside XM5 and XM2 beside XM6, with the same finger width, length and orientation, each NMOS follower in an isolated p-well.
+     - layout script of the diamond; its LVS and ``make lvs-wells``.
+   * - M2
+     - Seven and thirteen divider units can't share one centroid in a row of twenty.
+     - minor
+     - The divider row has 21 places with a dummy in the middle, and the seven units below the tap and the thirteen above have one centroid exactly, with dummies at both ends.
+     - layout script of the selector; testmode bench in signoff/alap_insel.toml (test_mode row).
+   * - M3
+     - A block's own configuration would run the other drawn blocks as schematics without wire loads.
+     - minor
+     - Every block's configuration lists all four drawn blocks with their layouts.
+     - signoff/alap_core.toml, alap_diamond.toml, alap_fbnet.toml and alap_insel.toml.

@@ -23,6 +23,10 @@ def _check(owner, signed=()):
             raise ModelError(f"{field.name} is {value}, but it must be positive")
 
 
+# a pole or zero this high stands for none
+NONE_HZ = 1e15
+
+
 @dataclass(frozen=True)
 class Parameters:
     # input network, probe source and selector into Y
@@ -53,6 +57,9 @@ class Parameters:
     rf_lag_s: float
     rg_ohm: float
     cx_farad: float
+
+    # where the follower's gain rises above alpha in the band, a zero takes the place of its pole
+    alpha_zero_hz: float = NONE_HZ
 
     def __post_init__(self):
         _check(self, signed=("alpha_delay_s", "rx_ohm", "ct_farad", "rf_lag_s"))
@@ -95,7 +102,8 @@ def input_network(p, s):
 
 
 def follower_gain(p, s):
-    return p.alpha * np.exp(-s * p.alpha_delay_s) / (1 + s / (2 * np.pi * p.alpha_pole_hz))
+    return (p.alpha * np.exp(-s * p.alpha_delay_s) * (1 + s / (2 * np.pi * p.alpha_zero_hz))
+            / (1 + s / (2 * np.pi * p.alpha_pole_hz)))
 
 
 def x_impedance(p, s):

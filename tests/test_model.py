@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import alap_model  # noqa: E402
 import model as bench  # noqa: E402
-from alap_model import ModelError, Noise, Parameters  # noqa: E402
+from alap_model import NONE_HZ, ModelError, Noise, Parameters, follower_gain  # noqa: E402
 from settle import MeasureError  # noqa: E402
 
 SWEEP = np.logspace(3, np.log10(3e9), 327)
@@ -198,13 +198,27 @@ def test_pole_readers():
     assert bench.pole_from_phase(1 / (1 + 1j * 150 / 800), 150e6) == pytest.approx(800e6)
     with pytest.raises(MeasureError, match="single pole"):
         bench.pole_from_phase(1 + 1j * 150 / 800, 150e6)
-    pole, delay = bench.pole_and_delay(np.exp(-2j * np.pi * 150e6 * 40e-12) / (1 + 1j * 150 / 240), 150e6)
-    assert pole == pytest.approx(240e6)
+    pole, zero, delay = bench.pole_and_delay(np.exp(-2j * np.pi * 150e6 * 40e-12) / (1 + 1j * 150 / 240), 150e6)
+    assert (pole, zero) == (pytest.approx(240e6), NONE_HZ)
     assert delay == pytest.approx(40e-12)
-    pole, delay = bench.pole_and_delay(np.exp(2j * np.pi * 150e6 * 40e-12) / (1 + 1j * 150 / 240), 150e6)
+    pole, zero, delay = bench.pole_and_delay(np.exp(2j * np.pi * 150e6 * 40e-12) / (1 + 1j * 150 / 240), 150e6)
     assert delay == pytest.approx(-40e-12)
-    with pytest.raises(MeasureError, match="single pole"):
-        bench.pole_and_delay(1.2 + 0.1j, 150e6)
+
+    # a follower that peaks in the band reads as a zero
+    pole, zero, delay = bench.pole_and_delay(np.exp(-2j * np.pi * 150e6 * 40e-12) * (1 + 1j * 150 / 1300), 150e6)
+    assert (pole, zero) == (NONE_HZ, pytest.approx(1300e6))
+    assert delay == pytest.approx(40e-12)
+    for bad in (0.0, complex(math.inf, 0), complex(math.nan, 0)):
+        with pytest.raises(MeasureError, match="neither a pole nor a zero"):
+            bench.pole_and_delay(bad, 150e6)
+
+
+@pytest.mark.parametrize("zero, pole", [(1.3e9, NONE_HZ), (NONE_HZ, 1.3e9)])
+def test_follower_zero_and_pole_mirror(zero, pole):
+    s = 2j * np.pi * 150e6
+    gain = follower_gain(ideal(alpha_pole_hz=pole, alpha_zero_hz=zero), s)
+    expected = 1 + s / (2 * np.pi * 1.3e9)
+    assert gain == pytest.approx(expected if zero < pole else 1 / expected)
 
 
 @pytest.mark.parametrize("rf, rg", [(1000.0, 1432.0), (1432.0, 1000.0)])

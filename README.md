@@ -16,7 +16,7 @@ ALAP is an on-die analog probe buffer for processor and accelerator test chips o
                          └─ READY
 ```
 
-alap_core holds the follower, both current followers and the Z network (Cz with Rz in series), and it is drawn: layout/alap_core.py writes its layout with the kit's PCells, and every bench simulates it from the extracted layout. alap_ana holds every analog block with the feedback network and the level shifters, and alap adds the controller. Each leaf block is one hand-written SPICE subcircuit in cells/. The controller is SystemVerilog in logic/, synthesised onto the kit's standard cells by make.
+alap_core holds the follower, both current followers and the Z network (Cz with Rz in series). It is drawn, and so are the output follower (alap_diamond), the feedback network (alap_fbnet) and the input selector (alap_insel). Each drawn block's script in layout/ holds only its placement and matching, and one row module, layout/rows.py, reads the devices from the block's SPICE and draws the rows, dummies, guard rings, resistors, capacitors and straight tracks with the kit's PCells. Every bench simulates the drawn blocks from their extracted layouts. alap_ana holds every analog block with the feedback network and the level shifters, and alap adds the controller. Each leaf block is one hand-written SPICE subcircuit in cells/. The controller is SystemVerilog in logic/, synthesised onto the kit's standard cells by make.
 
 ## Results
 
@@ -56,31 +56,35 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-On an 8-core machine `make check` took 1105 s (2026-12-25, 12:06 UTC), with SIGNOFF PASS for alap_core and SIGNOFF OPEN for alap. `.ci/run` installs the pinned Python packages of requirements.txt, builds the controller's netlist with Yosys and the core's layout with KLayout, runs the project's own tests with pytest and its own rule script on the layout, then runs `signoff run signoff/alap_core.toml` and `signoff run signoff/alap.toml` whole, and prints the open items of signoff/pending.
+`.ci/run` installs the pinned Python packages of requirements.txt, then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. WALL_TIME_SENTENCE
 
-The main job, the step, AC, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/wake_tt.png, doc/model_tt.png) and the layout picture (doc/layout.png):
+The main job, the step, AC, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/wake_tt.png, doc/model_tt.png) and the core's layout picture (doc/layout.png):
 
 ```
 make main
 ```
 
-Runs outside CI, each recorded in doc/crossings.md, doc/mismatch.md or doc/model.md:
+Runs outside CI, each recorded in the corner crossings, mismatch or model documents:
 
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (sweeps/crossings.toml) |
 | `make mismatch` | dc and testmode with 100 fixed-seed mismatch samples at tt |
 | `make psrr-paths` | supply rejection at 1 MHz block by block, at tt and ss_cold_lowr |
+| `make psrr-lines` | supply rejection at 1 MHz line by line: each bias and control line's term at the pad, and VDD's direct path |
 | `make oplist` | operating point of every device at ss_cold with the input at 1.0 and at 1.3 V |
 | `make model-noise` | the model's output and input noise spectrum at tt, beside the circuit's .noise |
 | `make model-linearity` | the model's transfer over the input range at tt, beside the dc bench |
 | `make model-window` | the probe-window table: bandwidth, noise and settling by corner |
-| `make layout` | the core's layout into build/layout/alap_core.gds (no GDS is committed) |
+| `make layout` | the drawn blocks' layouts into build/layout/ (no GDS is committed), and the diamond's netlist for simulation |
+| `make lvs-wells` | the kit's KLayout LVS deck on the diamond, and the check of its isolated wells |
+| `make rules` | the project's rule script (LU.b and wide-line spacing) on every drawn block |
+| `make pictures` | the small layout pictures of the drawn blocks in doc/ |
 | `make logic` | the controller's Yosys netlist on the kit's standard cells, and its SPICE for the wake bench |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog 13 or later, the OpenROAD flow scripts under FLOW_HOME with their ihp-sg13g2 platform, and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Python 3 runs the measurement scripts, the model and their tests with the packages pinned in requirements.txt (numpy, scipy, matplotlib, pytest), and the layout scripts use KLayout's own Python.
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog 13 or later, the OpenROAD flow scripts under FLOW_HOME with their ihp-sg13g2 platform, and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Python 3 runs the measurement scripts, the model and their tests with the packages pinned in requirements.txt (numpy, scipy, matplotlib, pytest and KLayout's Python module), and the layout scripts use KLayout's own Python.
 
 ## Documents
 

@@ -68,9 +68,57 @@ An earlier run of the same command, at 07:59 UTC on a circuit that was later cha
 
 The loop margins at the crossings are not part of this target. They can be run with `signoff sim sweeps/crossings.toml stability --corner ss_cold,ff_hot_lowv,ss_lowr_lowv,ff_highr_hot -j 2 --out build/crossings_stability`, which was not run on the circuit recorded above.
 
-## Supply rejection by path
+## Supply rejection
 
-The supply rejection at 1 MHz is 43.7 dB at tt and 41.5 dB at ss_cold_lowr. To find which block sets it, benches/psrr_paths.py gives each block of alap_ana on VDD (xcore, xdia, xbias, xinsel and the level shifters xls1 to xls5) its own VDD net, fed from the fixture's VDD through a 0 V source. The feedback network xfb has no VDD. AC is then put on one block's source at a time with the others quiet, then on all of them together, then on the fixture's VDD as the psrr bench does. Each figure is the rejection from that source to the pad, psrr_INSTANCE_db. The figure psrr_quiet_INSTANCE_db is the rejection with that block's supply clean and every other one carrying the ripple, found from the others by superposition. The bench fails if the paths do not add up to the total, or if the total differs from the fixture's injection by more than 0.5 dB, since either means that a supply connection was missed. The three blocks inside alap_core are not split, because the follower and the PMOS current follower form the GP mirror, and a supply split between a mirror's halves gives a ripple that no real supply makes.
+The supply rejection at 1 MHz is set by the follower's Miller capacitor from GP to X (XCCP). MP_X and its copy keep their current only while GP moves with VDD, and X stays with the input, so the whole ripple stands across XCCP. Its current must come from the first stage through the follower loop, and what the loop leaves reaches the pad. The path is capacitive, so the rejection falls by 20 dB per decade above 1 MHz. XCCP is therefore 0.6 pF and XCCN, from GN to X, 4.2 pF, where both were 2.4 pF. The bias lines are no part of the residue: every line's own term lies at least 26 dB below it.
+
+### Line by line
+
+benches/psrr_lines.py cuts each bias line (NBIAS, PBIAS, NCAS, PCAS, VRN, VRP) and each level shifter's output at its driver. An inductor of 1 TH keeps the line's operating point, and a source through 1 F sets its AC voltage against its own rail: VSS for NBIAS, NCAS, VRN and the controls that are low in probing, VDD for PBIAS, PCAS, VRP and the controls that are high. For each line, the sensitivity is the pad's ripple per volt on that source alone, with VDD quiet, and the ripple is what the line carries against its rail in the uncut circuit with 1 V on VDD. Their product is the line's term. The direct term is the pad's ripple with 1 V on VDD and every line held by its source at zero, so that a VDD-referenced line moves exactly with VDD. The circuit is linear in AC, so the direct term and the lines' terms add up to the uncut circuit's ripple, and the bench fails if they differ by more than 0.1%.
+
+```
+make psrr-lines
+```
+
+This runs `signoff sim sweeps/crossings.toml psrr_lines psrr --corner tt,ss_cold_lowr,ss_lowr_lowv -j 2 --out build/psrr_lines` and writes the table of both benches to build/psrr_lines/table.md. Each term is printed as psrr_LINE_db, the rejection that it alone would give, with its phase as term_LINE_deg.
+
+The table gives the terms at 1 MHz at tt and at ss_lowr_lowv, the worst corner, as the rejection that each would give alone. The circuit before the change (XCCP and XCCN of 2.4 pF, with the sizes of the sign-off run in the README) was run from 15:35 to 15:37 UTC and the present circuit from 16:26 to 16:28 UTC, both on 2026-12-25 with every block as a schematic (`--schematic`), because the drawn core did not yet follow the new sizes.
+
+| Term | Ripple on the line (V/V) | Before, tt (dB) | Now, tt (dB) | Before, ss_lowr_lowv (dB) | Now, ss_lowr_lowv (dB) |
+|---|---|---|---|---|---|
+| direct, every line held | | 43.9 | 53.3 | 41.5 | 51.3 |
+| PBIAS against VDD | 0.015 | 71.5 | 84.2 | 71.2 | 79.3 |
+| VRN | 0.15 | 75.7 | 80.0 | 75.6 | 79.5 |
+| VRP against VDD | 0.15 | 81.1 | 83.3 | 81.3 | 83.2 |
+| NCAS | 0.04 to 0.05 | 93.9 | 114.3 | 90.6 | 108.0 |
+| NBIAS | 0.0007 | 96.0 | 114.4 | 97.3 | 121.8 |
+| PCAS against VDD | 0.03 to 0.04 | 96.8 | 105.9 | 100.1 | 106.9 |
+| SEL_PROBE against VDD | 0.001 | 138.0 | 138.0 | 136.3 | 136.3 |
+| every other control line | | above 200 | above 200 | above 200 | above 200 |
+| whole circuit | | 44.4 | 53.2 | 41.8 | 51.1 |
+
+Before the change the direct term alone gave 43.9 dB at tt, at a phase of +89 deg, and the largest line term, PBIAS, lay 28 dB below it. In the same run, with the lines held, 1.2 pF on GP and 3.6 pF on GN raised the direct term to 49.3 dB, and all 4.8 pF on GN to 66.8 dB. VRN carries 0.147 V per volt of ripple, as its divider sets, but the X-side and copy boosters both regulate to it, so its sensitivity is only about 1 mV per volt.
+
+### Every corner
+
+The psrr bench prints the rejection at 1, 10 and 100 MHz. These figures are from the same circuit on the schematic, `signoff sim signoff/alap.toml psrr --schematic` at the locked corners (16:13 to 16:17 UTC) and `signoff sim sweeps/crossings.toml psrr --schematic` at the crossings (16:28 UTC).
+
+| Corner | 1 MHz (dB) | 10 MHz (dB) | 100 MHz (dB) |
+|---|---|---|---|
+| tt | 53.2 | 32.8 | 15.4 |
+| ss_cold | 53.0 | 32.6 | 15.8 |
+| ss_hot | 55.0 | 34.8 | 15.6 |
+| ss_cold_lowr | 51.5 | 31.0 | 13.5 |
+| ff_hot | 52.8 | 32.4 | 14.3 |
+| ff_hot_lowv | 52.5 | 32.1 | 13.9 |
+| ss_lowr_lowv | 51.1 | 30.6 | 13.3 |
+| ff_highr_hot | 58.6 | 38.5 | 16.3 |
+
+The rejection at 1 MHz is at least 51.1 dB at every locked corner and crossing, against the specification's 40 dB and the project's aim of 50 dB. The remaining XCCP still sets it. Less capacitance on GP raised it further (65.0 dB at ss_cold_lowr with none) but cost the current-feedback loop its damping, as the failure notes record.
+
+### By block
+
+The split by block came first, when the rejection at 1 MHz was 43.7 dB at tt and 41.5 dB at ss_cold_lowr. benches/psrr_paths.py gives each block of alap_ana on VDD (xcore, xdia, xbias, xinsel and the level shifters xls1 to xls5) its own VDD net, fed from the fixture's VDD through a 0 V source. The feedback network xfb has no VDD. AC is then put on one block's source at a time with the others quiet, then on all of them together, then on the fixture's VDD as the psrr bench does. Each figure is the rejection from that source to the pad, psrr_INSTANCE_db. The figure psrr_quiet_INSTANCE_db is the rejection with that block's supply clean and every other one carrying the ripple, found from the others by superposition. The bench fails if the paths do not add up to the total, or if the total differs from the fixture's injection by more than 0.5 dB, since either means that a supply connection was missed. The three blocks inside alap_core are not split, because the follower and the PMOS current follower form the GP mirror, and a supply split between a mirror's halves gives a ripple that no real supply makes.
 
 ```
 make psrr-paths
@@ -93,6 +141,4 @@ This runs `signoff sim sweeps/crossings.toml psrr_paths psrr --corner tt,ss_cold
 | fixture VDD | 44.24 | | 41.96 | |
 | psrr bench | 44.24 | | 41.96 | |
 
-The bias block and the core are the two strong paths, at 36.1 and 37.2 dB alone at tt, and they largely cancel each other. A clean supply for either one alone makes the rejection worse (34.7 dB with the core quiet, 38.4 dB with the bias block quiet, at tt), because it removes the cancellation. The diamond's own path (49.2 dB at tt, 51.8 dB at ss_cold_lowr) adds to what is left of that cancellation. At tt a clean diamond supply would raise the rejection by 7.2 dB, and at ss_cold_lowr by 3.3 dB, where the residue of the bias block and the core dominates. The selector and the level shifters do not matter: the largest, the probe-select shifter xls3, moves the total by 0.17 dB.
-
-The supply rejection at 1 MHz is therefore set by how closely the core's sensitivity to VDD is matched by that of the bias lines, which are referenced to VDD for that reason. The worst corner moved from 41.5 dB in an earlier run of this target (08:23 UTC, schematic core) to 42.0 dB here, after PBIAS was decoupled to VDD among other changes; the share of that decoupling was not run apart. Raising it further, toward the plan's 60 dB, needs the two paths matched across corners or the diamond's supply path cut, which is not done; the row's 40 dB holds at every locked corner and crossing.
+The bias block and the core are the two strong paths, at 36.1 and 37.2 dB alone at tt, and they largely cancel each other, because PBIAS, PCAS and VRP are meant to follow the core's VDD. A split by block therefore shows how closely the lines follow the core's supply, not what sets the residue, and the line-by-line run above was needed to find it. The table above is from the circuit before the change of the Miller capacitors.

@@ -8,12 +8,12 @@ The conveyor is described as the current-feedback loop sees it. With X's admitta
 
     Vout/Vin = Hin · α · T · Yxx / (1 + Yxx · Zx + T · Yxo),    T = β · Zt · γ
 
-which is the classic α·A·T/(T + Rf + A·Zx), A = 1 + Rf/Rg, when Rf and Rg are plain resistors. The lumped forms are:
+which is the classic α·A·T/(T + Rf + A·Zx), A = 1 + Rf/Rg, when Rf and Rg are plain resistors. The lumped forms are below. The follower's gain, read at one frequency in the band, takes a pole where its magnitude there is below α0 and a zero where the follower peaks above α0; the unused one is printed as 10^9 MHz, which stands for none.
 
 | Term | Form | Parameters |
 |---|---|---|
 | Hin, probe source and selector into Y | 1/(1 + s/ωin) | input_pole_mhz |
-| α, follower gain | α0 · exp(−s·τα)/(1 + s/ωα) | alpha, alpha_pole_mhz, alpha_delay_ps |
+| α, follower gain | α0 · exp(−s·τα) · (1 + s/ωαz)/(1 + s/ωα) | alpha, alpha_pole_mhz, alpha_zero_mhz, alpha_delay_ps |
 | Zx, X impedance | rx + s·Lx | rx_ohm, lx_nh |
 | β, current followers | β0 | beta |
 | Zt, Z node | 1/(1/Rt + s·Ct + s·Cz/(1 + s·Rz·Cz)) | rt_mohm, ct_pf, cz_pf, rz_ohm |

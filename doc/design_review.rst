@@ -16,7 +16,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - ss_cold, VDD 3.15 V, Vin 1.3 V: the diamond's output NMOS with its body on the substrate needs a gate above what the P input follower can reach, so the pad stops between 1.6 and 1.8 V.
      - serious
      - All four diamond devices have their body tied to their source, the NMOS in isolated p-wells (modelled with the kit's isolbox diode).
-     - dc bench at ss_cold (transfer and gain_error rows); ``make oplist``, which lists every device of alap_ana at ss_cold with Vin at 1.0 and 1.3 V and counts those with less than 100 mV between vds and vdsat (the saturation row, 0 at ss_cold in the sign-off run named in the README, and missed at four other corners, an open item).
+     - dc bench at ss_cold (transfer and gain_error rows); ``make oplist``, which lists every device of alap_ana at ss_cold with Vin at 1.0 and 1.3 V and counts those with less than 100 mV between vds and vdsat (the saturation row, 0 at every corner in the sign-off run named in the README).
    * - R2
      - EN falls after active operation; GP, GN, the booster outputs, Z and the diamond's output gates keep their charge, so about 0.6 mA keeps flowing.
      - serious
@@ -31,7 +31,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - Running the controller at transistor level in wake, supply and testmode, with mismatch samples, would exceed CI's time.
      - serious
      - Only the wake bench runs alap with the controller; the other benches drive alap_ana through kit buffers. One wake run at ss_cold took 136 s (`signoff sim signoff/alap.toml wake --corner ss_cold`, 2026-12-25).
-     - the wall time printed by .ci/run, 966 s for the whole run with both configurations and the core extracted, on a clean clone on this 8-core machine (2026-12-25, 10:10 UTC).
+     - the wall time printed by .ci/run, 788 s for the whole run with every configuration and four blocks extracted, on a clean clone on this 8-core machine (2026-12-25, 17:11 UTC).
    * - R5
      - Through the current-feedback loop the follower's load becomes (Rf || Rg)(1 + wc/s), which a leaf-cell bench does not see.
      - minor
@@ -66,7 +66,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - The follower's loop gain is (Rf || Rg)/(wL), so L of 50 nH puts its crossing near 1 GHz, beyond the X pole at ss_hot; a larger L takes margin from the current-feedback loop.
      - serious
      - Simulation confirmed it, and worse: compensated by gate capacitance alone, the follower is unstable when the current-feedback loop is opened, so neither margin can be read. Miller capacitors of 1.5 pF from X to GP and GN make the follower's crossing load-independent (about 70 MHz), and the capacitor at Z keeps the current-feedback crossing near 125 MHz. Note that the copies now also carry the Miller current, which the plan's estimate of L did not include.
-     - stability bench at every corner; in the sign-off run named in the README, with the core extracted, the smallest margins are 50.3 deg for the current-feedback loop (ff_hot), 62.8 deg for the follower and 54.2 deg for the weakest booster. The Miller capacitors are now 2.4 pF each (see C7 and the failure notes).
+     - stability bench at every corner; in the sign-off run named in the README, with the drawn blocks extracted, the smallest margins are 52.4 deg for the current-feedback loop (ff_hot), 68.3 deg for the follower and 52.4 deg for the weakest booster. The Miller capacitors are now 4.2 pF on GN and 0.6 pF on GP (see D1 and the failure notes).
    * - S4
      - After wake-up a user stops CLK; a later change of TEST then never reaches the selectors.
      - minor
@@ -85,7 +85,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - C3
      - Current-feedback margin of 45.7 deg at ss_cold_lowr, before extraction.
      - serious
-     - Cz with its series zero, the Miller capacitors and the fold currents were set for 55 deg on the schematic. The current-feedback loop reaches it at tt, ss_cold and ss_hot but has 53.6 deg at ss_cold_lowr and 50.4 deg at ff_hot, an open item; the trade against bandwidth is written in the failure notes. Extracted, the worst margin is 50.3 deg. The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
+     - Cz with its series zero, the Miller capacitors and the fold currents were set for 55 deg on the schematic. After the supply and saturation repairs the current-feedback loop reaches it on the schematic at every corner but ff_hot (54.3 deg), an open item of the project; the trade against bandwidth is written in the failure notes. With the drawn blocks extracted the worst margin is 52.4 deg (ff_hot). The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
      - stability bench at every corner with the core extracted (cfa, follower and rgc phase margin rows); project row peaking (at most 1 dB).
    * - C4
      - The step bench saw only the rising edge; the falling edge settled in 17.3 ns.
@@ -105,7 +105,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - C7
      - Pad offset sigma of 9.3 mV under mismatch.
      - serious
-     - Copies and output devices at 160/1 um, fold sinks at 144/2 um. The aim of 3 mV sigma is not met; three attempts are in the failure notes and the figure is in the open items.
+     - Copies and output devices were taken to 160/1 um and the fold sinks to 144/2 um, which gave 4.1 mV. The saturation repair (D2) later narrowed MN_X to 64/1 um, MP_X to 80/1 um and the pair to 85/0.5 um, which gives 6.2 mV on the schematic. The aim of 3 mV sigma is not met; the attempts are in the failure notes and the figure is in the open items.
      - dc bench in 20 mismatch samples (project row transfer_mismatch); make mismatch (100 samples, in doc/mismatch.md).
    * - C8
      - Supply rejection at 1 MHz of 44 to 48 dB with no known cause.
@@ -136,12 +136,12 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - At ff_hot a device of the signal path sat 42 mV into triode and the fold sinks 15 mV above saturation, because the stack above GN and below GP had about one Vgs of MN_X or MP_X to share.
      - serious
      - MN_X and MP_X with their copies narrowed to 64/1 and 80/1 um, which lifts GN and GP's Vsg, the fold cascodes and the PMOS mirror widened or shortened for a lower vdsat, the mirror branch's PMOS class-AB device removed because p1 now sits above GP, and NCAS and PCAS generated at about six times the cascodes' density over a smaller rppd drop, so that they follow the cascodes' vdsat rather than the resistor corner. The copy matching lost to the narrower devices raised the pad offset sigma from 4.1 to 6.2 mV; that aim of the project is open.
-     - oplist bench at every corner with the drawn blocks extracted (project row saturation).
+     - oplist bench at every corner with the drawn blocks extracted (project row saturation): no device short, the least margin 112 mV at ff_hot, in the run named in the README.
    * - D3
      - CI took 1677 s with one block drawn, near its 30-minute aim, with five blocks still to draw.
      - serious
      - The stability, zres and model benches first solve the closed circuit's operating point once and start every deck that opens a loop from it with .nodeset lines, so Newton no longer falls back to gmin stepping in each deck (about 8 s each at tt before, about 1 s after, with the same margins). Their decks save only the nodes that are read, the stability sweep starts at 10 kHz, zres sweeps 10 mHz to 100 Hz around its 1 Hz reading, and the closed-loop kicks step at 20 ps. ``make check`` runs the tests and every configuration side by side, each into its own folder.
-     - the wall time that .ci/run prints (see the README).
+     - the wall time that .ci/run prints: 788 s on a clean clone on this 8-core machine with four blocks drawn (2026-12-25, 17:11 UTC), against 1677 s in the review's run with one.
    * - D4
      - The core's layout script carried a hand copy of every device, so a size changed in a schematic reached the layout only as an LVS failure.
      - minor

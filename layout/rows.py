@@ -478,14 +478,18 @@ class Drawing:
                 raise NetlistError(f"{name} is placed {counts[name]} times")
         return counts
 
-    def place(self, rows):
-        """Draws the rows from the bottom up, each as a cell of its own."""
-        self.counts = self.count(rows)
+    def check_wells(self, rows):
+        """Every isolated well of the schematic is drawn around exactly one group of the rows."""
         isolated = [group[3]["isolation"] for row in rows for group in row
                     if len(group) > 3 and "isolation" in group[3]]
         for name, device in self.block.devices.items():
             if device.kind == "well" and isolated.count(name) != 1:
                 raise NetlistError(f"{name} is drawn around {isolated.count(name)} groups")
+
+    def place(self, rows):
+        """Draws the rows from the bottom up, each as a cell of its own."""
+        self.counts = self.count(rows)
+        self.check_wells(rows)
         for r, row in enumerate(rows):
             self.draw_row(r, row)
 
@@ -738,11 +742,7 @@ def place_resistor_rows(drawing, rows):
     groups = [row for row in rows if not isinstance(row, dict)]
     counted = groups + [[("r", drawing.substrate, " ".join(name for name in resistors if name != "dmy"))]]
     drawing.counts = drawing.count(counted)
-    isolated = [group[3]["isolation"] for row in groups for group in row
-                if len(group) > 3 and "isolation" in group[3]]
-    for name, device in drawing.block.devices.items():
-        if device.kind == "well" and isolated.count(name) != 1:
-            raise NetlistError(f"{name} is drawn around {isolated.count(name)} groups")
+    drawing.check_wells(groups)
     ends = {}
     for row in rows:
         if isinstance(row, dict):

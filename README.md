@@ -20,33 +20,33 @@ alap_core holds the follower, both current followers and the Z network (Cz with 
 
 ## Results
 
-Figures from the sign-off run of 2026-12-25, 12:06 to 12:24 UTC (`make check` in the working tree, `signoff run signoff/alap.toml`, verdict SIGNOFF OPEN, with the saturation row the only open item and all three planted faults caught). The conveyor core is extracted from its layout in every run, and the other blocks are schematics with estimated wire loads. `signoff run signoff/alap_core.toml` (DRC, LVS, extraction and the bandwidth row at five corners) gave SIGNOFF PASS in the same run.
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 98e18e3 with an empty HOME (2026-12-25, 17:11 to 17:24 UTC, 788 s on 8 cores). The conveyor core, the output follower, the feedback network and the input selector are extracted from their layouts in every run, and the bias block and the level shifters are schematics with estimated wire loads. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. The four drawn blocks' own configurations gave SIGNOFF OPEN, each with DRC clean, LVS matched on the core, feedback network and selector, capacitance extracted and its locked row met at five corners. What stays open in each is the diamond's LVS, which the sign-off command can't read (an item with a tool reason in signoff/pending, for which the kit's own LVS deck stands in).
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| -3 dB bandwidth | at least 120 MHz | 179 MHz | 138 MHz (ss_hot) | extracted core |
-| gain error, two-point slope | at most 1.5% | 0.099% | 0.13% (ss_cold_lowr) | extracted core |
-| gain error, 20 mismatch samples | at most 1.5% | 0.12% worst | | extracted core |
-| transfer error at 1.0, 1.15 and 1.3 V | at most 2% | 0.046% | 0.14% (ff_hot) | extracted core |
-| supply rejection at 1 MHz | at least 40 dB | 44.2 dB | 42.0 dB (ss_cold_lowr) | extracted core |
-| pad error from EN + 250 ns until TEST | at most 15 mV | 0.002 mV | 0.002 mV | extracted core |
-| active supply current | at most 4.5 mA | 3.26 mA | | extracted core |
-| power-down current | at most 2 uA | 0.001 uA | 0.028 uA (ff_hot) | extracted core |
-| test-mode error | at most 2% | 0.035% | 0.20% (ss_hot) | extracted core |
-| test-mode error, 20 mismatch samples | at most 2% | 0.57% worst | | extracted core |
-| settling to 1%, slower edge of a 0.3 V step up and down | at most 20 ns | 11.4 ns | | extracted core |
-| current-feedback loop phase margin | at least 45 deg | 56.4 deg | 50.3 deg (ff_hot) | extracted core |
-| follower loop phase margin | at least 45 deg | 64.7 deg | 62.8 deg (ff_hot) | extracted core |
-| booster loop phase margin, weakest of four | at least 45 deg | 54.2 deg | 54.2 deg (ss_cold_lowr) | extracted core |
-| model bandwidth against the transistors | at most 10% | 2.9% | 2.9% (tt) | model and extracted core |
+| -3 dB bandwidth | at least 120 MHz | 191 MHz | 155 MHz (ss_hot) | extracted |
+| gain error, two-point slope | at most 1.5% | 0.100% | 0.131% (ss_cold_lowr) | extracted |
+| gain error, 20 mismatch samples | at most 1.5% | 0.142% worst | | extracted |
+| transfer error at 1.0, 1.15 and 1.3 V | at most 2% | 0.061% | 0.079% (ss_cold_lowr) | extracted |
+| supply rejection at 1 MHz | at least 40 dB | 52.8 dB | 51.2 dB (ss_cold_lowr) | extracted |
+| pad error from EN + 250 ns until TEST | at most 15 mV | 0.001 mV | 0.002 mV (ff_hot) | extracted |
+| active supply current | at most 4.5 mA | 3.25 mA | | extracted |
+| power-down current | at most 2 uA | 0.002 uA | 0.026 uA (ff_hot) | extracted |
+| test-mode error | at most 2% | 0.018% | 0.060% (ss_hot) | extracted |
+| test-mode error, 20 mismatch samples | at most 2% | 0.79% worst | | extracted |
+| settling to 1%, slower edge of a 0.3 V step up and down | at most 20 ns | 11.8 ns | | extracted |
+| current-feedback loop phase margin | at least 45 deg | 60.5 deg | 52.4 deg (ff_hot) | extracted |
+| follower loop phase margin | at least 45 deg | 72.1 deg | 68.3 deg (ff_hot) | extracted |
+| booster loop phase margin, weakest of four | at least 45 deg | 52.6 deg | 52.4 deg (ss_cold_lowr) | extracted |
+| model bandwidth against the transistors | at most 10% | 5.1% | 5.3% (ss_cold) | model and extracted |
 | controller bench, mismatches against the reference model | 0 | 0 | | RTL and gate netlist |
 | controller outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
 | controller setup and hold slack, 5% derate | at least 0 ns | 9.17 ns setup (slow), 0.123 ns hold (fast) | | routed |
 | controller router violations | 0 | 0 | | routed |
-| bandwidth, stretch | at least 200 MHz | 179 MHz | 138 MHz (missed) | extracted core |
-| input noise at 10 MHz, stretch | at most 20 nV/rtHz | 9.9 nV/rtHz | | extracted core |
+| bandwidth, stretch | at least 200 MHz | 191 MHz | 155 MHz (missed) | extracted |
+| input noise at 10 MHz, stretch | at most 20 nV/rtHz | 10.1 nV/rtHz | | extracted |
 
-The project's own rows in the same run: Z resistance with the boosters 622 times that with plain cascodes at tt (387 at ff_hot, at least 100), peaking 0.58 dB worst (at most 1 dB), pad move at the clamp release 1.28 mV worst (at most 5 mV), settled and test-mode pad in the wake run within 0.21%, VDD current after VDD_CORE is lost 0.028 uA worst, the model's own bandwidth 134 MHz at worst (ss_hot, at least 120 MHz), and both of the flow's netlists proven equal to the controller netlist that the wake bench simulates. The saturation row, which counts device fingers with less than 100 mV between vds and vdsat, is missed at four corners and is an open item. Every row at every corner, and in mismatch, is in the datasheet, and the open items are listed in signoff/pending.
+The project's own rows in the same run: no device of the signal path within 100 mV of triode at any corner (least margin 112 mV at ff_hot), Z resistance with the boosters 629 times that with plain cascodes at tt (473 at ff_hot, at least 100), peaking 0.15 dB worst (at most 1 dB), pad move at the clamp release 0.75 mV worst (at most 5 mV), settled and test-mode pad in the wake run within 0.08%, VDD current after VDD_CORE is lost 0.025 uA worst, transfer error in 20 mismatch samples 1.13% worst (at most 2%), the model's own bandwidth 149 MHz at worst (ss_hot, at least 120 MHz), both of the flow's netlists proven equal to the controller netlist that the wake bench simulates, and, in the feedback network's configuration, 33.46 ohm of metal and cuts in series with each chain with a difference of 0.000 ohm between Rf's and Rg's (at most 1 ohm). The supply rejection is 32.3 dB at 10 MHz and 13.9 dB at 100 MHz at tt (30.5 and 12.3 dB at ss_cold_lowr). Every row at every corner, and in mismatch, is in the datasheet, and the open items are listed in signoff/pending.
 
 ## Commands
 
@@ -56,7 +56,7 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-`.ci/run` installs the pinned Python packages of requirements.txt, then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. WALL_TIME_SENTENCE
+`.ci/run` installs the pinned Python packages of requirements.txt, then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. On an 8-core machine `.ci/run` took 788 s on a clean clone with an empty HOME (2026-12-25, 17:11 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the four drawn blocks' configurations.
 
 The main job, the step, AC, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/wake_tt.png, doc/model_tt.png) and the core's layout picture (doc/layout.png):
 

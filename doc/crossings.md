@@ -1,6 +1,6 @@
 # Corner crossings
 
-The locked corners of the sign-off run put process, supply, temperature and passives at the ends that each row needs. The specification's ranges also allow the combinations in between: slow devices when cold, fast devices when hot at the low supply, and passives at the opposite end from the transistors. Before the corners count as closed, each block's shortest bench is run once at each of these crossings, with the conveyor core extracted and the other blocks as schematics. These runs are make targets outside CI.
+The locked corners of the sign-off run put process, supply, temperature and passives at the ends that each row needs. The specification's ranges also allow the combinations in between: slow devices when cold, fast devices when hot at the low supply, and passives at the opposite end from the transistors. Before the corners count as closed, each block's shortest bench is run once at each of these crossings, with the drawn blocks (conveyor core, output follower, feedback network and input selector) extracted and the other blocks as schematics. These runs are make targets outside CI.
 
 ## Corners
 
@@ -42,29 +42,29 @@ The benches in sweeps/crossings.toml are copies of those in signoff/alap.toml an
 
 ## Results
 
-Run on 2026-12-25 from 09:50 to 09:56 UTC with `make crossings`. The conveyor core is simulated from its extracted layout, and the other blocks from their schematics with estimated wire loads.
+Run on 2026-12-25 from 17:27 to 17:42 UTC with `make crossings`. The conveyor core, the output follower, the feedback network and the input selector are simulated from their extracted layouts, and the bias block and the level shifters from their schematics with estimated wire loads.
 
 | Blocks | Figure | Row and limit | tt | ss_cold | ff_hot_lowv | ss_lowr_lowv | ff_highr_hot |
 |---|---|---|---|---|---|---|---|
-| signal path | dc.out_lo (V) | none | 1.25 | 1.25 | 1.252 | 1.249 | 1.252 |
-| signal path | dc.out_mid (V) | none | 1.549 | 1.549 | 1.552 | 1.549 | 1.552 |
-| signal path | dc.out_hi (V) | none | 1.849 | 1.849 | 1.852 | 1.849 | 1.852 |
-| signal path | dc.gain_error_pct (%) | gain_error, at most 1.5 | 0.09917 | 0.09867 | 0.08633 | 0.13 | 0.068 |
-| signal path | dc.transfer_error_pct (%) | transfer, at most 2 | 0.04646 | 0.05309 | 0.1776 | 0.07045 | 0.1649 |
-| input selector, divider | testmode.test_error_pct (%) | test_mode, at most 2 | 0.03542 | 0.02365 | 0.2409 | 0.02437 | 0.1813 |
-| bias block | supply.active_ma (mA) | active_current, at most 4.5 (at tt only) | 3.26 | 3.17 | 3.265 | 3.261 | 3.258 |
-| bias block, power-down | supply.pd_ua (uA) | powerdown_current, at most 2 | 0.0009728 | 0.0005044 | 0.02491 | 0.0005065 | 0.02776 |
-| level shifters | coreloss.supply_before_ma (mA) | none | 3.309 | 3.219 | 3.317 | 3.31 | 3.31 |
-| level shifters | coreloss.coreloss_ua (uA) | core_loss_current, at most 2 | 0.001143 | 0.001103 | 0.02476 | 0.001085 | 0.02828 |
-| regulated cascodes | zres.zres_mohm (Mohm) | none | 981.3 | 1078 | 645.4 | 823.7 | 997.8 |
-| regulated cascodes | zres.zres_ratio | zres_ratio, at least 100 | 622.1 | 730.3 | 357.1 | 571.4 | 519.7 |
-| whole buffer | ac.bw_mhz (MHz) | bandwidth, at least 120 | 178.7 | 174.5 | 146.2 | 175.2 | 153 |
-| whole buffer | ac.peaking_db (dB) | peaking, at most 1 | 0.1529 | 0 | 0.4741 | 0 | 0.9389 |
-| whole buffer | psrr.psrr_db (dB) | supply_rejection, at least 40 | 44.24 | 44.66 | 41.75 | 41.7 | 50.4 |
+| signal path | dc.out_lo (V) | none | 1.249 | 1.249 | 1.249 | 1.249 | 1.25 |
+| signal path | dc.out_mid (V) | none | 1.549 | 1.549 | 1.549 | 1.549 | 1.549 |
+| signal path | dc.out_hi (V) | none | 1.849 | 1.849 | 1.849 | 1.849 | 1.849 |
+| signal path | dc.gain_error_pct (%) | gain_error, at most 1.5 | 0.09967 | 0.099 | 0.09167 | 0.1305 | 0.06967 |
+| signal path | dc.transfer_error_pct (%) | transfer, at most 2 | 0.06081 | 0.05965 | 0.05839 | 0.0785 | 0.04596 |
+| input selector, divider | testmode.test_error_pct (%) | test_mode, at most 2 | 0.01849 | 0.01538 | 0.05128 | 0.01426 | 0.03121 |
+| bias block | supply.active_ma (mA) | active_current, at most 4.5 (at tt only) | 3.245 | 3.15 | 3.267 | 3.238 | 3.258 |
+| bias block, power-down | supply.pd_ua (uA) | powerdown_current, at most 2 | 0.001796 | 0.0004533 | 0.02395 | 0.0004709 | 0.02643 |
+| level shifters | coreloss.supply_before_ma (mA) | none | 3.294 | 3.2 | 3.316 | 3.286 | 3.308 |
+| level shifters | coreloss.coreloss_ua (uA) | core_loss_current, at most 2 | 0.001866 | 0.001181 | 0.02232 | 0.001107 | 0.02504 |
+| regulated cascodes | zres.zres_mohm (Mohm) | none | 969.7 | 1031 | 680.3 | 822.4 | 976 |
+| regulated cascodes | zres.zres_ratio | zres_ratio, at least 100 | 629.5 | 696 | 451.2 | 563.8 | 579.8 |
+| whole buffer | ac.bw_mhz (MHz) | bandwidth, at least 120 | 191 | 181.2 | 175.9 | 191.3 | 176.3 |
+| whole buffer | ac.peaking_db (dB) | peaking, at most 1 | 0 | 0 | 0.2204 | 0 | 0.03502 |
+| whole buffer | psrr.psrr_db (dB) | supply_rejection, at least 40 | 52.82 | 52.63 | 52.05 | 50.77 | 57.91 |
 
-Every block works at every crossing, and no figure misses its row. The closest are supply rejection at ss_lowr_lowv and ff_hot_lowv, 41.7 and 41.8 dB against 40 dB, and peaking at ff_highr_hot, 0.94 dB against the project's 1 dB. The lowest bandwidth is 146 MHz at ff_hot_lowv, where the Z resistance is also lowest (645 Mohm, a ratio of 357). A peaking of 0 dB means that the response never rose above its low-frequency gain.
+Every block works at every crossing, and no figure misses its row. The closest to its limit is the supply rejection at ss_lowr_lowv, 50.8 dB against 40 dB and the project's aim of 50 dB. The lowest bandwidth is 175.9 MHz at ff_hot_lowv, where the Z resistance is also lowest (680 Mohm, a ratio of 451), and the largest peaking is 0.22 dB there. A peaking of 0 dB means that the response never rose above its low-frequency gain.
 
-An earlier run of the same command, at 07:59 UTC on a circuit that was later changed, missed the peaking row at ff_hot_lowv (1.16 dB) and ff_highr_hot (1.69 dB), and its zres run at tt stopped with "Transient op failed, timestep too small" in the run with the cascode gates held. Neither happens on the circuit recorded above.
+An earlier run of the same command, at 09:50 UTC on the circuit before the saturation and supply repairs, gave 41.7 dB of rejection at ss_lowr_lowv and 0.94 dB of peaking at ff_highr_hot, and one at 07:59 UTC on an earlier circuit missed the peaking row at ff_hot_lowv and ff_highr_hot.
 
 The loop margins at the crossings are not part of this target. They can be run with `signoff sim sweeps/crossings.toml stability --corner ss_cold,ff_hot_lowv,ss_lowr_lowv,ff_highr_hot -j 2 --out build/crossings_stability`, which was not run on the circuit recorded above.
 
@@ -124,7 +124,7 @@ The split by block came first, when the rejection at 1 MHz was 43.7 dB at tt and
 make psrr-paths
 ```
 
-This runs `signoff sim sweeps/crossings.toml psrr_paths psrr --corner tt,ss_cold_lowr -j 2 --out build/psrr_paths` and writes the table of both benches to build/psrr_paths/table.md. The run below was made on 2026-12-25 from 09:56 to 09:58 UTC, on the same circuit as the crossings above, with the core extracted.
+This runs `signoff sim sweeps/crossings.toml psrr_paths psrr --corner tt,ss_cold_lowr -j 2 --out build/psrr_paths` and writes the table of both benches to build/psrr_paths/table.md. The run below was made on 2026-12-25 from 09:56 to 09:58 UTC, on the circuit before the saturation and supply repairs, with the core extracted, and was not repeated after them.
 
 | Block | Driven alone, tt (dB) | Quiet, tt (dB) | Driven alone, ss_cold_lowr (dB) | Quiet, ss_cold_lowr (dB) |
 |---|---|---|---|---|

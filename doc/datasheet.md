@@ -4,7 +4,7 @@ ALAP copies one on-die node, usually a core supply rail, onto a probe pad at a g
 
 ALAP stays powered down until it is enabled. A small controller on the 1.2 V core supply sequences wake-up and test mode, and level shifters carry its outputs into the 3.3 V domain.
 
-Every figure below is marked with its source: the schematic (sch), the model (mod) or the schematic with the conveyor core drawn and extracted (ext). Unless a row names another run, figures come from the sign-off run of 2026-12-25, 12:06 to 12:24 UTC (`signoff run signoff/alap.toml` under `make check`, which simulates alap_core from its extracted layout and the other blocks from their schematics).
+Every figure below is marked with its source: the schematic (sch), the model (mod) or the circuit with its drawn blocks extracted (ext). The drawn blocks are the conveyor core, the output follower, the feedback network and the input selector; the bias block and the level shifters are schematics with estimated wire loads. Unless a row names another run, figures come from the sign-off run of `.ci/run` on a clean clone of commit 98e18e3 (2026-12-25, 17:11 to 17:24 UTC, `signoff run signoff/alap.toml` and the four drawn blocks' configurations under `make check`).
 
 ## Functions
 
@@ -52,7 +52,7 @@ EN low clears the sequence asynchronously, so a low pulse of any length restarts
 
 ![Wake-up and test-mode entry at tt](wake_tt.png)
 
-In the wake run at tt (the sign-off run above) EN rises just after a clock edge, the worst phase, with PROBE at 1.3 V. The clamps release 101.6 ns after EN, the pad moves by 0.69 mV at the release, and it stays within 15 mV of its final value from 72 ns after EN on. TEST rises at 620 ns, and the pad moves to the tap's value through the break-before-make sequence, with one cycle in which neither input drives Y. The curve comes from the same bench in `make main` (2026-12-25, 11:41 to 11:46 UTC), which gave the same figures.
+In the wake run at tt (the sign-off run above) EN rises just after a clock edge, the worst phase, with PROBE at 1.3 V. The clamps release 101.6 ns after EN, the pad moves by 0.58 mV at the release, and it stays within 15 mV of its final value from 69 ns after EN on. TEST rises at 620 ns, and the pad moves to the tap's value through the break-before-make sequence, with one cycle in which neither input drives Y. The curve comes from the same bench in `make main` (2026-12-25, 17:27 to 17:37 UTC), which gave the same figures.
 
 ## Controller
 
@@ -97,7 +97,7 @@ The divider draws about 50 µA from VDD only in test mode.
 | Capacitor | Value | Block | Job |
 |---|---|---|---|
 | Cz (XCZ) with Rz (XRZ) | 0.8 pF MIM in series with 800 Ω of rppd | alap_core | dominant pole of the current-feedback loop; Rz's zero near 250 MHz adds phase at the crossing |
-| Miller capacitors (XCCN, XCCP) | 2.4 pF MIM each, from X to GN and to GP | alap_vfollow | compensation of the Y-to-X follower, crossing near 50 MHz at tt |
+| Miller capacitors (XCCN, XCCP) | 4.2 pF MIM from X to GN, 0.6 pF MIM from X to GP | alap_vfollow | compensation of the Y-to-X follower; most of it sits on GN, because GP follows VDD and any capacitance from GP to X draws its ripple current from the first stage |
 | NBIAS decoupling (XCD1) | 2 pF MIM to VSS | alap_bias | holds NBIAS against the fold sinks' drains and the clamp release |
 | PBIAS decoupling (XCD2) | 2 pF MIM to VDD | alap_bias | as XCD1, and keeps the PMOS sources quiet against supply ripple |
 | Level-shifter hold (XMC1) | about 18 fF MOS | alap_lshift | holds the latch through a fast VDD ramp |
@@ -110,93 +110,106 @@ Conditions: load 2 pF ∥ 1 kΩ to 1.5 V, PROBE driven through 100 Ω, VREF 0.75
 
 | Parameter | Limit | Typical (tt) | Worst over corners | Source |
 |---|---|---|---|---|
-| Bandwidth, −3 dB | at least 120 MHz | 179 MHz | 138 MHz (ss_hot) | ext |
-| Peaking of the closed-loop response | | 0.15 dB | 0.58 dB (ss_hot) | ext |
-| Gain error, slope from 1.0 to 1.3 V against 2.000 | at most 1.5% | 0.099% | 0.13% (ss_cold_lowr) | ext |
-| Gain error, 20 mismatch samples at tt | at most 1.5% | | 0.12% | ext |
-| Transfer error against 2·Vin − 0.75 V | at most 2% | 0.046% | 0.14% (ff_hot) | ext |
-| Transfer error, 20 mismatch samples at tt | at most 2% | | 0.66% | ext |
-| Supply rejection at 1 MHz | at least 40 dB | 44.2 dB | 42.0 dB (ss_cold_lowr) | ext |
-| Largest pad error from 250 ns after EN until TEST rises | at most 15 mV | 0.002 mV | 0.002 mV | ext |
-| Pad move at the clamp release | | 0.69 mV | 1.28 mV (ff_hot) | ext |
-| Active VDD current at Vin 1.15 V, less load current | at most 4.5 mA | 3.26 mA | | ext |
-| Power-down VDD current | at most 2 µA | 0.001 µA | 0.028 µA (ff_hot) | ext |
-| VDD current after VDD_CORE is removed while active | at most 2 µA | 0.001 µA | 0.028 µA (ff_hot) | ext |
-| Test-mode error against 2·0.35·VDD − 0.75 V | at most 2% | 0.035% | 0.20% (ss_hot) | ext |
-| Test-mode error, 20 mismatch samples at tt | at most 2% | | 0.57% | ext |
-| Settling to 1% after a 1.0 to 1.3 V step, slower edge | at most 20 ns | 11.4 ns | | ext |
-| Settling to 0.1%, slower edge | | 19.1 ns | | ext |
-| Phase margin, current-feedback loop | at least 45° | 56.4° | 50.3° (ff_hot) | ext |
-| Phase margin, follower loop | at least 45° | 64.7° | 62.8° (ff_hot) | ext |
-| Phase margin, weakest of the four booster loops | at least 45° | 54.2° | 54.2° (ss_cold_lowr) | ext |
-| Z resistance with the boosters against plain cascodes | | 622 | 387 (ff_hot) | ext |
-| Input noise at 10 MHz | | 9.9 nV/√Hz | | ext |
+| Bandwidth, −3 dB | at least 120 MHz | 191 MHz | 155 MHz (ss_hot) | ext |
+| Peaking of the closed-loop response | | 0 dB | 0.15 dB (ff_hot) | ext |
+| Gain error, slope from 1.0 to 1.3 V against 2.000 | at most 1.5% | 0.100% | 0.131% (ss_cold_lowr) | ext |
+| Gain error, 20 mismatch samples at tt | at most 1.5% | | 0.142% | ext |
+| Transfer error against 2·Vin − 0.75 V | at most 2% | 0.061% | 0.079% (ss_cold_lowr) | ext |
+| Transfer error, 20 mismatch samples at tt | at most 2% | | 1.13% | ext |
+| Supply rejection at 1 MHz | at least 40 dB | 52.8 dB | 51.2 dB (ss_cold_lowr) | ext |
+| Supply rejection at 10 MHz | | 32.3 dB | 30.5 dB (ss_cold_lowr) | ext |
+| Supply rejection at 100 MHz | | 13.9 dB | 12.3 dB (ss_cold_lowr) | ext |
+| Largest pad error from 250 ns after EN until TEST rises | at most 15 mV | 0.001 mV | 0.002 mV (ff_hot) | ext |
+| Pad move at the clamp release | | 0.58 mV | 0.75 mV (ss_cold_lowr) | ext |
+| Active VDD current at Vin 1.15 V, less load current | at most 4.5 mA | 3.25 mA | | ext |
+| Power-down VDD current | at most 2 µA | 0.002 µA | 0.026 µA (ff_hot) | ext |
+| VDD current after VDD_CORE is removed while active | at most 2 µA | 0.002 µA | 0.025 µA (ff_hot) | ext |
+| Test-mode error against 2·0.35·VDD − 0.75 V | at most 2% | 0.018% | 0.060% (ss_hot) | ext |
+| Test-mode error, 20 mismatch samples at tt | at most 2% | | 0.79% | ext |
+| Settling to 1% after a 1.0 to 1.3 V step, slower edge | at most 20 ns | 11.8 ns | | ext |
+| Settling to 0.1%, slower edge | | 21.7 ns | | ext |
+| Phase margin, current-feedback loop | at least 45° | 60.5° | 52.4° (ff_hot) | ext |
+| Phase margin, follower loop | at least 45° | 72.1° | 68.3° (ff_hot) | ext |
+| Phase margin, weakest of the four booster loops | at least 45° | 52.6° | 52.4° (ss_cold_lowr) | ext |
+| Z resistance with the boosters against plain cascodes | | 629 | 473 (ff_hot) | ext |
+| Least margin between vds and vdsat in the signal path | at least 100 mV | 145 mV | 112 mV (ff_hot) | ext |
+| Input noise at 10 MHz | | 10.1 nV/√Hz | | ext |
 
-Every phase margin is the worst of Vin 1.0, 1.15 and 1.3 V, and every stability run first checks that a 5 mV input step rings down. Z itself is 981 MΩ at tt with the boosters and 1.58 MΩ with every cascode gate held (`signoff sim signoff/alap.toml zres`, all five corners, 2026-12-25, 09:49 UTC, on the same circuit).
+Every phase margin is the worst of Vin 1.0, 1.15 and 1.3 V, and every stability run first checks that a 5 mV input step rings down. Z itself is 970 MΩ at tt with the boosters and 1.54 MΩ with every cascode gate held. Every device of the signal path carries its current with at least 100 mV between vds and vdsat at every corner, with the input at 1.0 and at 1.3 V.
 
-Every device carries current in saturation, but not every one has 100 mV to spare. Below GN the fold cascodes and their sinks share about 0.19 V at ff_hot, and the device fingers with less than 100 mV of margin number 8 at tt and 80 at ff_hot. That figure is an open item.
+### Supply rejection
+
+The rejection at 1 MHz is set by the follower's Miller capacitor from GP to X (XCCP). MP_X and its copy keep their current only while GP moves with VDD, and X stays with the input, so the whole ripple stands across XCCP, and its current must come from the first stage through the follower loop. Most of the Miller capacitance therefore sits on GN (4.2 pF), and only 0.6 pF on GP, enough to keep GP's pole clear of the current-feedback crossing. No bias line adds a term within 26 dB of that path; the line-by-line split is in the corner crossings document (section Supply rejection). The path is capacitive, so the rejection falls by about 20 dB per decade above 1 MHz.
+
+| Corner | 1 MHz | 10 MHz | 100 MHz |
+|---|---|---|---|
+| tt | 52.8 dB | 32.3 dB | 13.9 dB |
+| ss_cold | 52.6 dB | 32.2 dB | 14.3 dB |
+| ss_hot | 54.5 dB | 34.2 dB | 13.2 dB |
+| ss_cold_lowr | 51.2 dB | 30.5 dB | 12.3 dB |
+| ff_hot | 52.4 dB | 31.9 dB | 12.7 dB |
 
 ### By corner
 
-Every figure of the locked rows and of the project's own rows at each corner, from the same run. The analog rows are simulated with the conveyor core extracted (ext), model_bandwidth and model_bandwidth_planning come from the model (mod), and the controller's rows (logic_* and controller_netlist) from Icarus and the stock flow, which run once and are listed under tt. The row names are those of the sign-off configuration, and the mismatch rows give the spread of their 20 fixed-seed samples at tt.
+Every figure of the locked rows and of the project's own rows at each corner, from the same run. The analog rows are simulated with the four drawn blocks extracted (ext), model_bandwidth and model_bandwidth_planning come from the model (mod), and the controller's rows (logic_* and controller_netlist) from Icarus and the stock flow, which run once and are listed under tt. The row names are those of the sign-off configuration, and the mismatch rows give the spread of their 20 fixed-seed samples at tt.
 
 <!-- corner table begins -->
 
-Generated by doc/corner_table.py from the sign-off run of 2026-12-25, 12:06 to 12:24 UTC.
+Generated by doc/corner_table.py from the sign-off run of .ci/run on a clean clone of commit 98e18e3, 2026-12-25, 17:11 to 17:24 UTC.
 
 | Row | Limit | tt | ss_cold | ss_hot | ss_cold_lowr | ff_hot |
 |---|---|---|---|---|---|---|
-| bandwidth | at least 120 MHz | 179 | 174 | 138 | 178 | 151 |
-| gain_error | at most 1.5 % | 0.0992 | 0.0987 | 0.0657 | 0.13 | 0.0883 |
-| supply_rejection | at least 40 dB | 44.2 | 44.7 | 46.2 | 42 | 42.3 |
-| wake_up | at most 15 mV | 0.0022 | 0.0008 | 0.0024 | 0.0022 | 0.0012 |
-| active_current | at most 4.5 mA | 3.26 |  |  |  |  |
-| powerdown_current | at most 2 uA | 0.000973 | 0.000504 | 0.00537 | 0.000511 | 0.0278 |
-| test_mode | at most 2 % | 0.0354 | 0.0237 | 0.203 | 0.00631 | 0.173 |
-| transfer | at most 2 % | 0.0465 | 0.0531 | 0.137 | 0.0725 | 0.139 |
-| step_settling | at most 20 ns | 11.4 |  |  |  |  |
-| cfa_phase_margin | at least 45 deg | 56.4 | 62.1 | 57.6 | 53.8 | 50.3 |
-| follower_phase_margin | at least 45 deg | 64.7 | 66.5 | 63.7 | 64.3 | 62.8 |
-| rgc_phase_margin | at least 45 deg | 54.2 | 54.5 | 54.7 | 54.2 | 54.3 |
-| model_bandwidth | at most 10 % | 2.9 | 2.32 | 2.47 | 1.19 | 2.68 |
-| bandwidth_stretch | at least 200 MHz (stretch) | 179 | 174 | 138 | 178 | 151 |
-| input_noise_stretch | at most 20 nV/rtHz (stretch) | 9.95 |  |  |  |  |
+| bandwidth | at least 120 MHz | 191 | 181 | 155 | 195 | 181 |
+| gain_error | at most 1.5 % | 0.0997 | 0.099 | 0.0695 | 0.131 | 0.0918 |
+| supply_rejection | at least 40 dB | 52.8 | 52.6 | 54.5 | 51.2 | 52.4 |
+| wake_up | at most 15 mV | 0.0009 | 0.0004 | 0.001 | 0.0011 | 0.0016 |
+| active_current | at most 4.5 mA | 3.25 |  |  |  |  |
+| powerdown_current | at most 2 uA | 0.0018 | 0.000453 | 0.0061 | 0.000494 | 0.0264 |
+| test_mode | at most 2 % | 0.0185 | 0.0154 | 0.0595 | 0.000562 | 0.0354 |
+| transfer | at most 2 % | 0.0608 | 0.0597 | 0.0423 | 0.0787 | 0.0594 |
+| step_settling | at most 20 ns | 11.8 |  |  |  |  |
+| cfa_phase_margin | at least 45 deg | 60.5 | 66.5 | 62.7 | 55.6 | 52.4 |
+| follower_phase_margin | at least 45 deg | 72.1 | 74.2 | 69.9 | 71.7 | 68.3 |
+| rgc_phase_margin | at least 45 deg | 52.6 | 53.1 | 53.6 | 52.4 | 52.4 |
+| model_bandwidth | at most 10 % | 5.1 | 5.34 | 4.11 | 2.61 | 2.56 |
+| bandwidth_stretch | at least 200 MHz (stretch) | 191 | 181 | 155 | 195 | 181 |
+| input_noise_stretch | at most 20 nV/rtHz (stretch) | 10.1 |  |  |  |  |
 | logic_bench | at most 0 | 0 |  |  |  |  |
 | logic_reset | at most 0 | 0 |  |  |  |  |
 | logic_setup_slack | at least 0 ns | 9.17 |  |  |  |  |
 | logic_hold_slack | at least 0 ns | 0.123 |  |  |  |  |
 | logic_route_violations | at most 0 | 0 |  |  |  |  |
-| wake_settled | at most 2 % | 0.0464 | 0.0531 | 0.0711 | 0.0725 | 0.0651 |
-| wake_tap | at most 2 % | 0.0354 | 0.0236 | 0.203 | 0.00631 | 0.173 |
-| core_loss_current | at most 2 uA | 0.00114 | 0.0011 | 0.00519 | 0.00109 | 0.0277 |
-| saturation | at most 0 | 8 | 0 | 72 | 60 | 80 |
-| wake_release | at most 5 mV | 0.694 | 0.747 | 0.811 | 0.892 | 1.28 |
-| peaking | at most 1 dB | 0.153 | 0 | 0.576 | 0 | 0.52 |
-| zres_ratio | at least 100 | 622 | 730 | 453 | 613 | 387 |
+| wake_settled | at most 2 % | 0.0608 | 0.0597 | 0.0423 | 0.0787 | 0.0594 |
+| wake_tap | at most 2 % | 0.0185 | 0.0154 | 0.0595 | 0.000541 | 0.0354 |
+| core_loss_current | at most 2 uA | 0.00187 | 0.00118 | 0.00542 | 0.00111 | 0.025 |
+| saturation | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| wake_release | at most 5 mV | 0.581 | 0.562 | 0.74 | 0.751 | 0.612 |
+| peaking | at most 1 dB | 0 | 0 | 0 | 0 | 0.149 |
+| zres_ratio | at least 100 | 629 | 696 | 524 | 597 | 473 |
 | controller_netlist | at most 0 | 0 |  |  |  |  |
-| model_bandwidth_planning | at least 120 MHz | 174 | 170 | 134 | 180 | 155 |
+| model_bandwidth_planning | at least 120 MHz | 181 | 171 | 149 | 190 | 176 |
 
 | Row | Limit | Samples | Mean | Sigma | Worst |
 |---|---|---|---|---|---|
-| gain_error_mismatch | at most 1.5 % | 20 | 0.0935 | 0.0123 | 0.121 |
-| test_mode_mismatch | at most 2 % | 20 | 0.248 | 0.163 | 0.573 |
-| transfer_mismatch | at most 2 % | 20 | 0.324 | 0.193 | 0.656 |
+| gain_error_mismatch | at most 1.5 % | 20 | 0.0976 | 0.0178 | 0.142 |
+| test_mode_mismatch | at most 2 % | 20 | 0.174 | 0.181 | 0.785 |
+| transfer_mismatch | at most 2 % | 20 | 0.242 | 0.254 | 1.13 |
 
 <!-- corner table ends -->
 
 ## Model
 
-The model computes the closed-loop response from lumped parameters of the blocks: the follower's gain with its pole and delay, the resistance and inductance at X, the current followers' gain, the resistance and capacitance of Z with the Cz and Rz branch, the diamond's gain and pole into its load, and Rf and Rg with their substrate capacitance. The model bench reads every parameter from block benches at the corner, with the core extracted, and runs the full circuit's AC beside it. Its equations, the frequency at which each parameter is read and its records (noise spectrum, linearity and a probe-window table) are in the model's reference page.
+The model computes the closed-loop response from lumped parameters of the blocks: the follower's gain with its pole and delay, the resistance and inductance at X, the current followers' gain, the resistance and capacitance of Z with the Cz and Rz branch, the diamond's gain and pole into its load, and Rf and Rg with their substrate capacitance. The model bench reads every parameter from block benches at the corner, with the drawn blocks extracted, and runs the full circuit's AC beside it. Its equations, the frequency at which each parameter is read and its records (noise spectrum, linearity and a probe-window table) are in the model's reference page.
 
 | Corner | Model bandwidth (mod) | Circuit bandwidth (ext) | Difference | Gain error (mod) | Input noise at 10 MHz (mod) |
 |---|---|---|---|---|---|
-| tt | 173.6 MHz | 178.7 MHz | 2.9% | 0.099% | 10.1 nV/√Hz |
-| ss_cold | 170.4 MHz | 174.4 MHz | 2.3% | 0.099% | 9.5 nV/√Hz |
-| ss_hot | 134.1 MHz | 137.5 MHz | 2.5% | 0.066% | 13.6 nV/√Hz |
-| ss_cold_lowr | 179.7 MHz | 177.5 MHz | 1.2% | 0.130% | 8.6 nV/√Hz |
-| ff_hot | 155.1 MHz | 151.0 MHz | 2.7% | 0.088% | 12.1 nV/√Hz |
+| tt | 181.2 MHz | 191.0 MHz | 5.1% | 0.100% | 10.5 nV/√Hz |
+| ss_cold | 171.5 MHz | 181.1 MHz | 5.3% | 0.099% | 9.8 nV/√Hz |
+| ss_hot | 148.7 MHz | 155.1 MHz | 4.1% | 0.070% | 14.3 nV/√Hz |
+| ss_cold_lowr | 190.3 MHz | 195.4 MHz | 2.6% | 0.131% | 9.0 nV/√Hz |
+| ff_hot | 175.9 MHz | 180.6 MHz | 2.6% | 0.092% | 12.6 nV/√Hz |
 
-The specification's limit on the difference is 10% at every corner. The model's settling times are shorter than the circuit's (6.8 ns against 11.4 ns to 1% at tt), because it has no slew limit, and above 20 MHz its noise reads high. Both are stated in the model's records.
+At ss_hot the follower's gain as the loop sees it peaks slightly in the band, so the model takes a zero (1.28 GHz) in place of the follower's pole there. The specification's limit on the difference is 10% at every corner. The model has no slew limit, so its settling is shorter than the circuit's, and above 20 MHz its noise reads high. Both are stated in the model's records, which were made on the circuit before the saturation and supply repairs and have not been repeated since.
 
 ![Model against transistors at tt](model_tt.png)
 
@@ -215,9 +228,26 @@ A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-25, 09:
 
 ## Layout
 
-The conveyor core (alap_vfollow, both current followers, Cz and Rz) is drawn as one flat cell of 111 × 182 µm (20 290 µm²) by layout/alap_core.py with the kit's PCells. MP_X with its copy, MN_X with its copy, both cascode pairs and the input pair are interleaved ABBA with a dummy at each end. It passes the kit's DRC deck and LVS, and the kit's rules LU.b and the wide-line spacing are also measured by layout/rules.py (no violation). `signoff run signoff/alap_core.toml` in the same `make check` (2026-12-25, 12:06 UTC) gave SIGNOFF PASS, with a bandwidth of 179 MHz at tt and 138 MHz at ss_hot with the core extracted.
+Four blocks are drawn with the kit's PCells, each by a short script that holds only its placement and matching, on one row module that reads the devices from the block's SPICE. Every drawn block passes the kit's KLayout DRC deck and its LVS, and the kit's rules LU.b and the wide-line spacing are also measured by the project's rule script, with no violation on any block (`make rules`). The bias block and the level shifters are not drawn yet and are simulated as schematics with estimated wire loads.
 
-![alap_core layout](layout.png)
+The areas are those that the run above gives for each cell's drawing.
+
+| Block | Cell | Size | Area | Matching |
+|---|---|---|---|---|
+| Conveyor core (follower, both current followers, Cz and Rz) | alap_core | 104.2 × 197.1 µm | 20 538 µm² | MP_X with its copy, MN_X with its copy, both cascode pairs and the input pair interleaved ABBA with a dummy at each end |
+| Output follower | alap_diamond | 91.0 × 56.5 µm | 5 137 µm² | XM1 beside XM5 and XM2 beside XM6, with equal fingers in the same orientation; XM1 and XM5 each in an isolated p-well |
+| Feedback network | alap_fbnet | 92.0 × 78.4 µm | 7 213 µm² | the eight Rf and eight Rg units interleaved with a dummy at each end, every joint of both chains the same Metal2 strap over the same Via1 cuts |
+| Input selector and test divider | alap_insel | 117.5 × 74.7 µm | 8 777 µm² | the seven divider units below the tap and the thirteen above share one centroid in a row of 21 places with a dummy in the middle, and dummies at the ends |
+
+![alap_core layout](layout_core.png)
+
+![alap_diamond layout](layout_diamond.png)
+
+![alap_fbnet layout](layout_fbnet.png)
+
+![alap_insel layout](layout_insel.png)
+
+Extraction gives capacitance only, so the resistance of the drawn wiring is not simulated. Rf's chain and Rg's each carry 33.46 Ω of metal and cuts in series, with a difference below 0.001 Ω, measured from the drawing with the kit's typical sheet and via resistances in the feedback network's configuration of the run above. The two chains match, so the gain does not move, but each feedback resistor is about 3% above its simulated value, which lowers the bandwidth by about as much. The diamond's isolated wells are added to Magic's netlist at their drawn size (0.42 pF on OUT at tt). The sign-off command's own LVS cannot read the kit's isolbox, so the diamond's LVS is checked by the kit's KLayout deck instead (`make lvs-wells`), an open item of the command.
 
 ## Typical curves
 
@@ -225,4 +255,4 @@ The conveyor core (alap_vfollow, both current followers, Cz and Rz) is drawn as 
 
 ![Closed-loop response at tt](ac_tt.png)
 
-These plots, the wake-up curve and the model's come from `make main` (2026-12-25, 11:41 to 11:46 UTC, tt, core extracted), as written by doc/plots.py, and the layout picture from the same target. The step runs up from 1.0 to 1.3 V and back down.
+These plots, the wake-up curve and the model's come from `make main` (2026-12-25, 17:27 to 17:37 UTC, tt, the four drawn blocks extracted), as written by doc/plots.py, and the layout pictures from the same target. Its figures equal those of the sign-off run above. The step runs up from 1.0 to 1.3 V and back down.

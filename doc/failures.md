@@ -108,7 +108,7 @@ The first rows of poly resistors placed their units 0.8 µm apart, the gap betwe
 
 The diamond's NMOS followers sit in isolated p-wells, which the schematic models with isolbox. Magic can't extract that device, so the sign-off command takes the project's own netlist for the diamond, and its pex check matches that netlist against the schematic. Its LVS check, however, sends such a cell to the kit's KLayout deck, and its own reading of the schematic knows no isolbox, so it stops with "XISO1 uses isolbox, which is neither a defined subcircuit nor a device of the kit". That item fails for a reason of the sign-off command, not of the drawing.
 
-Run by hand, the kit's deck extracts each isolbox with its NWell terminal on a net of its own. The cause is the deck, not the drawing. The deck takes that terminal from the nBuLay under the ring and connects the nBuLay to no other layer, and it takes the PCell's contacted n+ ring, which lies under Recog:diode, for no tap at all, so no drawing can join the terminal to the ring's net. The kit's issue tracker lists the same fault (IHP-Open-PDK issue 875). In silicon the buried layer is tied to VDD. The PCell's NWell ring overlaps the nBuLay by 0.65 µm all round, where nmosi.d asks for 0.62 µm, and the kit's DRC deck joins the two layers.
+Run by hand, the kit's deck extracts each isolbox with its NWell terminal on a net of its own. The cause is the deck, not the drawing. The deck takes that terminal from the nBuLay under the ring and connects the nBuLay to no other layer, and it takes the PCell's contacted n+ ring, which lies under Recog:diode, for no tap at all, so no drawing can join the terminal to the ring's net. The fault is known to the kit's maintainers (IHP Open PDK, report 875 of its tracker). In silicon the buried layer is tied to VDD. The PCell's NWell ring overlaps the nBuLay by 0.65 µm all round, where nmosi.d asks for 0.62 µm, and the kit's DRC deck joins the two layers.
 
 Two more things kept the deck from matching the diamond at first. It reads the kit's devices only from M and D lines, so the schematic's X lines left its reference netlist empty, and it reads port names only from the text purpose of each metal, while the rows put them on the pin purpose. The diamond now repeats its port labels on the text purpose. `make lvs-wells` writes the schematic in the deck's form under build/, with each isolbox's NWell terminal on a net of its own, runs the kit's deck and fails unless the deck logs a match. The same target has layout/isolbox.py trace each ring's n+ tap to the schematic's NWell net (VDD) and check that the ring overlaps its nBuLay by at least 0.62 µm all round. Given the schematic's own NWell nets, the deck reports a mismatch on exactly the two isolbox devices and the nets they touch. A later deck that joins the terminal to the ring will fail the target, and the free nets should then be dropped.
 

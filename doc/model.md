@@ -47,17 +47,19 @@ The noise figures come from .noise at 10 MHz with X open for AC. The follower's 
 
 ## Results
 
-The table lists the figures that the model bench printed at the five corners in the sign-off run of 2026-12-25, 12:06 to 12:24 UTC (`make check`), with the conveyor core extracted and the other blocks as schematics. Earlier runs of the same bench one corner at a time gave the same figures.
+The table lists the figures that the model bench printed at the five corners in the sign-off run of `.ci/run` on a clean clone of commit 98e18e3 (2026-12-25, 17:11 to 17:24 UTC), with the conveyor core, the output follower, the feedback network and the input selector extracted and the other blocks as schematics.
 
 | Corner | Model bandwidth | Circuit bandwidth | Bandwidth error | Model gain error | Model input noise at 10 MHz |
 |---|---|---|---|---|---|
-| tt | 173.6 MHz | 178.7 MHz | 2.90% | 0.099% | 10.1 nV/rtHz |
-| ss_cold | 170.4 MHz | 174.4 MHz | 2.32% | 0.099% | 9.46 nV/rtHz |
-| ss_hot | 134.1 MHz | 137.5 MHz | 2.47% | 0.066% | 13.6 nV/rtHz |
-| ss_cold_lowr | 179.7 MHz | 177.5 MHz | 1.19% | 0.130% | 8.63 nV/rtHz |
-| ff_hot | 155.1 MHz | 151.0 MHz | 2.68% | 0.088% | 12.1 nV/rtHz |
+| tt | 181.2 MHz | 191.0 MHz | 5.10% | 0.100% | 10.5 nV/rtHz |
+| ss_cold | 171.5 MHz | 181.1 MHz | 5.34% | 0.099% | 9.83 nV/rtHz |
+| ss_hot | 148.7 MHz | 155.1 MHz | 4.11% | 0.070% | 14.3 nV/rtHz |
+| ss_cold_lowr | 190.3 MHz | 195.4 MHz | 2.61% | 0.131% | 8.99 nV/rtHz |
+| ff_hot | 175.9 MHz | 180.6 MHz | 2.56% | 0.092% | 12.6 nV/rtHz |
 
-At ff_hot the Z fit leaves Ct at −0.006 pF, so Cz takes the whole node capacitance there. The bench prints every parameter beside these figures.
+At ss_hot the follower's gain read at 150 MHz lies 0.7% above its low-frequency value, so the follower's term takes a zero at 1.28 GHz there instead of a pole. The records below were made on the circuit before the saturation and supply repairs, and have not been repeated since.
+
+The bench prints every parameter beside these figures.
 
 ## Records outside CI
 

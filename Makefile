@@ -142,7 +142,7 @@ oplist: logic layout
 	signoff sim signoff/alap.toml oplist --corner ss_cold --out $(BUILD)/oplist
 	@cat $(BUILD)/oplist/spec/oplist/ss_cold/oplist.txt
 
-# step, ac, wake and model at tt, with the datasheet's curves and the layout's picture
+# step, ac, wake and model at tt, with the datasheet's curves and the drawn blocks' pictures
 # the plots are drawn even when a row is missed, and the run's status is kept
 main: logic layout deps
 	signoff sim signoff/alap.toml step ac wake model --corner tt -j 4 --out $(BUILD)/main; status=$$?; \

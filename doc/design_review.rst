@@ -105,7 +105,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - C7
      - Pad offset sigma of 9.3 mV under mismatch.
      - serious
-     - Copies and output devices were taken to 160/1 um and the fold sinks to 144/2 um, which gave 4.1 mV. The saturation repair (D2) later narrowed MN_X to 64/1 um, MP_X to 80/1 um and the pair to 85/0.5 um, which gives 6.2 mV on the schematic. The aim of 3 mV sigma is not met; the attempts are in the failure notes and the figure is in the open items.
+     - Copies and output devices were taken to 160/1 um and the fold sinks to 144/2 um, which gave 4.1 mV. The saturation repair (D2) later narrowed MN_X to 64/1 um, MP_X to 80/1 um and the pair to 85/0.5 um, which gives 6.2 mV on the schematics and 4.0 mV with the drawn blocks extracted (``make mismatch``). The aim of 3 mV sigma is not met; the attempts are in the failure notes and the figure is in the open items.
      - dc bench in 20 mismatch samples (project row transfer_mismatch); make mismatch (100 samples, in doc/mismatch.md).
    * - C8
      - Supply rejection at 1 MHz of 44 to 48 dB with no known cause.

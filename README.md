@@ -58,7 +58,7 @@ make check
 
 `.ci/run` installs the pinned Python packages of requirements.txt, then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. On an 8-core machine `.ci/run` took 788 s on a clean clone with an empty HOME (2026-12-25, 17:11 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the four drawn blocks' configurations.
 
-The main job, the step, AC, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/wake_tt.png, doc/model_tt.png) and the core's layout picture (doc/layout.png):
+The main job, the step, AC, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/wake_tt.png, doc/model_tt.png) and the pictures of the drawn blocks (doc/layout_core.png, doc/layout_diamond.png, doc/layout_fbnet.png, doc/layout_insel.png):
 
 ```
 make main

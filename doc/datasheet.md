@@ -215,16 +215,16 @@ At ss_hot the follower's gain as the loop sees it peaks slightly in the band, so
 
 ## Mismatch
 
-A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-25, 09:50 to 10:09 UTC, core extracted) gives the spread below. The pad's offset sigma is 4.1 mV, the same at every input.
+A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-25, 17:27 to 17:56 UTC, drawn blocks extracted) gives the spread below. The pad's offset sigma is 4.0 mV, the same at every input. On the schematics the same samples give 6.2 mV, because the schematic draws one mismatch for each multi-finger device while the extracted netlists draw one for each drawn unit; the mismatch page gives both.
 
 | Figure | Mean | Sigma | Worst | Source |
 |---|---|---|---|---|
-| Pad at Vin 1.0 V | 1.2494 V | 4.06 mV | | ext |
-| Pad at Vin 1.15 V | 1.5491 V | 4.06 mV | | ext |
-| Pad at Vin 1.3 V | 1.8488 V | 4.06 mV | | ext |
-| Transfer error | 0.27% | 0.19% | 0.98% | ext |
-| Gain error | 0.095% | 0.020% | 0.13% | ext |
-| Test-mode error | 0.22% | 0.16% | 0.79% | ext |
+| Pad at Vin 1.0 V | 1.2496 V | 4.04 mV | | ext |
+| Pad at Vin 1.15 V | 1.5493 V | 4.04 mV | | ext |
+| Pad at Vin 1.3 V | 1.8490 V | 4.04 mV | | ext |
+| Transfer error | 0.25% | 0.21% | 1.13% | ext |
+| Gain error | 0.102% | 0.019% | 0.15% | ext |
+| Test-mode error | 0.20% | 0.17% | 0.79% | ext |
 
 ## Layout
 

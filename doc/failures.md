@@ -58,7 +58,7 @@ The review measured a pad offset of 9.3 mV sigma. Switching off the kit's mismat
 2. Copies and MP_X, MN_X at L = 1.5 um (80 um NMOS, 160 um PMOS), input pair 200/1 um: 3.3 mV, but the extra gate capacitance on GP and GN took the current-feedback margin to 28 deg and the follower's to 33 deg at tt, with 6.5 dB of peaking. Fold sinks at L = 3 um with the same width carried less than the pair's current and the operating point failed.
 3. Copies at 320/1 um in weak inversion: 3.3 mV with 4.7 mS of output gm, but 9.5 dB of peaking. Miller capacitors of 5.4 pF removed the peaking and slowed the step to 27 ns, against the 20 ns row.
 
-Halving the output stage's rest current instead gave 7.2 mV and less margin. The circuit keeps 160/1 um copies and 144/2 um fold sinks, with the input pair at 100/0.5 um, because a 200/1 um pair took the falling step from 13 to 24 ns. It gives a sigma of 4.1 mV in 100 samples with the core extracted (`make mismatch`, 09:50 to 10:09 UTC). The aim of 3 mV is not met and is listed with its figure in the open items. Every row that the offset feeds (transfer, test mode, gain error, in mismatch) held with a wide margin. The saturation repair later took MN_X and its copy to 64/1 um, MP_X and its copy to 80/1 um and the pair to 85/0.5 um, which raised the sigma to 6.2 mV (see Saturation margin at ff_hot and the crossings).
+Halving the output stage's rest current instead gave 7.2 mV and less margin. The circuit keeps 160/1 um copies and 144/2 um fold sinks, with the input pair at 100/0.5 um, because a 200/1 um pair took the falling step from 13 to 24 ns. It gives a sigma of 4.1 mV in 100 samples with the core extracted (`make mismatch`, 09:50 to 10:09 UTC). The aim of 3 mV is not met and is listed with its figure in the open items. Every row that the offset feeds (transfer, test mode, gain error, in mismatch) held with a wide margin. The saturation repair later took MN_X and its copy to 64/1 um, MP_X and its copy to 80/1 um and the pair to 85/0.5 um, which raised the sigma to 6.2 mV on the schematics and 4.0 mV with the drawn blocks extracted (see Saturation margin at ff_hot and the crossings, and the mismatch page for why the two differ).
 
 ## Phase margin against bandwidth
 

@@ -12,15 +12,17 @@ This runs `signoff sim signoff/alap.toml dc testmode --corner tt --samples 100 -
 
 ## Results
 
-Run on 2026-12-25 from 09:50 to 10:09 UTC at tt with `make mismatch`, with the conveyor core extracted from its layout and the other blocks as schematics, and with the default seeds of signoff. Sigma is the sample standard deviation, and the nominal column is the run without mismatch.
+Run on 2026-12-25 from 17:27 to 17:56 UTC at tt with `make mismatch`, with the conveyor core, the output follower, the feedback network and the input selector extracted from their layouts and the bias block and the level shifters as schematics, and with the default seeds of signoff. Sigma is the sample standard deviation, and the nominal column is the run without mismatch.
 
 | Figure | Nominal | Mean | Sigma | Least | Greatest | Samples |
 |---|---|---|---|---|---|---|
-| pad at Vin 1.0 V, dc.out_lo (V) | 1.2497 | 1.2494 | 0.00406 | 1.2377 | 1.2602 | 100 |
-| pad at Vin 1.15 V, dc.out_mid (V) | 1.5494 | 1.5491 | 0.00406 | 1.5375 | 1.5599 | 100 |
-| pad at Vin 1.3 V, dc.out_hi (V) | 1.8491 | 1.8488 | 0.00406 | 1.8372 | 1.8596 | 100 |
-| transfer error, dc.transfer_error_pct (%) | 0.046458 | 0.26861 | 0.188 | 0.019119 | 0.98124 | 100 |
-| gain error, dc.gain_error_pct (%) | 0.099167 | 0.09526 | 0.0203 | 0.021667 | 0.1325 | 100 |
-| test-mode error, testmode.test_error_pct (%) | 0.03542 | 0.21798 | 0.159 | 0.0015179 | 0.79015 | 100 |
+| pad at Vin 1.0 V, dc.out_lo (V) | 1.2495 | 1.2496 | 0.00404 | 1.2359 | 1.2596 | 100 |
+| pad at Vin 1.15 V, dc.out_mid (V) | 1.5492 | 1.5493 | 0.00404 | 1.5355 | 1.5593 | 100 |
+| pad at Vin 1.3 V, dc.out_hi (V) | 1.8489 | 1.849 | 0.00404 | 1.8352 | 1.859 | 100 |
+| transfer error, dc.transfer_error_pct (%) | 0.060811 | 0.24621 | 0.211 | 0.017277 | 1.1306 | 100 |
+| gain error, dc.gain_error_pct (%) | 0.099667 | 0.10157 | 0.0193 | 0.0395 | 0.146 | 100 |
+| test-mode error, testmode.test_error_pct (%) | 0.018493 | 0.20244 | 0.166 | 0.0060171 | 0.78529 | 100 |
 
-The pad's sigma is 4.1 mV at all three inputs, so the spread is an offset and not a gain error. The review of the first cut set an aim of at most 3 mV for the pad's offset sigma, and that aim is not met (it was 9.3 mV before the repairs); the attempts are in the failure notes. Every sample meets the transfer limit of 2% (worst 0.98%), the gain-error limit of 1.5% (worst 0.13%) and the test-mode limit of 2% (worst 0.79%). A Gaussian estimate at Vin 1.0 V, where 2% is 25 mV, puts the limit 6 sigma from the mean.
+The pad's sigma is 4.0 mV at all three inputs, so the spread is an offset and not a gain error. Every sample meets the transfer limit of 2% (worst 1.13%), the gain-error limit of 1.5% (worst 0.15%) and the test-mode limit of 2% (worst 0.79%).
+
+The same 100 samples on the schematics (`signoff sim signoff/alap.toml dc testmode --corner tt --samples 100 --schematic`, 16:34 to 16:41 UTC) give a pad sigma of 6.2 mV, with the transfer error at most 1.62% and the test-mode error at most 1.28%. The two differ because the extracted netlists hold each drawn unit as a device of its own with its own mismatch draw (the copy of MN_X, for example, as 16 units of 4 um), while the schematic draws once for each multi-finger device, and the kit's mismatch has a part that does not shrink with area. The schematic's figure is the more pessimistic one. The review of the first cut set an aim of at most 3 mV for the pad's offset sigma, which is not met on either; the attempts are in the failure notes.

@@ -86,7 +86,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - Current-feedback margin of 45.7 deg at ss_cold_lowr, before extraction.
      - serious
      - Cz with its series zero, the Miller capacitors and the fold currents were set for 55 deg on the schematic. After the supply and saturation repairs the current-feedback loop reaches it on the schematic at every corner but ff_hot (54.3 deg), an open item of the project; the trade against bandwidth is written in the failure notes. With the drawn blocks extracted the worst margin is 52.4 deg (ff_hot). The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
-     - stability bench at every corner with the core extracted (cfa, follower and rgc phase margin rows); project row peaking (at most 1 dB).
+     - stability bench at every corner with the drawn blocks extracted (cfa, follower and rgc phase margin rows); project row peaking (at most 1 dB).
    * - C4
      - The step bench saw only the rising edge; the falling edge settled in 17.3 ns.
      - serious
@@ -130,7 +130,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - D1
      - Supply rejection of 42.0 dB at 1 MHz at ss_cold_lowr (41.7 dB at the ss_lowr_lowv crossing), with a mechanism that a split by block can't name.
      - serious
-     - Each bias and control line was cut at its driver and driven alone, and its term at the pad (its own sensitivity times the ripple it carries) was added to VDD's direct path with every line held. No line mattered (PBIAS, the largest, alone gave 71.5 dB at tt). The residue was the Miller capacitor from GP to X: GP must move with VDD while X stays with the input, so the first stage had to feed that capacitor the ripple current. The Miller capacitance now sits mostly on GN (4.2 pF) with 0.6 pF on GP, which keeps GP's pole clear of the current-feedback crossing, and the rejection at 1 MHz is above 51 dB at every corner and crossing on the schematic. The table is in the corner crossings document.
+     - Each bias and control line was cut at its driver and driven alone, and its term at the pad (its own sensitivity times the ripple it carries) was added to VDD's direct path with every line held. No line mattered (PBIAS, the largest, alone gave 71.5 dB at tt). The residue was the Miller capacitor from GP to X: GP must move with VDD while X stays with the input, so the first stage had to feed that capacitor the ripple current. The Miller capacitance now sits mostly on GN (4.2 pF) with 0.6 pF on GP, which keeps GP's pole clear of the current-feedback crossing, and the rejection at 1 MHz is above 51 dB at every corner and crossing on the schematic, and at least 50.8 dB (ss_lowr_lowv) with the drawn blocks extracted in ``make crossings``. The table is in the corner crossings document.
      - psrr bench at every corner, which also prints the rejection at 10 and 100 MHz (supply_rejection row); ``make psrr-lines``, whose table is in the corner crossings document (section Supply rejection line by line).
    * - D2
      - At ff_hot a device of the signal path sat 42 mV into triode and the fold sinks 15 mV above saturation, because the stack above GN and below GP had about one Vgs of MN_X or MP_X to share.

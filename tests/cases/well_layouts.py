@@ -1,24 +1,12 @@
 import klayout.db as db
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
+from rule_layouts import ACTIV, CONT, METALS, NWELL, PSD, add, new_layout
+
+METAL1 = METALS["metal1"]
 METAL1_TEXT = (8, 25)
-NWELL = (31, 0)
 NBULAY = (32, 0)
 
 RING = 1.05
-
-
-def new_layout(name="cell"):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
-
-def add(layout, cell, layer, left, bottom, right, top):
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
 
 
 def add_ring(layout, cell, layer, left, bottom, right, top, width):
@@ -64,7 +52,7 @@ def add_well(layout, cell, left, bottom, length, width, pwell="pw", nwell="VDD",
 
 def write(path, wells, substrate="VSS"):
     """wells: dicts of add_well's keywords with left, bottom, length and width."""
-    layout, cell = new_layout()
+    layout, cell = new_layout("cell")
     add_tap(layout, cell, -5.0, 0.0, substrate)
     for well in wells:
         add_well(layout, cell, **well)

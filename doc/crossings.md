@@ -114,7 +114,7 @@ The psrr bench prints the rejection at 1, 10 and 100 MHz. These figures are from
 | ss_lowr_lowv | 51.1 | 30.6 | 13.3 |
 | ff_highr_hot | 58.6 | 38.5 | 16.3 |
 
-The rejection at 1 MHz is at least 51.1 dB at every locked corner and crossing, against the specification's 40 dB and the project's aim of 50 dB. The remaining XCCP still sets it. Less capacitance on GP raised it further (65.0 dB at ss_cold_lowr with none) but cost the current-feedback loop its damping, as the failure notes record.
+The rejection at 1 MHz is at least 51.1 dB at every locked corner and crossing on the schematic, against the specification's 40 dB and the project's aim of 50 dB. With the drawn blocks extracted it is 51.2 dB at worst at the locked corners (the sign-off run named in the README) and 50.8 dB at ss_lowr_lowv (Results above). The remaining XCCP still sets it. Less capacitance on GP raised it further (65.0 dB at ss_cold_lowr with none) but cost the current-feedback loop its damping, as the failure notes record.
 
 ### By block
 

@@ -1,8 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 YOSYS    ?= yosys
-PYTHON   ?= python3
 
 BUILD       := build
+
+# the distribution's python is externally managed, so the pinned packages live in a virtual environment,
+# and the benches that signoff starts as python3 find it first in PATH
+VENV        := $(BUILD)/venv
+VENV_READY  := $(VENV)/.installed
+PYTHON      := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 STDCELL     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY     := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE   := $(STDCELL)/spice/sg13g2_stdcell.spice
@@ -37,12 +43,17 @@ $(LOGIC_BUILD)/alap_ctrl.v $(LOGIC_BUILD)/alap_ctrl.json &: logic/alap_ctrl.sv
 	@mkdir -p $(LOGIC_BUILD)
 	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/alap_ctrl.log -p '$(CTRL_SYNTH)'
 
-$(LOGIC_BUILD)/alap_ctrl.spice: $(LOGIC_BUILD)/alap_ctrl.json logic/netlist_spice.py
+$(LOGIC_BUILD)/alap_ctrl.spice: $(LOGIC_BUILD)/alap_ctrl.json logic/netlist_spice.py | $(VENV_READY)
 	$(PYTHON) logic/netlist_spice.py $< $(KIT_SPICE) --top alap_ctrl --pins $(CTRL_PINS) -o $@
 
 # python packages of the measurement scripts, their tests and the plots
-deps:
+deps: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # layouts of the drawn blocks, each from its cells through the row module
 LAYOUT_BUILD := $(BUILD)/layout
@@ -72,7 +83,7 @@ $(LAYOUT_BUILD)/alap_insel.gds: layout/alap_insel.py layout/rows.py cells/alap_i
 # magic can't extract an isolated well, so the diamond is matched against its schematic without
 # the isolbox devices, and each drawn well is added back to magic's netlist at its drawn size
 $(LAYOUT_BUILD)/alap_diamond.extracted.spice: $(LAYOUT_BUILD)/alap_diamond.gds layout/isolbox.py layout/rows.py \
-		cells/alap_diamond.spice
+		cells/alap_diamond.spice | $(VENV_READY)
 	$(PYTHON) layout/isolbox.py strip cells/alap_diamond.spice --cell alap_diamond --layout $< \
 		-o $(LAYOUT_BUILD)/alap_diamond.magic.spice --config $(LAYOUT_BUILD)/alap_diamond.magic.toml
 	signoff extract $(LAYOUT_BUILD)/alap_diamond.magic.toml alap_diamond
@@ -86,7 +97,7 @@ WELLS_BUILD := $(BUILD)/lvs_wells
 KIT_LVS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: lvs-wells
-lvs-wells: $(LAYOUT_BUILD)/alap_diamond.gds
+lvs-wells: $(LAYOUT_BUILD)/alap_diamond.gds | $(VENV_READY)
 	rm -rf $(WELLS_BUILD) && mkdir -p $(WELLS_BUILD)
 	$(PYTHON) layout/isolbox.py check $< --cell alap_diamond --schematic cells/alap_diamond.spice
 	$(PYTHON) layout/isolbox.py netlist cells/alap_diamond.spice --cell alap_diamond -o $(WELLS_BUILD)/alap_diamond.cdl
@@ -99,7 +110,7 @@ lvs-wells: $(LAYOUT_BUILD)/alap_diamond.gds
 SHRINK = from PIL import Image; import sys; image = Image.open(sys.argv[1]).convert("RGB"); \
 	image.resize((image.width // 2, image.height // 2), Image.BOX).quantize(colors=32).save(sys.argv[2], optimize=True)
 
-pictures: layout
+pictures: layout deps
 	@mkdir -p $(BUILD)/pictures
 	for block in core diamond fbnet insel; do \
 		GDS=$(LAYOUT_BUILD)/alap_$$block.gds PNG=$(BUILD)/pictures/layout_$$block.png klayout -zz -r layout/plot_layout.py \
@@ -138,14 +149,14 @@ check: logic layout deps rules lvs-wells
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # operating points at ss_cold, both ends of the input range
-oplist: logic layout
+oplist: logic layout deps
 	signoff sim signoff/alap.toml oplist --corner ss_cold --out $(BUILD)/oplist
 	@cat $(BUILD)/oplist/spec/oplist/ss_cold/oplist.txt
 
-# step, ac, wake and model at tt, with the datasheet's curves and the drawn blocks' pictures
+# step, ac, supply rejection, wake and model at tt, with the datasheet's curves and the drawn blocks' pictures
 # the plots are drawn even when a row is missed, and the run's status is kept
 main: logic layout deps
-	signoff sim signoff/alap.toml step ac wake model --corner tt -j 4 --out $(BUILD)/main; status=$$?; \
+	signoff sim signoff/alap.toml step ac psrr wake model --corner tt -j 4 --out $(BUILD)/main; status=$$?; \
 	$(PYTHON) doc/plots.py $(BUILD)/main doc && $(MAKE) pictures && exit $$status
 
 clean:
@@ -154,13 +165,13 @@ clean:
 # runs outside CI, recorded in doc/crossings.md and doc/mismatch.md
 # each keeps the simulation's status and prints its table even when a run fails or a row is missed
 CROSSINGS_CORNERS := tt,ss_cold,ff_hot_lowv,ss_lowr_lowv,ff_highr_hot
-CROSSINGS_BENCHES := dc testmode supply coreloss zres ac psrr
+CROSSINGS_BENCHES := dc testmode supply coreloss zres ac psrr stability
 PATHS_CORNERS     := tt,ss_cold_lowr
 
 .PHONY: crossings mismatch psrr-paths
 
 # each block's shortest bench at the crossings of the specification's ranges
-crossings:
+crossings: logic layout deps
 	signoff sim sweeps/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS_CORNERS) -j 2 \
 		--out $(BUILD)/crossings; status=$$?; \
 	$(PYTHON) benches/run_table.py corners $(BUILD)/crossings --corners $(CROSSINGS_CORNERS) \
@@ -168,14 +179,14 @@ crossings:
 	[ $$status -eq 0 ] && [ $$table -eq 0 ]
 
 # dc and testmode with 100 fixed-seed mismatch samples at tt
-mismatch:
+mismatch: logic layout deps
 	signoff sim signoff/alap.toml dc testmode --corner tt --samples 100 -j 2 --out $(BUILD)/mismatch; status=$$?; \
 	$(PYTHON) benches/run_table.py samples $(BUILD)/mismatch --corners tt --samples 100 \
 		> $(BUILD)/mismatch/table.md; table=$$?; cat $(BUILD)/mismatch/table.md; \
 	[ $$status -eq 0 ] && [ $$table -eq 0 ]
 
 # supply rejection at 1 MHz by block, beside the psrr bench
-psrr-paths:
+psrr-paths: logic layout deps
 	signoff sim sweeps/crossings.toml psrr_paths psrr --corner $(PATHS_CORNERS) -j 2 --out $(BUILD)/psrr_paths; \
 	status=$$?; \
 	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_paths --bench psrr_paths psrr --corners $(PATHS_CORNERS) \
@@ -186,7 +197,7 @@ psrr-paths:
 LINES_CORNERS := tt,ss_cold_lowr,ss_lowr_lowv
 
 .PHONY: psrr-lines
-psrr-lines:
+psrr-lines: logic layout deps
 	signoff sim sweeps/crossings.toml psrr_lines psrr --corner $(LINES_CORNERS) -j 2 --out $(BUILD)/psrr_lines; \
 	status=$$?; \
 	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_lines --bench psrr_lines psrr --corners $(LINES_CORNERS) \
@@ -200,7 +211,7 @@ MODEL_CORNERS := tt,ss_cold,ss_hot,ss_cold_lowr,ff_hot
 .PHONY: model-noise model-linearity model-window
 
 # output noise spectrum at tt from the block .noise sweeps, with doc/model_noise.png
-model-noise: layout
+model-noise: layout deps
 	started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	signoff sim sweeps/model.toml noise_spectrum --corner tt --out $(BUILD)/model_noise; status=$$?; \
 	$(PYTHON) model/records.py table noise $(BUILD)/model_noise --corners tt --started "$$started" \
@@ -208,7 +219,7 @@ model-noise: layout
 	[ $$status -eq 0 ] && [ $$table -eq 0 ]
 
 # transfer over the input range at tt from the gain at five inputs, beside the dc bench
-model-linearity: layout
+model-linearity: layout deps
 	started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	signoff sim sweeps/model.toml linearity dc --corner tt -j 2 --out $(BUILD)/model_linearity; status=$$?; \
 	$(PYTHON) model/records.py table linearity $(BUILD)/model_linearity --corners tt --started "$$started"; \
@@ -216,7 +227,7 @@ model-linearity: layout
 	[ $$status -eq 0 ] && [ $$table -eq 0 ]
 
 # bandwidth, noise and settling at every corner for planning probe windows
-model-window: layout
+model-window: layout deps
 	started="$$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	signoff sim sweeps/model.toml window --corner $(MODEL_CORNERS) -j 2 --out $(BUILD)/model_window; status=$$?; \
 	$(PYTHON) model/records.py table window $(BUILD)/model_window --corners $(MODEL_CORNERS) \

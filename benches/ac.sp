@@ -19,9 +19,12 @@ meas ac gain_db find vdb(out) at=1e5
 meas ac peak_db max vdb(out)
 let limit = gain_db - 3
 meas ac bw when vdb(out)=limit fall=1
+let flat_limit = gain_db - 0.1
+meas ac bw_flat when vdb(out)=flat_limit fall=1
 let bw_mhz = bw/1e6
+let bw_flat_mhz = bw_flat/1e6
 let peaking_db = peak_db - gain_db
-print bw_mhz peaking_db
+print bw_mhz bw_flat_mhz peaking_db
 wrdata ac_out.txt vdb(out)
 .endc
 .end

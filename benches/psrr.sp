@@ -24,5 +24,6 @@ let psrr_db = -pad_db
 let psrr_10mhz_db = -pad_10mhz_db
 let psrr_100mhz_db = -pad_100mhz_db
 print psrr_db psrr_10mhz_db psrr_100mhz_db
+wrdata psrr_out.txt vdb(out)
 .endc
 .end

@@ -24,8 +24,14 @@ CROSSING_FIGURES = [
     ("zres", "zres_mohm", "Mohm", "regulated cascodes"),
     ("zres", "zres_ratio", "", "regulated cascodes"),
     ("ac", "bw_mhz", "MHz", "whole buffer"),
+    ("ac", "bw_flat_mhz", "MHz", "whole buffer"),
     ("ac", "peaking_db", "dB", "whole buffer"),
     ("psrr", "psrr_db", "dB", "whole buffer"),
+    ("psrr", "psrr_10mhz_db", "dB", "whole buffer"),
+    ("psrr", "psrr_100mhz_db", "dB", "whole buffer"),
+    ("stability", "cfa_pm_deg", "deg", "current-feedback loop"),
+    ("stability", "follower_pm_deg", "deg", "Y-to-X follower loop"),
+    ("stability", "rgc_pm_deg", "deg", "booster loops"),
 ]
 
 SAMPLE_FIGURES = [

@@ -56,7 +56,7 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-`.ci/run` installs the pinned Python packages of requirements.txt, then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. On an 8-core machine `.ci/run` took 788 s on a clean clone with an empty HOME (2026-12-25, 17:11 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the four drawn blocks' configurations.
+`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. On an 8-core machine `.ci/run` took 788 s on a clean clone with an empty HOME (2026-12-25, 17:11 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the four drawn blocks' configurations.
 
 The main job, the step, AC, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/wake_tt.png, doc/model_tt.png) and the pictures of the drawn blocks (doc/layout_core.png, doc/layout_diamond.png, doc/layout_fbnet.png, doc/layout_insel.png):
 
@@ -84,7 +84,7 @@ Runs outside CI, each recorded in the corner crossings, mismatch or model docume
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog 13 or later, the OpenROAD flow scripts under FLOW_HOME with their ihp-sg13g2 platform, and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Python 3 runs the measurement scripts, the model and their tests with the packages pinned in requirements.txt (numpy, scipy, matplotlib, pytest and KLayout's Python module), and the layout scripts use KLayout's own Python.
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog 13 or later, the OpenROAD flow scripts under FLOW_HOME with their ihp-sg13g2 platform, and the IHP SG13G2 kit under PDK_ROOT. The last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending. Python 3 runs the measurement scripts, the model and their tests with the packages pinned in requirements.txt (numpy, scipy, matplotlib, pytest and KLayout's Python module). The distribution's python3 is externally managed, so `make deps` installs them into a virtual environment under build/venv (Debian's python3-venv), and the Makefile puts that environment first in PATH, so the benches that `signoff` starts as python3 use it too. The layout scripts use KLayout's own Python.
 
 ## Documents
 

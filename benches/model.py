@@ -12,13 +12,17 @@ import numpy as np
 from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, operating_point,  # noqa: E402
                     signoff_environment, simulate)
 from settle import MeasureError, read_wrdata
+from slew import run_slew
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from alap_model import NONE_HZ, ModelError, Noise, Parameters, bandwidth_hz, gain_error_pct, input_noise, laplace  # noqa: E402
-from alap_model import closed_loop, model_bandwidth_hz, network_admittances, output_noise_terms  # noqa: E402
+from alap_model import closed_loop, edge_settling, model_bandwidth_hz, network_admittances, output_noise_terms  # noqa: E402
+from alap_model import slew_currents, slew_rates  # noqa: E402
 
 VIN = 1.15
 VREF = 0.75
+# the step bench's 1.0 to 1.3 V
+STEP_V = 0.3
 SOURCE_OHM = 100.0
 OPEN_HENRY = 1e12
 HOLD_FARAD = 1.0
@@ -484,12 +488,26 @@ def parameter_figures(p):
     }
 
 
-def figures(p, noise, circuit_hz):
+def slew_figures(p, slew):
+    """The slew limit and the settling of the step bench's step, 1% and 0.1%, per edge and the slower edge."""
+    settled = edge_settling(p, slew, STEP_V)
+    rise, fall = slew_currents(slew)
+    rise_rate, fall_rate = slew_rates(slew)
+    return {"model_settle_ns": max(settled["rise"][0], settled["fall"][0]) * 1e9,
+            "model_settle_rise_ns": settled["rise"][0] * 1e9, "model_settle_fall_ns": settled["fall"][0] * 1e9,
+            "model_settle_fine_ns": max(settled["rise"][1], settled["fall"][1]) * 1e9,
+            "slew_rise_ua": rise * 1e6, "slew_fall_ua": fall * 1e6, "slew_rise_v_us": rise_rate / 1e6,
+            "slew_fall_v_us": fall_rate / 1e6, "tail_ua": slew.tail_a * 1e6, "sink_y_ua": slew.sink_y_a * 1e6,
+            "sink_feedback_ua": slew.sink_feedback_a * 1e6, "mirror": slew.mirror, "miller_pf": slew.miller_farad * 1e12}
+
+
+def figures(p, noise, circuit_hz, slew):
     model_hz = model_bandwidth_hz(p)
     found = {"bw_error_pct": abs(model_hz / circuit_hz - 1) * 100, "model_bw_mhz": model_hz / 1e6,
              "circuit_bw_mhz": circuit_hz / 1e6, "gain_error_pct": gain_error_pct(p),
              "input_noise_nv": input_noise(p, noise) * 1e9, "follower_noise_nv": noise.follower_v * 1e9,
              "selector_noise_nv": noise.selector_v * 1e9, "z_noise_pa": noise.z_current_a * 1e12}
+    found.update(slew_figures(p, slew))
     found.update(parameter_figures(p))
     return found
 
@@ -505,7 +523,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="The closed-loop model of alap: block benches of the circuit at its "
                                      "operating point (the conveyor with Rf's OUT end held for AC, Z driven, the "
                                      "feedback network alone, and .noise with X open), the model's bandwidth, gain "
-                                     "error and input noise from their lumped parameters, and the full circuit's "
+                                     "error and input noise from their lumped parameters, the settling of the step "
+                                     "bench's step with the follower's slew limit read from its first stage's "
+                                     "operating point and Miller capacitors, and the full circuit's "
                                      "closed-loop bandwidth beside it. Run by the sign-off tool, which sets "
                                      "SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP.")
     parser.add_argument("--vin", type=float, default=VIN, help="probe pin voltage (default 1.15 V)")
@@ -515,7 +535,8 @@ def main(argv=None):
         start = operating_point(folder, header, netlist, args.vin)
         parameters, noise = run_blocks(folder, header, netlist, args.vin, start=start)
         circuit_hz = circuit_bandwidth(folder, header, netlist, args.vin, start)
-        found = figures(parameters, noise, circuit_hz)
+        slew = run_slew(folder, header, netlist, args.vin, start)
+        found = figures(parameters, noise, circuit_hz, slew)
         terms = output_noise_terms(parameters, noise)
         write_responses(folder / "model_response.txt", Response(folder / f"closed_{args.vin:g}.txt", ["out"]),
                         parameters)

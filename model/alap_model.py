@@ -66,6 +66,22 @@ class Parameters:
 
 
 @dataclass(frozen=True)
+class Slew:
+    """The follower's first stage at rest and its Miller capacitance, XCCN + XCCP."""
+    tail_a: float
+    # fold sink of the Y half, which pulls on GN through its cascode
+    sink_y_a: float
+    # fold sink of the XFB half, which pushes into GP through the mirror
+    sink_feedback_a: float
+    # the mirror's gain, the Y half's fold current over the XFB half's at rest
+    mirror: float
+    miller_farad: float
+
+    def __post_init__(self):
+        _check(self)
+
+
+@dataclass(frozen=True)
 class Noise:
     """Noise densities at one frequency: voltages in V/rtHz, currents in A/rtHz."""
     follower_v: float
@@ -131,11 +147,22 @@ def loop_terms(p, s):
     return yxx, yxo, zx, t, 1 + yxx * zx + t * yxo
 
 
-def closed_loop(p, frequency):
-    """Vout/Vin from the probe source. With resistive Rf and Rg it is alpha A T / (T + Rf + A Zx), A = 1 + Rf/Rg."""
+def to_x(p, frequency):
+    """X over the probe source: the input network and the follower."""
+    s = laplace(frequency)
+    return input_network(p, s) * follower_gain(p, s)
+
+
+def from_x(p, frequency):
+    """The pad over the follower's drive of X, T Yxx / (1 + Yxx Zx + T Yxo)."""
     s = laplace(frequency)
     yxx, _, _, t, denominator = loop_terms(p, s)
-    return input_network(p, s) * follower_gain(p, s) * t * yxx / denominator
+    return t * yxx / denominator
+
+
+def closed_loop(p, frequency):
+    """Vout/Vin from the probe source. With resistive Rf and Rg it is alpha A T / (T + Rf + A Zx), A = 1 + Rf/Rg."""
+    return to_x(p, frequency) * from_x(p, frequency)
 
 
 def dc_gain(p):
@@ -171,6 +198,134 @@ def bandwidth_hz(frequency, response, reference_hz=REFERENCE_HZ):
 def model_bandwidth_hz(p, start=1e5, stop=3e9, per_decade=200):
     frequency = np.logspace(np.log10(start), np.log10(stop), int(round(per_decade * np.log10(stop / start))) + 1)
     return bandwidth_hz(frequency, closed_loop(p, frequency), reference_hz=start)
+
+
+# step response
+
+STEP_WINDOW_S = 400e-9
+STEP_TOP_HZ = 20e9
+
+
+def step_response(response, duration=STEP_WINDOW_S, top_hz=STEP_TOP_HZ):
+    """Times and unit step response of a frequency response, response(frequency in Hz), from t = 0 to duration.
+
+    The step response less its mean slope is summed as a Fourier series over a period of twice the duration, so the
+    response must settle within the duration, and it must be small at top_hz.
+    """
+    if duration <= 0 or top_hz <= 0:
+        raise ModelError("the duration and the top frequency must be positive")
+    period = 2 * duration
+    count = 2 * int(math.ceil(top_hz * period))
+    frequency = np.arange(count // 2 + 1) / period
+    near = 1e-3 / period
+    values = np.asarray(response(np.append(frequency, near)), dtype=complex)
+    if values.shape != (len(frequency) + 1,) or not np.all(np.isfinite(values)):
+        raise ModelError("the response is not finite at every frequency")
+    values, delay = values[:-1], -values[-1].imag / (2 * np.pi * near * values[0].real)
+    integral = np.zeros_like(values)
+    integral[1:] = values[1:] / (2j * np.pi * frequency[1:])
+    ripple = np.fft.irfft(integral, n=count) * count / period
+    time = np.arange(count) * period / count
+    # the series' mean comes from the group delay, because the truncated sum is least accurate at the step itself
+    step = values[0].real * (time / period + 0.5 - delay / period) + ripple
+    keep = time <= duration
+    return time[keep], step[keep]
+
+
+def settling_time(time, wave, final, band):
+    """Time from the step at t = 0 until the wave, which starts at 0, last leaves band times final around final.
+
+    The last quarter of the wave must lie within a tenth of that band.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ModelError("time and wave must be equal arrays on rising times")
+    if not np.all(np.isfinite(wave)) or final == 0 or not 0 < band < 1:
+        raise ModelError("the wave must be finite, its final value not zero and the band between 0 and 1")
+    tolerance = band * abs(final)
+    miss = np.abs(wave - final)
+    if np.max(miss[time >= time[0] + 0.75 * (time[-1] - time[0])]) > tolerance / 10:
+        raise ModelError(f"the step does not settle at {final:.6g} within {time[-1]:g} s")
+    outside = np.nonzero(miss > tolerance)[0]
+    if not outside.size:
+        return float(time[0])
+    k = outside[-1]
+    edge = final + np.sign(wave[k] - final) * tolerance
+    return float(time[k] + (edge - wave[k]) / (wave[k + 1] - wave[k]) * (time[k + 1] - time[k]))
+
+
+# follower slew limit
+
+def slew_currents(slew):
+    """(rise, fall): the current that the first stage can pull from the gate nodes with X rising and push into them
+    with X falling, once the input pair is wholly steered.
+
+    Rising, the XFB half carries the whole tail: the Y half's sink pulls on GN, and whatever the XFB half's sink has
+    left over the tail reaches GP through the mirror against it. Falling is the mirror image.
+    """
+    rise = slew.sink_y_a - slew.mirror * max(slew.sink_feedback_a - slew.tail_a, 0.0)
+    fall = slew.mirror * slew.sink_feedback_a - max(slew.sink_y_a - slew.tail_a, 0.0)
+    if rise <= 0 or fall <= 0:
+        raise ModelError(f"the first stage leaves {rise:.4g} A rising and {fall:.4g} A falling, so it cannot slew")
+    return rise, fall
+
+
+def slew_rates(slew):
+    """(rise, fall) of X in V/s, the first stage's current over the Miller capacitance."""
+    rise, fall = slew_currents(slew)
+    return rise / slew.miller_farad, fall / slew.miller_farad
+
+
+def slewed(time, linear, rate):
+    """X for a rising step whose linear response is linear (in volts), when X moves no faster than rate.
+
+    X ramps at rate from 0 until t1, where it meets the linear response at the last time t* at which that response
+    still moves faster than rate, and follows it from there shifted by t1 - t*.
+    """
+    time = np.asarray(time, dtype=float)
+    linear = np.asarray(linear, dtype=float)
+    if not rate > 0 or not math.isfinite(rate):
+        raise ModelError(f"a slew rate of {rate!r} V/s is not positive and finite")
+    if time.shape != linear.shape or time.size < 3 or time[0] != 0 or np.any(np.diff(time) <= 0):
+        raise ModelError("time must start at 0 and rise, with a linear response at every point")
+    if not linear[-1] > 0:
+        raise ModelError("the slewed step must rise")
+    slope = np.gradient(linear, time)
+    fast = np.nonzero(slope > rate)[0]
+    if not fast.size:
+        return linear
+    k = fast[-1]
+    if k == len(time) - 1:
+        raise ModelError("the linear response is still faster than the slew rate at the end of the window")
+    share = (slope[k] - rate) / (slope[k] - slope[k + 1])
+    last_fast = time[k] + share * (time[k + 1] - time[k])
+    reached = np.interp(last_fast, time, linear) / rate
+    return np.where(time < reached, rate * time, np.interp(time - reached + last_fast, time, linear))
+
+
+def slewed_step(p, rate, step_v, duration=STEP_WINDOW_S, top_hz=STEP_TOP_HZ):
+    """Times and pad of a rising step of step_v at the probe source: X slewed at rate, then the pad's response to X."""
+    time, front = step_response(lambda frequency: to_x(p, frequency), duration, top_hz)
+    _, back = step_response(lambda frequency: from_x(p, frequency), duration, top_hz)
+    drive = slewed(time, step_v * front, rate)
+    # each change of the drive falls half a sample before the point that ends it
+    back = (back + np.append(back[1:], back[-1])) / 2
+    return time, np.convolve(np.diff(drive, prepend=0.0), back)[:len(time)]
+
+
+def edge_settling(p, slew, step_v, bands=(0.01, 0.001), duration=STEP_WINDOW_S, top_hz=STEP_TOP_HZ):
+    """{"rise": [...], "fall": [...]}: settling times of a step of step_v in each direction, one for each band.
+
+    The model is linear about one input, so a falling step is a rising one slewed at the falling rate.
+    """
+    if not step_v > 0:
+        raise ModelError(f"a step of {step_v!r} V is not positive")
+    found = {}
+    for edge, rate in zip(("rise", "fall"), slew_rates(slew)):
+        time, pad = slewed_step(p, rate, step_v, duration, top_hz)
+        found[edge] = [settling_time(time, pad, step_v * dc_gain(p), band) for band in bands]
+    return found
 
 
 def output_noise_terms(p, noise):

@@ -7,19 +7,18 @@ from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
-from scipy import fft
 from scipy.integrate import trapezoid
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model as bench  # noqa: E402
-from alap_model import ModelError, closed_loop, dc_gain, input_noise, model_bandwidth_hz  # noqa: E402
+from alap_model import ModelError, closed_loop, dc_gain, edge_settling, input_noise, model_bandwidth_hz  # noqa: E402
 from alap_model import output_noise_terms  # noqa: E402
 from levels import NetlistError, signoff_environment  # noqa: E402
 from run_table import RunError, read_log, run_log  # noqa: E402
-import settle  # noqa: E402
 from settle import MeasureError  # noqa: E402
+from slew import run_slew  # noqa: E402
 
 SOURCES = ("source", "selector", "follower", "z_current", "rf", "rg")
 NOISE_START = 1e5
@@ -27,8 +26,6 @@ NOISE_STOP = 1e9
 SHARE_HZ = (1e5, 1e6, 1e7, 1e8, 1e9)
 DENSE_PER_DECADE = 40
 LEVELS_V = (1.0, 1.075, 1.15, 1.225, 1.3)
-STEP_WINDOW_S = 400e-9
-STEP_TOP_HZ = 20e9
 PREFIX = "records.py:"
 
 
@@ -92,46 +89,6 @@ def integrated_noise(frequency, density, start=NOISE_START, stop=NOISE_STOP):
     grid = np.clip(dense_grid(start, stop, 400), frequency[0], frequency[-1])
     values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density)))
     return float(math.sqrt(trapezoid(values**2, grid)))
-
-
-# step response and settling
-
-def step_response(response, duration=STEP_WINDOW_S, top_hz=STEP_TOP_HZ):
-    """Times and unit step response of a frequency response, response(frequency in Hz), from t = 0 to duration.
-
-    The step response less its mean slope is summed as a Fourier series over a period of twice the duration, so the
-    response must settle within the duration, and it must be small at top_hz.
-    """
-    if duration <= 0 or top_hz <= 0:
-        raise RecordError("the duration and the top frequency must be positive")
-    period = 2 * duration
-    count = 2 * int(math.ceil(top_hz * period))
-    frequency = np.arange(count // 2 + 1) / period
-    near = 1e-3 / period
-    values = np.asarray(response(np.append(frequency, near)), dtype=complex)
-    if values.shape != (len(frequency) + 1,) or not np.all(np.isfinite(values)):
-        raise RecordError("the response is not finite at every frequency")
-    values, delay = values[:-1], -values[-1].imag / (2 * np.pi * near * values[0].real)
-    integral = np.zeros_like(values)
-    integral[1:] = values[1:] / (2j * np.pi * frequency[1:])
-    ripple = fft.irfft(integral, n=count) * count / period
-    time = np.arange(count) * period / count
-    # the series' mean comes from the group delay, because the truncated sum is least accurate at the step itself
-    step = values[0].real * (time / period + 0.5 - delay / period) + ripple
-    keep = time <= duration
-    return time[keep], step[keep]
-
-
-def settling(response, final, fractions=(0.01, 0.001), duration=STEP_WINDOW_S, top_hz=STEP_TOP_HZ):
-    """Settling times of the step response of response(frequency in Hz), one for each fraction of the step.
-
-    The last quarter of the window must lie within a tenth of the finest band around final, the response's DC gain.
-    """
-    time, step = step_response(response, duration, top_hz)
-    tail = step[time >= 0.75 * duration]
-    if np.max(np.abs(tail - final)) > min(fractions) * abs(final) / 10:
-        raise RecordError(f"the step response does not settle at the DC gain {final:.6g} within {duration:g} s")
-    return [settle.settling_time(time, step, 0.0, 0.75 * duration, band=fraction) for fraction in fractions]
 
 
 # linearity
@@ -304,9 +261,12 @@ def window_bench(folder, header, netlist):
         status = 1
 
     try:
-        coarse, fine = settling(lambda frequency: closed_loop(parameters, frequency), dc_gain(parameters))
-        print(f"settle_1pct_ns = {coarse * 1e9:.6g}")
-        print(f"settle_01pct_ns = {fine * 1e9:.6g}")
+        settled = edge_settling(parameters, run_slew(folder, header, netlist, bench.VIN), bench.STEP_V)
+        for edge, (coarse, fine) in settled.items():
+            print(f"settle_{edge}_1pct_ns = {coarse * 1e9:.6g}")
+            print(f"settle_{edge}_01pct_ns = {fine * 1e9:.6g}")
+        print(f"settle_1pct_ns = {max(times[0] for times in settled.values()) * 1e9:.6g}")
+        print(f"settle_01pct_ns = {max(times[1] for times in settled.values()) * 1e9:.6g}")
     except FAILURES as error:
         failure(f"step response: {error}")
         status = 1

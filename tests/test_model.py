@@ -12,13 +12,16 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import alap_model  # noqa: E402
 import model as bench  # noqa: E402
-from alap_model import NONE_HZ, ModelError, Noise, Parameters, follower_gain  # noqa: E402
+import slew as slew_bench  # noqa: E402
+from alap_model import NONE_HZ, ModelError, Noise, Parameters, Slew, follower_gain  # noqa: E402
+from levels import NetlistError  # noqa: E402
 from settle import MeasureError  # noqa: E402
 
 SWEEP = np.logspace(3, np.log10(3e9), 327)
 FOUR_KT = 4 * 1.380649e-23 * 300.15
 # the benches take the -3 dB point, which lies just below a single pole's -3.01 dB
 THREE_DB = math.sqrt(10**0.3 - 1)
+TAU = 1e-9
 
 
 def ideal(**changes):
@@ -28,6 +31,12 @@ def ideal(**changes):
                   rf_ohm=1000.0, rf_lag_s=0.0, rg_ohm=1000.0, cx_farad=1e-24)
     values.update(changes)
     return Parameters(**values)
+
+
+def first_stage(**changes):
+    values = dict(tail_a=400e-6, sink_y_a=330e-6, sink_feedback_a=330e-6, mirror=1.0, miller_farad=4.8e-12)
+    values.update(changes)
+    return Slew(**values)
 
 
 def quiet(**changes):
@@ -133,6 +142,133 @@ def test_bandwidth_fails_on_bad_input():
         alap_model.bandwidth_hz(frequency, np.zeros(101))
     with pytest.raises(ModelError, match="reference"):
         alap_model.bandwidth_hz(frequency[20:], np.ones(81))
+
+
+# step response and slew limit
+
+def one_pole(frequency, gain=1.0, tau=TAU, delay=0.0):
+    return gain * np.exp(-2j * np.pi * frequency * delay) / (1 + 2j * np.pi * frequency * tau)
+
+
+def test_single_pole_settles_in_log_time_constants():
+    time, step = alap_model.step_response(one_pole, duration=100e-9, top_hz=20e9)
+    assert step[-1] == pytest.approx(1.0, abs=1e-6)
+    assert np.interp(TAU, time, step) == pytest.approx(1 - math.exp(-1), abs=1e-3)
+    assert alap_model.settling_time(time, step, 1.0, 0.01) == pytest.approx(math.log(100) * TAU, rel=2e-3)
+    assert alap_model.settling_time(time, step, 1.0, 0.001) == pytest.approx(math.log(1000) * TAU, rel=2e-3)
+
+
+def test_gain_and_delay_of_the_step():
+    time, step = alap_model.step_response(lambda f: one_pole(f, gain=2.0, delay=5e-9), duration=100e-9, top_hz=20e9)
+    assert alap_model.settling_time(time, step, 2.0, 0.01) == pytest.approx(5e-9 + math.log(100) * TAU, rel=2e-3)
+
+
+@pytest.mark.parametrize("tau, final", [(30e-9, 1.0), (TAU, 1.1)])
+def test_step_that_does_not_settle_at_its_gain_fails(tau, final):
+    time, step = alap_model.step_response(lambda f: one_pole(f, tau=tau), duration=100e-9, top_hz=5e9)
+    with pytest.raises(ModelError, match="does not settle"):
+        alap_model.settling_time(time, step, final, 0.01)
+
+
+def test_response_that_is_not_finite_fails():
+    with pytest.raises(ModelError, match="not finite"):
+        alap_model.step_response(lambda f: np.where(f > 1e9, np.nan, one_pole(f)), duration=10e-9, top_hz=5e9)
+
+
+def test_garbled_settling_input_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ModelError, match="rising"):
+        alap_model.settling_time(time[::-1], np.ones(11), 1.0, 0.01)
+    with pytest.raises(ModelError, match="finite"):
+        alap_model.settling_time(time, np.full(11, np.nan), 1.0, 0.01)
+    with pytest.raises(ModelError, match="band"):
+        alap_model.settling_time(time, np.ones(11), 1.0, 1.5)
+
+
+@pytest.mark.parametrize("tail, rise, fall", [
+    # the tail outruns both sinks: each edge gets its own sink's whole current
+    (400e-6, 300e-6, 1.1 * 350e-6),
+    # a sink larger than the tail keeps its excess, which the other edge loses
+    (320e-6, 300e-6 - 1.1 * 30e-6, 1.1 * 350e-6),
+    (250e-6, 300e-6 - 1.1 * 100e-6, 1.1 * 350e-6 - 50e-6),
+])
+def test_slew_currents(tail, rise, fall):
+    found = alap_model.slew_currents(first_stage(tail_a=tail, sink_y_a=300e-6, sink_feedback_a=350e-6, mirror=1.1))
+    assert found == pytest.approx((rise, fall), rel=1e-12)
+
+
+def test_slew_rates_are_the_currents_over_the_miller_capacitance():
+    rates = alap_model.slew_rates(first_stage(sink_y_a=300e-6, sink_feedback_a=360e-6, miller_farad=6e-12))
+    assert rates == pytest.approx((50e6, 60e6), rel=1e-12)
+
+
+def test_stage_that_cannot_slew_fails():
+    with pytest.raises(ModelError, match="cannot slew"):
+        alap_model.slew_currents(first_stage(tail_a=10e-6, sink_y_a=100e-6, sink_feedback_a=200e-6, mirror=2.0))
+
+
+@pytest.mark.parametrize("name, value", [("tail_a", float("nan")), ("sink_y_a", None), ("sink_feedback_a", "330u"),
+                                         ("mirror", -1.0), ("miller_farad", 0.0), ("mirror", True)])
+def test_garbled_first_stage_fails(name, value):
+    with pytest.raises(ModelError):
+        first_stage(**{name: value})
+
+
+def test_missing_first_stage_value_fails():
+    with pytest.raises(TypeError):
+        Slew(tail_a=400e-6, sink_y_a=330e-6, sink_feedback_a=330e-6, mirror=1.0)
+
+
+def test_fast_slew_gives_the_linear_settling():
+    p = typical()
+    time, step = alap_model.step_response(lambda f: alap_model.closed_loop(p, f))
+    final = 0.3 * alap_model.dc_gain(p)
+    linear = [alap_model.settling_time(time, 0.3 * step, final, band) for band in (0.01, 0.001)]
+    found = alap_model.edge_settling(p, first_stage(miller_farad=1e-18), 0.3)
+    for edge in ("rise", "fall"):
+        assert found[edge] == pytest.approx(linear, rel=1e-3)
+
+
+def slewed_pole(step, rate, tau, band):
+    """Settling of a single pole that slews at rate until its own slope falls to rate, then settles linearly."""
+    return step / rate - tau + tau * math.log(rate * tau / (band * step))
+
+
+@pytest.mark.parametrize("sink_y, sink_feedback", [(300e-6, 600e-6), (600e-6, 300e-6)])
+def test_slew_limited_step_of_a_single_pole(sink_y, sink_feedback):
+    # the follower is one pole of 2 ns, the rest of the loop has a pole of 32 ps and a gain of 2
+    tau = 2e-9
+    p = ideal(alpha_pole_hz=1 / (2 * np.pi * tau), ct_farad=1e-18, gamma_pole_hz=5e9)
+    stage = first_stage(tail_a=1e-3, sink_y_a=sink_y, sink_feedback_a=sink_feedback, miller_farad=10e-12)
+    found = alap_model.edge_settling(p, stage, 0.3)
+    for edge, current in (("rise", sink_y), ("fall", sink_feedback)):
+        for band, settled in zip((0.01, 0.001), found[edge]):
+            assert settled == pytest.approx(slewed_pole(0.3, current / 10e-12, tau, band), rel=2e-3), edge
+
+
+def test_slewing_only_where_the_linear_step_is_faster():
+    time = np.linspace(0, 20e-9, 2001)
+    linear = 0.3 * (1 - np.exp(-time / TAU))
+    assert np.array_equal(alap_model.slewed(time, linear, 0.31 / TAU), linear)
+    slow = alap_model.slewed(time, linear, 0.1 / TAU)
+    assert np.max(np.diff(slow) / np.diff(time)) == pytest.approx(0.1 / TAU, rel=1e-3)
+    assert slow[-1] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_garbled_slew_input_fails():
+    time = np.linspace(0, 20e-9, 2001)
+    linear = 0.3 * (1 - np.exp(-time / TAU))
+    for rate in (0.0, -1e6, math.nan, math.inf):
+        with pytest.raises(ModelError, match="slew rate"):
+            alap_model.slewed(time, linear, rate)
+    with pytest.raises(ModelError, match="rise"):
+        alap_model.slewed(time, -linear, 1e6)
+    with pytest.raises(ModelError, match="start at 0"):
+        alap_model.slewed(time + 1e-9, linear, 1e6)
+    with pytest.raises(ModelError, match="end of the window"):
+        alap_model.slewed(time, 0.3 * time / time[-1], 1e6)
+    with pytest.raises(ModelError, match="not positive"):
+        alap_model.edge_settling(typical(), first_stage(), -0.3)
 
 
 # readers of the bench
@@ -314,7 +450,7 @@ def test_noise_listing_fails():
 
 @pytest.mark.parametrize("circuit", [150e6, 170e6])
 def test_error_in_both_orders(circuit):
-    found = bench.figures(typical(), quiet(frequency_hz=10e6), circuit)
+    found = bench.figures(typical(), quiet(frequency_hz=10e6), circuit, first_stage())
     model = found["model_bw_mhz"] * 1e6
     assert found["bw_error_pct"] == pytest.approx(abs(model / circuit - 1) * 100)
     assert found["bw_error_pct"] > 0
@@ -329,3 +465,114 @@ def test_responses_for_the_plot(tmp_path):
     assert table.shape == (len(SWEEP), 3)
     assert np.allclose(table[:, 1], table[:, 2], atol=1e-4)
     assert table[0, 2] == pytest.approx(20 * np.log10(2 * (1 - 0.001)), abs=0.02)
+
+
+@pytest.mark.parametrize("sink_y, sink_feedback", [(200e-6, 400e-6), (400e-6, 200e-6)])
+def test_settling_figure_is_the_slower_edge(sink_y, sink_feedback):
+    found = bench.slew_figures(typical(), first_stage(sink_y_a=sink_y, sink_feedback_a=sink_feedback))
+    rise, fall = found["model_settle_rise_ns"], found["model_settle_fall_ns"]
+    assert (rise > fall) == (sink_y < sink_feedback)
+    assert found["model_settle_ns"] == max(rise, fall)
+    assert found["slew_rise_ua"] == pytest.approx(sink_y * 1e6)
+    assert found["slew_fall_ua"] == pytest.approx(sink_feedback * 1e6)
+
+
+# first stage of the slew limit
+
+STAGE = """* a follower's first stage as Magic draws it, one fold sink with its channel turned round
+.subckt stage Y XFB X VDD VSS NB PB
+XT tail PB VDD VDD sg13_hv_pmos w=4u l=1u
+XA f1 XFB tail tail sg13_hv_pmos w=8u l=0.5u
+XA2 tail XFB f1 tail sg13_hv_pmos w=8u l=0.5u
+XB f2 Y tail tail sg13_hv_pmos w=16u l=0.5u
+XS1 f1 NB VSS VSS sg13_hv_nmos w=4u l=2u
+XS2 VSS NB f2 VSS sg13_hv_nmos w=4u l=2u
+XK1 n1 NB f1 VSS sg13_hv_nmos w=4u l=0.5u
+XO X g VSS VSS sg13_hv_nmos w=4u l=1u
+XCM g X cap_cmim w=20u
++ l=20u $ miller
+XCL X VSS cap_cmim w=5u l=5u
+.ends stage
+.subckt alap_core Y X XFB Z VDD VSS NBIAS PBIAS
+xs Y XFB X VDD VSS NBIAS PBIAS stage
+.ends alap_core
+.subckt alap_ana probe out vdd vss
+xcore probe x x out vdd vss nb pb alap_core
+.ends alap_ana
+"""
+
+
+def stage_of(tmp_path, text=STAGE):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    # no level of the project's own stands in for one that the netlist lacks
+    return slew_bench.core_stage(path, {name: "" for name in slew_bench.LEVELS})
+
+
+def test_first_stage_by_its_connections(tmp_path):
+    stage = stage_of(tmp_path)
+    names = {field: [device.name for device in getattr(stage, field)] for field in stage._fields}
+    assert names == {"pair_feedback": ["xdut.xcore.xs.xa", "xdut.xcore.xs.xa2"], "pair_y": ["xdut.xcore.xs.xb"],
+                     "sink_feedback": ["xdut.xcore.xs.xs1"], "sink_y": ["xdut.xcore.xs.xs2"],
+                     "miller": ["xdut.xcore.xs.xcm"]}
+    assert stage.miller[0].parameters == "w=20u l=20u"
+    assert slew_bench.ngspice_name(stage.pair_y[0]) == "n.xdut.xcore.xs.xb.nsg13_hv_pmos"
+
+
+def test_first_stage_of_the_schematic(tmp_path):
+    texts = [slew_bench.level_text(name) for name in ("alap_vfollow", "alap_rgc_n", "alap_rgc_p", "alap_core")]
+    ana = ".subckt alap_ana probe out vdd vss\nxcore probe x x z vdd vss nb pb nc pc vrn vrp en enb " \
+          "b1 b1 b2 b2 b3 b3 b4 b4 alap_core\n.ends alap_ana\n"
+    stage = stage_of(tmp_path, "\n".join([*texts, ana]))
+    for field in stage._fields:
+        assert getattr(stage, field), field
+    assert all("x" in device.nodes[:2] for device in stage.miller)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("XCM g X", "XCM g VSS"), "no MIM capacitor"),
+    (lambda text: text.replace("XS2 VSS NB f2 VSS", "XS2 VSS NB n2 VSS"), "no fold sink"),
+    (lambda text: text.replace("XB f2 Y tail", "XB f2 Y t2"), "tail"),
+    (lambda text: text.replace("XA2 tail XFB f1", "XA2 tail XFB f3"), "not one fold node"),
+    (lambda text: text.replace("XB f2 Y", "XB f2 YY"), "gate on Y"),
+    (lambda text: text.replace("xcore probe", "* xcore probe"), "not one"),
+    (lambda text: text.replace(".subckt alap_core", ".subckt other_core"), "no alap_ana or no alap_core"),
+])
+def test_garbled_first_stage_netlist_fails(tmp_path, change, message):
+    with pytest.raises(NetlistError, match=message):
+        stage_of(tmp_path, change(STAGE))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot be read"):
+        slew_bench.core_stage(tmp_path / "none.spice", {name: "" for name in slew_bench.LEVELS})
+
+
+LISTING = """@n.xdut.xcore.xs.xa.nsg13_hv_pmos[ids] = 1.0e-04
+@n.xdut.xcore.xs.xa2.nsg13_hv_pmos[ids] = -1.0e-04
+@n.xdut.xcore.xs.xb.nsg13_hv_pmos[ids] = 2.0e-04
+@n.xdut.xcore.xs.xs1.nsg13_hv_nmos[ids] = 3.3e-04
+@n.xdut.xcore.xs.xs2.nsg13_hv_nmos[ids] = -3.4e-04
+miller0 = -3.0159289474e-05
+"""
+
+
+def test_slew_from_the_listing(tmp_path):
+    found = slew_bench.read_slew(LISTING, stage_of(tmp_path))
+    assert found.tail_a == pytest.approx(400e-6)
+    assert found.sink_feedback_a == pytest.approx(330e-6)
+    assert found.sink_y_a == pytest.approx(340e-6)
+    assert found.mirror == pytest.approx(140 / 130)
+    assert found.miller_farad == pytest.approx(3.0159289474e-05 / (2 * np.pi * 1e6))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("@n.xdut.xcore.xs.xs1", "@n.xdut.xcore.xs.xq"), "no current of"),
+    (lambda text: text.replace("2.0e-04", "2.0e-O4"), "not a number"),
+    (lambda text: text.replace("2.0e-04", "nan"), "not finite"),
+    (lambda text: text.replace("miller0 =", "other ="), "Miller capacitors measured"),
+    (lambda text: text.replace("3.3e-04", "1.9e-04"), "not folded"),
+])
+def test_garbled_listing_fails(tmp_path, change, message):
+    with pytest.raises(NetlistError, match=message):
+        slew_bench.read_slew(change(LISTING), stage_of(tmp_path))

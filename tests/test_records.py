@@ -11,58 +11,15 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import model as bench  # noqa: E402
 import records  # noqa: E402
-from alap_model import Noise, closed_loop, dc_gain, output_noise  # noqa: E402
+from alap_model import Noise, output_noise  # noqa: E402
 from records import RecordError  # noqa: E402
 from settle import MeasureError  # noqa: E402
 from test_model import typical  # noqa: E402
-
-TAU = 1e-9
-
-
-def one_pole(frequency, gain=1.0, tau=TAU, delay=0.0):
-    return gain * np.exp(-2j * np.pi * frequency * delay) / (1 + 2j * np.pi * frequency * tau)
 
 
 def noise(frequency, follower=5e-9, selector=1e-9, z_current=10e-12):
     return Noise(follower_v=follower, selector_v=selector, z_current_a=z_current, source_ohm=100.0,
                  temperature_c=27.0, frequency_hz=frequency)
-
-
-# step response and settling
-
-def test_single_pole_settles_in_log_time_constants():
-    time, step = records.step_response(one_pole, duration=100e-9, top_hz=20e9)
-    assert step[-1] == pytest.approx(1.0, abs=1e-6)
-    assert np.interp(TAU, time, step) == pytest.approx(1 - math.exp(-1), abs=1e-3)
-    coarse, fine = records.settling(one_pole, 1.0, duration=100e-9, top_hz=20e9)
-    assert coarse == pytest.approx(math.log(100) * TAU, rel=2e-3)
-    assert fine == pytest.approx(math.log(1000) * TAU, rel=2e-3)
-
-
-def test_gain_and_delay_of_the_step():
-    response = lambda f: one_pole(f, gain=2.0, delay=5e-9)  # noqa: E731
-    coarse, _ = records.settling(response, 2.0, duration=100e-9, top_hz=20e9)
-    assert coarse == pytest.approx(5e-9 + math.log(100) * TAU, rel=2e-3)
-
-
-def test_model_step_ends_at_its_dc_gain():
-    parameters = typical()
-    coarse, fine = records.settling(lambda f: closed_loop(parameters, f), dc_gain(parameters))
-    assert 0 < coarse < fine < records.STEP_WINDOW_S / 4
-
-
-@pytest.mark.parametrize("response, final", [
-    (lambda f: one_pole(f, tau=30e-9), 1.0),
-    (one_pole, 1.1),
-])
-def test_step_that_does_not_settle_at_its_gain_fails(response, final):
-    with pytest.raises(RecordError, match="does not settle"):
-        records.settling(response, final, duration=100e-9, top_hz=5e9)
-
-
-def test_response_that_is_not_finite_fails():
-    with pytest.raises(RecordError, match="not finite"):
-        records.step_response(lambda f: np.where(f > 1e9, np.nan, one_pole(f)), duration=10e-9, top_hz=5e9)
 
 
 # linearity

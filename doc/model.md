@@ -1,6 +1,6 @@
 # ALAP closed-loop model
 
-The model in model/alap_model.py computes the closed-loop response of the current-feedback amplifier from lumped parameters, and the model bench (benches/model.py) reads those parameters from block benches of the circuit at each corner. The bench runs the blocks at the circuit's operating point with the input at 1.15 V, each loaded by its next stage, and compares the model's bandwidth with the closed-loop AC of the full circuit on the extracted core.
+The model in model/alap_model.py computes the closed-loop response of the current-feedback amplifier from lumped parameters, and the model bench (benches/model.py) reads those parameters from block benches of the circuit at each corner. The bench runs the blocks at the circuit's operating point with the input at 1.15 V, each loaded by its next stage, and compares the model's bandwidth with the closed-loop AC of the full circuit on the extracted core. It also prints the model's settling of the step bench's step, with the follower's slew limit read from the circuit at the same corner.
 
 ## Equations
 
@@ -22,6 +22,27 @@ which is the classic α·A·T/(T + Rf + A·Zx), A = 1 + Rf/Rg, when Rf and Rg ar
 | Yxx, network at X | 1/Rf + 1/Rg + s·Cx | rg_ohm, cx_pf |
 
 The gain error is the model's DC gain against 2.000. The bandwidth is the first frequency where the response falls 3 dB below its value at 100 kHz, as in the ac bench.
+
+### Slew limit
+
+A large step at Y steers the follower's input pair wholly to one side. X then moves only as fast as the first stage can charge the Miller capacitors XCCN and XCCP, whose other ends, GN and GP, stay nearly still. Rising, the XFB half carries the whole tail, so the Y half's fold sink pulls its whole current from GN through its cascode, and whatever the XFB half's sink has left over the tail reaches GP through the mirror against it. Falling is the mirror image:
+
+    I_rise = I_SY − k · max(I_SF − I_T, 0)
+    I_fall = k · I_SF − max(I_SY − I_T, 0)
+    SR = I / (C_CCN + C_CCP)
+
+X ramps at SR from the start of the step until it meets its linear response x_lin, the step through Hin · α, at the last time t* at which x_lin still moves faster than SR. It reaches that point at t1 = x_lin(t*)/SR and follows x_lin, delayed by t1 − t*, from there. For a single pole of time constant τ this gives ΔV/SR − τ + τ · ln(SR · τ/(ε · ΔV)) to a band ε of the step. The pad is the response of the rest of the loop, T · Yxx/(1 + Yxx · Zx + T · Yxo), to that X. Each step response is the inverse Fourier transform of its frequency response up to 20 GHz over 800 ns. The model is linear about 1.15 V, so a falling step is a rising one slewed at the falling rate. The step is the step bench's, 1.0 to 1.3 V at the probe source, and its settling runs from the step until the pad stays within 1% (or 0.1%) of the output step, on the slower edge.
+
+| Parameter | Read from the circuit at the corner | Printed as |
+|---|---|---|
+| I_T, the input pair's tail | the operating-point currents of the devices whose gates are on XFB and Y, summed | tail_ua |
+| I_SY, I_SF, the fold sinks of the Y and XFB halves | the devices that join each half's drain to VSS | sink_y_ua, sink_feedback_ua |
+| k, the mirror's gain | the Y half's fold current over the XFB half's, each its sink's current less its half's, since GN and GP carry no other current at rest | mirror |
+| C_CCN + C_CCP | the MIM capacitors from X to a gate, each copied with its size from the netlist and measured alone at 1 MHz | miller_pf |
+
+The devices are found by their connections in alap_core, so the drawn core's extracted netlist serves as well as the schematic. The bench prints the slew currents and rates (slew_rise_ua, slew_fall_ua, slew_rise_v_us, slew_fall_v_us), the 1% settling of each edge (model_settle_rise_ns, model_settle_fall_ns), the slower of the two (model_settle_ns) and the slower 0.1% settling (model_settle_fine_ns).
+
+The model leaves out the charge that GN and GP take before X starts to move, the Miller current that the copies carry into Z while X slews, and the slow return of GN and GP to rest afterwards, so its settling is shorter than the step bench's.
 
 ## Block benches
 
@@ -57,7 +78,7 @@ The table lists the figures that the model bench printed at the five corners in 
 | ss_cold_lowr | 190.3 MHz | 195.4 MHz | 2.61% | 0.131% | 8.99 nV/rtHz |
 | ff_hot | 175.9 MHz | 180.6 MHz | 2.56% | 0.092% | 12.6 nV/rtHz |
 
-At ss_hot the follower's gain read at 150 MHz lies 0.7% above its low-frequency value, so the follower's term takes a zero at 1.28 GHz there instead of a pole. The records below were made on the circuit before the saturation and supply repairs, and have not been repeated since.
+At ss_hot the follower's gain read at 150 MHz lies 0.7% above its low-frequency value, so the follower's term takes a zero at 1.28 GHz there instead of a pole. The records below were made on the circuit before the saturation and supply repairs and before the model had its slew limit, and have not been repeated since.
 
 The bench prints every parameter beside these figures.
 
@@ -125,7 +146,7 @@ Every run of this record completed.
 
 ### Probe window
 
-`make model-window` runs at the five corners. The model is read from the block benches at 1.15 V, and the transistors' closed-loop bandwidth with the core extracted stands beside the model's. The input noise at 10 MHz and the model's output noise from 100 kHz to 1 GHz come from the model with the block .noise sweep of the noise record, and the circuit's output noise over the same band from a .noise sweep of the full circuit. The settling times are those of the model's response to a 0.3 V step at the probe source, taken as the inverse Fourier transform (scipy) of the model's response up to 20 GHz over 800 ns. They run from the step until the output stays within 1% or 0.1% of the output step, which in a linear model does not depend on the step's size. The model has no slew limit and the step has no edge, so a step bench on the circuit should be used where slewing matters. The last row gives the worst corner of each figure, the lowest bandwidth and the highest of the others.
+`make model-window` runs at the five corners. The model is read from the block benches at 1.15 V, and the transistors' closed-loop bandwidth with the core extracted stands beside the model's. The input noise at 10 MHz and the model's output noise from 100 kHz to 1 GHz come from the model with the block .noise sweep of the noise record, and the circuit's output noise over the same band from a .noise sweep of the full circuit. The settling times are those of the step bench's 0.3 V step through the model with the follower's slew limit, on the slower edge, as under Slew limit. The step has no edge of its own, and the model leaves out the gate nodes' part in slewing, so the step bench on the circuit should be used where settling matters. The last row gives the worst corner of each figure, the lowest bandwidth and the highest of the others.
 
 <!-- model-window begin -->
 Generated by `make model-window` at tt, ss_cold, ss_hot, ss_cold_lowr, ff_hot, from the run started 2026-12-25 12:00 UTC.

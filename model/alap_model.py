@@ -147,22 +147,11 @@ def loop_terms(p, s):
     return yxx, yxo, zx, t, 1 + yxx * zx + t * yxo
 
 
-def to_x(p, frequency):
-    """X over the probe source: the input network and the follower."""
-    s = laplace(frequency)
-    return input_network(p, s) * follower_gain(p, s)
-
-
-def from_x(p, frequency):
-    """The pad over the follower's drive of X, T Yxx / (1 + Yxx Zx + T Yxo)."""
-    s = laplace(frequency)
-    yxx, _, _, t, denominator = loop_terms(p, s)
-    return t * yxx / denominator
-
-
 def closed_loop(p, frequency):
     """Vout/Vin from the probe source. With resistive Rf and Rg it is alpha A T / (T + Rf + A Zx), A = 1 + Rf/Rg."""
-    return to_x(p, frequency) * from_x(p, frequency)
+    s = laplace(frequency)
+    yxx, _, _, t, denominator = loop_terms(p, s)
+    return input_network(p, s) * follower_gain(p, s) * t * yxx / denominator
 
 
 def dc_gain(p):
@@ -277,47 +266,32 @@ def slew_rates(slew):
     return rise / slew.miller_farad, fall / slew.miller_farad
 
 
-def slewed(time, linear, rate):
-    """X for a rising step whose linear response is linear (in volts), when X moves no faster than rate.
+def slewed_step(p, rate, step_v, duration=STEP_WINDOW_S, top_hz=STEP_TOP_HZ):
+    """Times and pad of a rising step of step_v at the probe source, which reaches the loop as a ramp of rate.
 
-    X ramps at rate from 0 until t1, where it meets the linear response at the last time t* at which that response
-    still moves faster than rate, and follows it from there shifted by t1 - t*.
+    The pad is rate times the integral of the model's step response s over the last T = step_v/rate.
     """
-    time = np.asarray(time, dtype=float)
-    linear = np.asarray(linear, dtype=float)
     if not rate > 0 or not math.isfinite(rate):
         raise ModelError(f"a slew rate of {rate!r} V/s is not positive and finite")
-    if time.shape != linear.shape or time.size < 3 or time[0] != 0 or np.any(np.diff(time) <= 0):
-        raise ModelError("time must start at 0 and rise, with a linear response at every point")
-    if not linear[-1] > 0:
-        raise ModelError("the slewed step must rise")
-    slope = np.gradient(linear, time)
-    fast = np.nonzero(slope > rate)[0]
-    if not fast.size:
-        return linear
-    k = fast[-1]
-    if k == len(time) - 1:
-        raise ModelError("the linear response is still faster than the slew rate at the end of the window")
-    share = (slope[k] - rate) / (slope[k] - slope[k + 1])
-    last_fast = time[k] + share * (time[k + 1] - time[k])
-    reached = np.interp(last_fast, time, linear) / rate
-    return np.where(time < reached, rate * time, np.interp(time - reached + last_fast, time, linear))
+    time, step = step_response(lambda frequency: closed_loop(p, frequency), duration, top_hz)
+    return time, rate * (integral(time, step, time) - integral(time, step, time - step_v / rate))
 
 
-def slewed_step(p, rate, step_v, duration=STEP_WINDOW_S, top_hz=STEP_TOP_HZ):
-    """Times and pad of a rising step of step_v at the probe source: X slewed at rate, then the pad's response to X."""
-    time, front = step_response(lambda frequency: to_x(p, frequency), duration, top_hz)
-    _, back = step_response(lambda frequency: from_x(p, frequency), duration, top_hz)
-    drive = slewed(time, step_v * front, rate)
-    # each change of the drive falls half a sample before the point that ends it
-    back = (back + np.append(back[1:], back[-1])) / 2
-    return time, np.convolve(np.diff(drive, prepend=0.0), back)[:len(time)]
+def integral(time, wave, until):
+    """The integral from 0 of a wave, taken as linear between its samples, to each time in until; 0 before 0."""
+    until = np.asarray(until, dtype=float)
+    width = np.diff(time)
+    area = np.concatenate(([0.0], np.cumsum((wave[1:] + wave[:-1]) / 2 * width)))
+    k = np.clip(np.searchsorted(time, until, side="right") - 1, 0, len(time) - 2)
+    into = until - time[k]
+    found = area[k] + wave[k] * into + (wave[k + 1] - wave[k]) * into**2 / (2 * width[k])
+    return np.where(until < time[0], 0.0, found)
 
 
 def edge_settling(p, slew, step_v, bands=(0.01, 0.001), duration=STEP_WINDOW_S, top_hz=STEP_TOP_HZ):
     """{"rise": [...], "fall": [...]}: settling times of a step of step_v in each direction, one for each band.
 
-    The model is linear about one input, so a falling step is a rising one slewed at the falling rate.
+    The model is linear about one input, so a falling step is a rising one at the falling rate.
     """
     if not step_v > 0:
         raise ModelError(f"a step of {step_v!r} V is not positive")

@@ -229,46 +229,50 @@ def test_fast_slew_gives_the_linear_settling():
         assert found[edge] == pytest.approx(linear, rel=1e-3)
 
 
-def slewed_pole(step, rate, tau, band):
-    """Settling of a single pole that slews at rate until its own slope falls to rate, then settles linearly."""
-    return step / rate - tau + tau * math.log(rate * tau / (band * step))
+def ramped_pole(step, rate, tau, band):
+    """Settling of a single pole driven by a ramp of rate up to step: the ramp's end leaves the pole behind by
+    rate tau (1 - exp(-T/tau)), which then decays."""
+    ramp = step / rate
+    return ramp + tau * math.log(rate * tau * (1 - math.exp(-ramp / tau)) / (band * step))
 
 
 @pytest.mark.parametrize("sink_y, sink_feedback", [(300e-6, 600e-6), (600e-6, 300e-6)])
 def test_slew_limited_step_of_a_single_pole(sink_y, sink_feedback):
-    # the follower is one pole of 2 ns, the rest of the loop has a pole of 32 ps and a gain of 2
+    # the closed loop is one pole of 2 ns with a gain of 2
     tau = 2e-9
-    p = ideal(alpha_pole_hz=1 / (2 * np.pi * tau), ct_farad=1e-18, gamma_pole_hz=5e9)
+    p = ideal(alpha_pole_hz=1 / (2 * np.pi * tau), ct_farad=1e-18)
     stage = first_stage(tail_a=1e-3, sink_y_a=sink_y, sink_feedback_a=sink_feedback, miller_farad=10e-12)
     found = alap_model.edge_settling(p, stage, 0.3)
     for edge, current in (("rise", sink_y), ("fall", sink_feedback)):
         for band, settled in zip((0.01, 0.001), found[edge]):
-            assert settled == pytest.approx(slewed_pole(0.3, current / 10e-12, tau, band), rel=2e-3), edge
+            assert settled == pytest.approx(ramped_pole(0.3, current / 10e-12, tau, band), rel=1e-3), edge
 
 
-def test_slewing_only_where_the_linear_step_is_faster():
-    time = np.linspace(0, 20e-9, 2001)
-    linear = 0.3 * (1 - np.exp(-time / TAU))
-    assert np.array_equal(alap_model.slewed(time, linear, 0.31 / TAU), linear)
-    slow = alap_model.slewed(time, linear, 0.1 / TAU)
-    assert np.max(np.diff(slow) / np.diff(time)) == pytest.approx(0.1 / TAU, rel=1e-3)
-    assert slow[-1] == pytest.approx(0.3, rel=1e-6)
+def test_ramp_of_the_step():
+    p = typical()
+    time, pad = alap_model.slewed_step(p, 20e6, 0.3)
+    assert pad[-1] == pytest.approx(0.3 * alap_model.dc_gain(p), rel=1e-6)
+    # the pad follows the ramp at the loop's gain
+    middle = (time > 5e-9) & (time < 12e-9)
+    slope = np.diff(pad[middle]) / np.diff(time[middle])
+    assert np.mean(slope) == pytest.approx(2 * 20e6, rel=0.01)
+
+
+def test_integral_of_a_sampled_wave():
+    time = np.linspace(0, 4, 5)
+    found = alap_model.integral(time, 3 * time, [-1.0, 0.0, 0.5, 2.25, 4.0])
+    assert found == pytest.approx([0.0, 0.0, 0.375, 7.59375, 24.0], rel=1e-12)
 
 
 def test_garbled_slew_input_fails():
-    time = np.linspace(0, 20e-9, 2001)
-    linear = 0.3 * (1 - np.exp(-time / TAU))
     for rate in (0.0, -1e6, math.nan, math.inf):
         with pytest.raises(ModelError, match="slew rate"):
-            alap_model.slewed(time, linear, rate)
-    with pytest.raises(ModelError, match="rise"):
-        alap_model.slewed(time, -linear, 1e6)
-    with pytest.raises(ModelError, match="start at 0"):
-        alap_model.slewed(time + 1e-9, linear, 1e6)
-    with pytest.raises(ModelError, match="end of the window"):
-        alap_model.slewed(time, 0.3 * time / time[-1], 1e6)
+            alap_model.slewed_step(typical(), rate, 0.3)
     with pytest.raises(ModelError, match="not positive"):
         alap_model.edge_settling(typical(), first_stage(), -0.3)
+    # a ramp that outlasts the window never settles
+    with pytest.raises(ModelError, match="does not settle"):
+        alap_model.edge_settling(typical(), first_stage(miller_farad=1e-6), 0.3)
 
 
 # readers of the bench

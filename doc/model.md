@@ -31,7 +31,11 @@ A large step at Y steers the follower's input pair wholly to one side. X then mo
     I_fall = k · I_SF − max(I_SY − I_T, 0)
     SR = I / (C_CCN + C_CCP)
 
-X ramps at SR from the start of the step until it meets its linear response x_lin, the step through Hin · α, at the last time t* at which x_lin still moves faster than SR. It reaches that point at t1 = x_lin(t*)/SR and follows x_lin, delayed by t1 − t*, from there. For a single pole of time constant τ this gives ΔV/SR − τ + τ · ln(SR · τ/(ε · ΔV)) to a band ε of the step. The pad is the response of the rest of the loop, T · Yxx/(1 + Yxx · Zx + T · Yxo), to that X. Each step response is the inverse Fourier transform of its frequency response up to 20 GHz over 800 ns. The model is linear about 1.15 V, so a falling step is a rising one slewed at the falling rate. The step is the step bench's, 1.0 to 1.3 V at the probe source, and its settling runs from the step until the pad stays within 1% (or 0.1%) of the output step, on the slower edge.
+X therefore follows a large step at Y as a ramp at SR, and the model takes the step at the probe source as a ramp of that rate, lasting T = ΔV/SR, into its linear response. With s(t) the model's step response, the pad is
+
+    Vout(t) = SR · ∫ s(u) du  over  t − T < u < t
+
+For a single pole of time constant τ this settles to a band ε of the step in T + τ · ln(SR · τ · (1 − exp(−T/τ))/(ε · ΔV)), and a fast slew rate gives back the linear settling. The ramp passes through the whole model, follower included, so the follower's own lag, a fraction of a nanosecond, is counted on top of the ramp. The step response is the inverse Fourier transform of the model's response up to 20 GHz over 800 ns, and the integral takes it as linear between its samples. The model is linear about 1.15 V, so a falling step is a rising one at the falling rate. The step is the step bench's, 1.0 to 1.3 V at the probe source, and its settling runs from the step until the pad stays within 1% (or 0.1%) of the output step, on the slower edge.
 
 | Parameter | Read from the circuit at the corner | Printed as |
 |---|---|---|
@@ -42,7 +46,7 @@ X ramps at SR from the start of the step until it meets its linear response x_li
 
 The devices are found by their connections in alap_core, so the drawn core's extracted netlist serves as well as the schematic. The bench prints the slew currents and rates (slew_rise_ua, slew_fall_ua, slew_rise_v_us, slew_fall_v_us), the 1% settling of each edge (model_settle_rise_ns, model_settle_fall_ns), the slower of the two (model_settle_ns) and the slower 0.1% settling (model_settle_fine_ns).
 
-The model leaves out the charge that GN and GP take before X starts to move, the Miller current that the copies carry into Z while X slews, and the slow return of GN and GP to rest afterwards, so its settling is shorter than the step bench's.
+The model leaves out the charge that GN and GP take before X starts to move, the Miller current that the output devices carry and their copies repeat into Z while X slews, and the slow return of GN and GP to rest afterwards. The step bench on the circuit includes them.
 
 ## Block benches
 

@@ -11,6 +11,6 @@ xrn gn Z CNZ BNZ dnx BNX VRN VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB alap
 xrp gp Z CPZ BPZ dpx BPX VRP VDD VSS NBIAS PBIAS NCAS PCAS BIAS_EN BIAS_ENB alap_rgc_p
 
 * dominant pole of the current-feedback loop
-XRZ Z zc VSS rppd w=2u l=6.2u $ 800 ohm, a zero near 250 MHz for phase at the crossing, below the lowest rf so the loop gain still falls
-XCZ zc VSS cap_cmim w=23u l=23u $ 0.8 pF, sets the current-feedback crossing near 120 MHz at tt
+XRZ Z zc VSS rppd w=2u l=5.6u $ 725 ohm, a zero near 220 MHz for phase at the crossing, below the lowest rf so the loop gain still falls
+XCZ zc VSS cap_cmim w=25.7u l=25.7u $ 1.0 pF, sets the current-feedback crossing near 120 MHz at tt
 .ends alap_core

@@ -30,6 +30,10 @@ XXN2 xe2 xm VSS VSS sg13_hv_nmos w=2u l=1u
 XXNC1 xm NCAS xe1 VSS sg13_hv_nmos w=5u l=0.5u $ as xbnc1
 XXNC2 BOOSTX NCAS xe2 VSS sg13_hv_nmos w=5u l=0.5u
 
+* vrp held to VDD above a few MHz
+* the divider alone leaves vrp on its gate load to VSS, and at 100 MHz it carried half the ripple, which the two boosters answered unequally
+XCR VRP VDD cap_cmim w=18u l=18u $ 0.5 pF
+
 * power-down
 XSP1 BOOST BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u $ minimum, off while active
 XSP2 BOOSTX BIAS_EN VDD VDD sg13_hv_pmos w=1u l=0.5u

@@ -17,30 +17,29 @@ XMPC1 p1 PCAS e1 VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ 1.6 uA/um, the pcas densit
 XMPC2 GP PCAS e2 VDD sg13_hv_pmos w=80u l=0.5u ng=8
 
 * class-ab control, output branch and the mirror branch
-XMA GN vabp GP VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ about 65 uA each at rest
-XMB GP vabn GN VSS sg13_hv_nmos w=10u l=0.5u $ half of ma for the nmos mobility
-XMB1 p1 vabn n1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ twice mb for the whole branch current, so n1 sits at GN
+XMA GN vabp GP VDD sg13_hv_pmos w=40u l=0.5u ng=4 $ about 65 uA each at rest; wide, so GP follows GN closely above the follower's crossing
+XMB GP vabn GN VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ half of ma for the nmos mobility
+XMB1 p1 vabn n1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 $ as mb for the whole branch current, so n1 sits about 55 mV below GN; wider slows the mirror path into GP
 * no pmos twin of ma here: p1 sits above GP, and one took the whole current in triode
 
-* class-ab references, one eighth of the output devices
-XMRP1 rp1 rp1 VDD VDD sg13_hv_pmos w=10u l=1u ng=2 $ MP_X/8
-XMRP2 vabp vabp rp1 VDD sg13_hv_pmos w=10u l=0.5u $ MA/2
+* class-ab references
+XMRP1 rp1 rp1 VDD VDD sg13_hv_pmos w=9.2u l=1u ng=2 $ MP_X/8.7, for about 250 uA at rest; more gm_o steadies the follower's phase, but MP_X keeps 100 mV at ss_hot only up to about 270 uA
+XMRP2 vabp vabp rp1 VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ MA/2
 XMRPS vabp NBIAS VSS VSS sg13_hv_nmos w=6u l=1u ng=3 $ 30 uA
-XMRN1 rn1 rn1 VSS VSS sg13_hv_nmos w=8u l=1u ng=2 $ MN_X/8
-XMRN2 vabn vabn rn1 VSS sg13_hv_nmos w=5u l=0.5u $ MB/2
+XMRN1 rn1 rn1 VSS VSS sg13_hv_nmos w=7.4u l=1u ng=2 $ MN_X/8.7
+XMRN2 vabn vabn rn1 VSS sg13_hv_nmos w=10u l=0.5u $ MB/2
 XMRNS vabn PBIAS VDD VDD sg13_hv_pmos w=12u l=1u ng=3 $ 30 uA
 
 * class-ab output, cascoded like the copies in the current followers
-XMPX DPX GP VDD VDD sg13_hv_pmos w=80u l=1u ng=16 $ MP_X, about 220 uA at rest at tt; 80 um so its vsg leaves room for the mirror and cascode above GP
+XMPX DPX GP VDD VDD sg13_hv_pmos w=80u l=1u ng=16 $ MP_X, about 250 uA at rest at tt; 80 um so its vsg leaves room for the mirror and cascode above GP
 XMPCX X CGP DPX VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dpx tracks dpz
 XMNCX X CGN DNX VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ equal to the copy's cascode, so dnx tracks dnz
 XMNX DNX GN VSS VSS sg13_hv_nmos w=64u l=1u ng=16 $ MN_X, same as its copy; 64 um raises GN over the fold sink and cascode at ff_hot
 
 * miller compensation
 * no nulling resistor: it raises the x impedance and costs the current-feedback loop more than the zero does
-XCCN GN X cap_cmim w=52.9u l=52.9u $ 4.2 pF, most of the follower's compensation
-* GP follows VDD and X does not, so the first stage must feed xccp the ripple current, which sets the supply rejection
-XCCP GP X cap_cmim w=20u l=20u $ 0.6 pF, enough to keep GP's pole clear of the current-feedback crossing
+XCCN GN X cap_cmim w=40.4u l=40.4u $ 2.45 pF, sets the follower's crossing near 90 MHz, where its own lag keeps the y-to-x gain flat
+* none from GP to X: GP follows VDD and X does not, and the ripple current through such a capacitor reaches the pad as i times rf
 
 * power-down
 XSP1 GP BIAS_EN VDD VDD sg13_hv_pmos w=2u l=0.5u $ small, off while active

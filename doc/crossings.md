@@ -142,3 +142,15 @@ This runs `signoff sim sweeps/crossings.toml psrr_paths psrr --corner tt,ss_cold
 | psrr bench | 44.24 | | 41.96 | |
 
 The bias block and the core are the two strong paths, at 36.1 and 37.2 dB alone at tt, and they largely cancel each other, because PBIAS, PCAS and VRP are meant to follow the core's VDD. A split by block therefore shows how closely the lines follow the core's supply, not what sets the residue, and the line-by-line run above was needed to find it. The table above is from the circuit before the change of the Miller capacitors.
+
+## Supply rejection against the current-feedback margin
+
+Above 1 MHz the rejection was set by XCCP, the Miller capacitor from GP to X, whose ripple current reaches the pad as about that current times Rf (failure notes, Supply rejection above 1 MHz). The same capacitor gave GP's half of the follower a direct path, and with it the current-feedback loop some of its margin. The table gives the trade on the schematic with XCCN at 3.0 pF, Cz at 0.8 pF and Rz at 800 ohm, the rejection at tt from the psrr bench and the margin at ff_hot from the stability bench, run as scratch copies of the sign-off decks with XCCP changed (21:16 to 21:52 UTC).
+
+| XCCP (pF) | 1 MHz (dB) | 10 MHz (dB) | 100 MHz (dB) | Current-feedback margin at ff_hot (deg) |
+|---|---|---|---|---|
+| 0 | 68.1 | 45.7 | 22.3 | 48.3 |
+| 0.2 | 60.4 | 39.6 | 18.6 | 49.6 |
+| 0.6 | 53.6 | 33.5 | 14.8 | 52.2 |
+
+The first 0.2 pF on GP buys 1.3 deg and costs 6 to 8 dB at 1 and 10 MHz and 4 dB at 100 MHz, so the aim of 40 dB at 10 MHz leaves room for less than 0.2 pF. XCCP is therefore gone, and the margin is won back elsewhere, by a larger Cz with a smaller Rz, a wider class-AB link and more rest current in the output stage. VRP is also held to VDD by 0.5 pF, because above a few MHz its load to VSS made it carry half the ripple. With the drawn blocks extracted, the final circuit gives 68.8, 47.0 and 22.5 dB at tt, and a current-feedback margin of 54.6 deg at ff_hot and 54.4 deg at ss_cold_lowr, where the circuit with XCCP had 52.4 deg at ff_hot as the open items record it (`signoff sim signoff/alap.toml` with the ac, psrr, stability and other benches at all five corners, 22:36 to 22:55 UTC). The cost lies in the follower, whose margin at ff_hot fell from 68.9 deg on the schematic to 52.0 deg, in 0.77 dB of peaking at ff_hot where there was none, and in 60 uA more supply current at tt.

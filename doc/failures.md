@@ -120,7 +120,7 @@ The first chain measurement took a resistor to be the GatPoly that touches PolyR
 
 The split by block could not say what held the rejection at 42 dB at ss_cold_lowr, because the core's and the bias block's paths cancel by design. Cutting every bias and control line at its driver (benches/psrr_lines.py) showed that no line matters: with every line held where it should be, VDD's direct path gave 43.9 dB at tt by itself, at +89 deg, and the largest line term, PBIAS, gave 71.5 dB. The direct term followed the Miller capacitor from GP to X. GP must move with VDD for MP_X and its copy to hold their current, X stays with the input, and the capacitor's ripple current has to come from the first stage. In that run at tt, with the lines held, 1.2 pF on GP and 3.6 pF on GN gave 49.3 dB and all 4.8 pF on GN gave 66.8 dB.
 
-All of the Miller capacitance on GN gave 65.0 dB at ss_cold_lowr, but the current-feedback margin fell to 50.5 deg at ff_hot and 50.9 deg at ss_cold_lowr, and the peaking at ff_hot reached 1.04 dB against the project's 1 dB. With 0.3 pF on GP the margin was 51.6 deg at ff_hot and the peaking 0.65 dB. These runs (`signoff sim signoff/alap.toml stability ac psrr --schematic`, 15:23 to 15:25 UTC) were on the circuit of that step, before the cascode bias below. XCCP is now 0.6 pF and XCCN 4.2 pF. The rejection at 1 MHz is 51.1 dB or more at every locked corner and crossing on the schematic, and the Supply rejection section of the crossings record has the line-by-line table.
+All of the Miller capacitance on GN gave 65.0 dB at ss_cold_lowr, but the current-feedback margin fell to 50.5 deg at ff_hot and 50.9 deg at ss_cold_lowr, and the peaking at ff_hot reached 1.04 dB against the project's 1 dB. With 0.3 pF on GP the margin was 51.6 deg at ff_hot and the peaking 0.65 dB. These runs (`signoff sim signoff/alap.toml stability ac psrr --schematic`, 15:23 to 15:25 UTC) were on the circuit of that step, before the cascode bias below. XCCP is now 0.6 pF and XCCN 4.2 pF. The rejection at 1 MHz is 51.1 dB or more at every locked corner and crossing on the schematic, and the Supply rejection section of the crossings record has the line-by-line table. Both capacitors were changed again when the gain's flatness was restored, and XCCP is now gone (see Flatness lost to the follower's crossing, and Supply rejection above 1 MHz).
 
 ## Saturation margin at ff_hot and the crossings
 
@@ -145,3 +145,53 @@ The zres bench starts its decks from .nodeset lines of the closed circuit. The n
 ## Planted output-follower fault no longer caught
 
 The planted fault that types the diamond's N output device 30 um wide instead of 300 um was caught by the row on the model's bandwidth while the loop's worst bandwidth was 138 MHz. After the saturation and supply repairs, with the four blocks extracted, the faulty circuit still gave 163 to 167 MHz at ss_cold and tt, and at ss_hot the model bench stopped before it gave a figure, which is no catch. The circuit fault that moves the model's figure is now a transposed pair of digits in the length of Cz (32 um for 23 um), which takes the model's bandwidth at ss_hot to 104 MHz against the row's 120 MHz (`signoff sim signoff/alap.toml model --corner ss_hot` on a patched copy, 17:25 UTC).
+
+## Flatness lost to the follower's crossing
+
+After the saturation and supply repairs the gain at tt, with the drawn blocks extracted, was 0.044 dB down at 10 MHz, 0.15 dB at 20 MHz, 0.46 dB at 50 MHz and 0.75 dB at 100 MHz, so it stayed within 0.1 dB only to 15.6 MHz, and it settled to 0.1% in 21.7 ns rising and 18.5 ns falling (`signoff sim signoff/alap.toml ac` and `step --corner tt`, 21:11 UTC). A pole near 100 MHz set by gm1 and the whole 4.8 pF of Miller capacitance was suspected. The runs show instead that the follower's own loop crossed at 53.1 MHz (stability bench, tt, extracted, 21:13 UTC), and that the capacitor on GN alone set that crossing.
+
+The block responses of the model bench (tt, extracted, 21:12 UTC) were split with the model's own formulas at every frequency rather than at its reading points. The follower's gain from Y to X fell 0.07 dB at 10 MHz, 0.24 dB at 20 MHz, 0.74 dB at 50 MHz and 1.05 dB at 100 MHz, while the current-feedback factor rose 0.03, 0.08, 0.26 and 0.26 dB and hid part of the loss. The lumped fit had read the same follower as a pole at 233 MHz with a negative delay and an inductance at X of 548 nH. V(x)/V(y) in the closed loop equals T/(1 + T) of the follower's Tian probe within 0.03 dB up to 50 MHz, so the Y-to-X gain is simply that loop closed.
+
+Scratch copies of the ac deck that `signoff sim signoff/alap.toml ac --corner tt --schematic` writes were rerun with the capacitors changed and V(x)/V(y) saved (21:15 to 21:16 UTC). The follower's gain at 10 MHz was −0.13 dB with 4.2 pF on GN and 0.6 pF on GP, −0.06 dB with 2.4 pF on each, −0.21 dB with all 4.8 pF on GN, and +0.01 dB with 2.4 pF on GN whatever GP carried. The capacitor on GP hardly moves the follower's crossing, so moving capacitance from GP to GN for supply rejection slowed the follower and cost the flatness.
+
+Which way the gain leaves its low-frequency value depends on the follower's phase lag near 100 MHz, where its loop gain is close to 1. Adding 0.1 pF at one node at a time at ff_hot (follower probe on the schematic, 21:25 UTC) showed that the lag comes from the PMOS half, GP and the mirror path into it (p1, e2, n1), and hardly from X, GN or the cascode sources. At ff_hot that lag is about 10 deg larger than at tt, which turns a droop of 0.7 dB at 100 MHz at tt into a rise of 0.6 dB. Flatness at tt and peaking at ff_hot therefore trade along one line, and every setting tried sits on it.
+
+The repair takes XCCN to 2.45 pF and removes XCCP. The class-AB link MA and MB is twice as wide, and the references run the output stage at about 250 uA instead of 220 uA, which raises gm_o and moves the trade. On the schematic, with XCCN at 2.4 pF, the gain stayed within 0.1 dB to 41.1 MHz at 0.79 dB of peaking at ff_hot without them (21:24 UTC) and to 48.4 MHz at 0.77 dB with them (21:27 UTC). Cz is 1.0 pF with Rz at 725 ohm, which damps the current-feedback loop at ff_hot with less loss of flatness at tt than Cz alone. With the drawn blocks extracted the final circuit stays within 0.1 dB to 60.9 MHz at tt, peaks 0.77 dB at ff_hot, and settles to 0.1% in 13.7 ns rising and 13.6 ns falling at tt (ac and step benches, all five corners, 22:36 to 22:55 UTC).
+
+## All Miller capacitance on GN
+
+With XCCP removed and its capacitance added to XCCN (4.8 pF), the supply rejection at tt was 64.6, 41.4 and 22.7 dB at 1, 10 and 100 MHz, but the gain stayed within 0.1 dB only to 12.0 MHz (scratch ac and psrr decks, tt, schematic, 21:16 UTC). It is the same slow follower as above.
+
+## Peaking at ff_hot without the GP capacitor
+
+XCCN at 3.0 pF with no XCCP kept the gain at tt within 0.1 dB to 187 MHz (0.26 dB of peaking), but the response peaked 1.61 dB at ff_hot and 1.02 dB at ss_cold_lowr against the 1 dB row, and the current-feedback margin fell to 48.3 deg at ff_hot (ac and stability benches on the schematic, 21:17 to 21:18 UTC). At 2.4 pF the peaking at ff_hot was 2.4 dB and the follower's margin 49.1 deg (21:19 UTC). Cz, Rz and the output stage were then set as in the flatness note.
+
+## Nulling resistor tried again
+
+A resistor of about 100 or 200 ohm in series with XCCN, on the circuit without XCCP, raised the peaking at ff_hot from 1.61 to 1.65 and 1.74 dB and lowered the current-feedback margin there to 47.9 and 47.5 deg (schematic, 21:23 UTC). It was not kept, for the reason in Nulling resistor in the Miller branch.
+
+## Extracted core less damped than its schematic
+
+The first setting chosen on the schematic (XCCN 2.3 pF, Cz 1.0 pF, Rz 650 ohm) gave 60 MHz of 0.1 dB bandwidth at tt and 0.81 dB of peaking at ff_hot. With the core drawn and extracted it gave 75 MHz at tt but 0.97 dB at ff_hot and 0.63 dB at ss_cold_lowr (`signoff sim signoff/alap.toml ac`, 21:31 UTC), because the drawn wiring adds lag in the PMOS half of the follower. XCCN at 2.45 pF moves the extracted circuit back along the trade, to 58 MHz at tt and 0.76 dB at ff_hot (scratch copies of the extracted decks, 21:37 UTC).
+
+## Supply rejection above 1 MHz
+
+The rejection above 1 MHz fell at 20 dB per decade, to 32.3 dB at 10 MHz and 13.9 dB at 100 MHz at tt with the drawn blocks extracted (psrr bench, 21:11 UTC). XCCP was the path. GP follows VDD and X follows the input, so the ripple current of XCCP enters X, the follower sinks it through MN_X and MP_X, their copies take the same current from Z, and the pad moves by about that current times Rf. For 0.6 pF that is 38 mV per volt of ripple at 10 MHz. Without XCCP the rejection was 69.6, 47.8 and 22.1 dB on the schematic at tt (XCCN 2.4 pF, 21:16 UTC).
+
+Any VDD-following capacitance at Z acts the same way, and at X it acts with the opposite sign. Adding 50 fF from Z to VDD lowered the rejection at 100 MHz from 22.1 to 18.9 dB, and 50 fF from X to VDD raised it to 23.9 dB (schematic, 21:27 UTC). The cascodes of MP_X and its copy are equal, so their drain capacitances largely cancel, and halving both changed nothing.
+
+The line-by-line bench on the extracted circuit (`signoff sim sweeps/crossings.toml psrr_lines --corner tt`, 21:43 UTC), read at 100 MHz from its own sweeps, gave 20.5 dB in all, with the direct term at 23.7 dB and the VRP term at 29.9 dB. VRP is the divider's tap 0.147·VDD below VDD, and its only load is the boosters' NMOS gates and wiring to VSS, so at 100 MHz it carried 0.56 V per volt of ripple against VDD, where it carries 0.15 V at 1 MHz. The X-side and copy boosters answer it unequally above their crossings. A 0.5 pF capacitor from VRP to VDD in alap_rgc_p holds the line to VDD above a few MHz and raised the rejection at 100 MHz from 20.5 to 22.6 dB (psrr bench, tt, extracted, 21:48 UTC). What is left at 100 MHz is the direct term.
+
+## MP_X short of margin at ss_hot
+
+With the references set for about 300 uA of rest current, MP_X and its copy kept only 83 mV between vds and vdsat at ss_hot, and the saturation row counted their 32 fingers (oplist bench, all five corners, extracted, 22:14 UTC). Their vds is VRP's drop of 0.147·VDD, which is smallest at 3.15 V. At about 250 uA the margin is 112 mV at ss_hot (a scratch copy of the same deck, 22:29 UTC).
+
+## Model bandwidth with a flat follower
+
+The model reads the follower as one pole, or one zero where its gain is above 1, from its magnitude at 150 MHz, with the phase left over as a delay. The repaired follower is less damped, and its gain from Y to X dips by about 0.6 dB near 100 MHz and comes back above 200 MHz at ss_cold_lowr. No single pole follows that, and the model then gave 206 to 220 MHz where the circuit gave 235 to 250 MHz. Its error was 12.5% at ss_hot, 12.0% at ss_cold_lowr and 11.9% at ss_cold against the 10% row (model bench, all five corners, extracted, 22:14 UTC). The block responses themselves are sound. Composed at every frequency with the model's own formulas they give the circuit's bandwidth within 1% at tt, ss_hot and ss_cold_lowr, and only the lumped follower term and the lumped X inductance miss. Attempts on scratch copies of the model bench's decks (22:15 to 22:31 UTC), each at all five corners with the drawn blocks extracted:
+
+1. Rest current, XCCN, Cz and Rz over the range that keeps the 0.1 dB bandwidth at tt above 50 MHz and the peaking at ff_hot below 1 dB: the largest error of the five corners stayed between 10.4% and 15.5% at every setting, at ss_hot, ss_cold_lowr or ss_cold.
+2. Cz at 0.9 pF with Rz at 800 ohm: errors of 4.4%, 2.6%, 7.5%, 12.7% and 3.8%, with 1.21 dB of peaking at ff_hot.
+3. XCCN at 2.1 pF with Cz 1.0 pF and Rz 800 ohm: every error within 9.7% and 71 MHz of 0.1 dB bandwidth at tt, but 1.03 dB of peaking at ff_hot.
+
+The model row and the peaking row meet only at settings without margin on either. The circuit keeps the flat follower, and the model's follower term needs a second-order form. On the final circuit the model's error is 9.4% at tt, 12.2% at ss_cold, 14.0% at ss_hot, 13.4% at ss_cold_lowr and 6.2% at ff_hot (model bench, extracted, 22:55 UTC).

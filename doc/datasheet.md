@@ -96,8 +96,9 @@ The divider draws about 50 µA from VDD only in test mode.
 
 | Capacitor | Value | Block | Job |
 |---|---|---|---|
-| Cz (XCZ) with Rz (XRZ) | 0.8 pF MIM in series with 800 Ω of rppd | alap_core | dominant pole of the current-feedback loop; Rz's zero near 250 MHz adds phase at the crossing |
-| Miller capacitors (XCCN, XCCP) | 4.2 pF MIM from X to GN, 0.6 pF MIM from X to GP | alap_vfollow | compensation of the Y-to-X follower; most of it sits on GN, because GP follows VDD and any capacitance from GP to X draws its ripple current from the first stage |
+| Cz (XCZ) with Rz (XRZ) | 1.0 pF MIM in series with 725 Ω of rppd | alap_core | dominant pole of the current-feedback loop; Rz's zero near 220 MHz adds phase at the crossing |
+| Miller capacitor (XCCN) | 2.45 pF MIM from X to GN | alap_vfollow | compensation of the Y-to-X follower, which crosses near 90 MHz; none goes from GP to X, because GP follows VDD and the ripple current of such a capacitor reaches the pad as that current times Rf |
+| VRP hold (XCR) | 0.5 pF MIM from VRP to VDD | alap_rgc_p | holds the PMOS boosters' reference to VDD above a few MHz, where its gate load to VSS would otherwise let it carry half of the ripple |
 | NBIAS decoupling (XCD1) | 2 pF MIM to VSS | alap_bias | holds NBIAS against the fold sinks' drains and the clamp release |
 | PBIAS decoupling (XCD2) | 2 pF MIM to VDD | alap_bias | as XCD1, and keeps the PMOS sources quiet against supply ripple |
 | Level-shifter hold (XMC1) | about 18 fF MOS | alap_lshift | holds the latch through a fast VDD ramp |

@@ -35,9 +35,15 @@ RT_HZ = 1e3
 LOW_HZ = 1e5
 C_TOTAL_HZ = 1e6
 NOISE_HZ = 10e6
-# poles, the inductance at X and the Z branch are read inside the band where the closed loop rolls off, because the
-# follower's own loop puts a resonance near 50 MHz into its low-order fits
+# poles and the Z branch are read inside the band where the closed loop rolls off, because the follower's own loop
+# puts a resonance near 50 MHz into its low-order fits
 BAND_HZ = 150e6
+# the follower's second-order form is fitted across the roll-off, and X's inductance is read in its middle
+ALPHA_HZ = (150e6, 250e6)
+ZX_HZ = 200e6
+# a fitted form that misses its response by more than this at a reading frequency fails
+FIT_TOLERANCE = 0.1
+CLOSE_FIT = 0.01
 
 INPUT_GROUP = re.compile(r"^(rsrc|.*\bxdut\.xinsel\..*)$")
 NETWORK_GROUP = re.compile(r"^(rref|.*\bxdut\.xfb\..*)$")
@@ -90,18 +96,60 @@ def pole_from_phase(normalised, at):
 
 
 def pole_and_delay(normalised, at):
-    """Single pole, or single zero where the magnitude is above 1, from the magnitude, and an excess delay from the
-    phase left over, both at frequency at. Returns (pole, zero, delay), the unused one at NONE_HZ."""
+    """Single pole from the magnitude and an excess delay from the phase left over, both at frequency at."""
     magnitude = abs(normalised)
-    if not 0 < magnitude < math.inf:
-        raise MeasureError(f"a magnitude of {magnitude:.4g} at {at:g} Hz is neither a pole nor a zero")
-    pole = zero = NONE_HZ
-    if magnitude < 1:
-        pole = at / math.sqrt(1 / magnitude**2 - 1)
-    elif magnitude > 1:
-        zero = at / math.sqrt(magnitude**2 - 1)
-    delay = -(np.angle(normalised) + math.atan(at / pole) - math.atan(at / zero)) / (2 * np.pi * at)
-    return pole, zero, float(delay)
+    if not 0 < magnitude <= 1:
+        raise MeasureError(f"a magnitude of {magnitude:.4g} at {at:g} Hz is no single pole")
+    pole = NONE_HZ if magnitude == 1 else min(at / math.sqrt(1 / magnitude**2 - 1), NONE_HZ)
+    delay = -(np.angle(normalised) + math.atan(at / pole)) / (2 * np.pi * at)
+    return pole, float(delay)
+
+
+def second_order(normalised, frequencies):
+    """Crossing, lag and zero of (1 + s/wz)/(1 + s/wa + s^2/(wa wl)) fitted in least squares to a response, already
+    divided by its low-frequency value, at two frequencies or more. Returns (pole, lag, zero) in Hz.
+
+    The fit solves normalised (1 + a s + b s^2) = 1 + c s, which is linear in a, b and c. On a response of first order
+    that system is degenerate, since a zero and a second pole can then cancel anywhere, so the crossing and the lag
+    are fitted alone first, and the zero is taken only where they miss the response by more than CLOSE_FIT.
+    """
+    s = 2j * np.pi * np.asarray(frequencies, dtype=float)
+    value = np.asarray(normalised, dtype=complex)
+    if value.shape != s.shape or s.size < 2 or not np.all(np.isfinite(value)) or np.any(value == 0):
+        raise MeasureError("a second-order fit needs a finite response, not zero, at two frequencies or more")
+    # solved on s over the highest frequency, since s and s^2 differ by nine decades
+    scale = np.max(np.abs(s))
+    x = s / scale
+    columns = np.column_stack([value * x, value * x**2, -x])
+    for used in (2, 3):
+        terms = columns[:, :used]
+        found = np.linalg.lstsq(np.vstack([terms.real, terms.imag]), np.concatenate([1 - value.real, -value.imag]),
+                                rcond=None)[0]
+        a, b, c = np.append(found, 0.0)[:3] / np.array([scale, scale**2, scale])
+        miss = np.abs((1 + c * s) / (1 + a * s + b * s**2) / value - 1)
+        if np.max(miss) <= CLOSE_FIT:
+            break
+    # a root a million times beyond the crossing stands for none
+    far = 1e-6 * a**2
+    if not a > 0 or b < -far:
+        raise MeasureError(f"the fit puts a pole in the right half-plane (a = {a:.4g} s, b = {b:.4g} s^2), "
+                           "so no second-order form fits")
+    if np.max(miss) > FIT_TOLERANCE:
+        k = int(np.argmax(miss))
+        raise MeasureError(f"no second-order form fits: it misses the response by {miss[k]:.1%} at "
+                           f"{abs(s[k]) / (2 * np.pi):g} Hz")
+    lag = min(a / (2 * np.pi * b), NONE_HZ) if b > far else NONE_HZ
+    zero = 1 / (2 * np.pi * c) if abs(c) > 1e-6 * a else NONE_HZ
+    return float(1 / (2 * np.pi * a)), float(lag), float(zero)
+
+
+def inductance_and_lag(z, at):
+    """L and tau of s L (1 + s tau) from an impedance, less its resistance, at frequency at."""
+    omega = 2 * np.pi * at
+    if z.imag <= 0:
+        raise MeasureError(f"X is not inductive at {at:g} Hz (reactance {z.imag:.4g} ohm)")
+    inductance = z.imag / omega
+    return inductance, -z.real / (omega**2 * inductance)
 
 
 def read_network(transfer_low, transfer_band, own_low, own_band, low, band):
@@ -170,7 +218,7 @@ def read_parameters(blocks, network):
     rt, ct, cz, rz = z_node(at(1 / zt, RT_HZ), at(1 / zt, C_TOTAL_HZ), at(1 / zt, BAND_HZ), RT_HZ, C_TOTAL_HZ, BAND_HZ)
     gamma = loaded["out"] / zt
     gamma_low = at(gamma, LOW_HZ).real
-    gamma_pole = pole_from_phase(at(gamma, BAND_HZ) / gamma_low, BAND_HZ)
+    gamma_pole, gamma_delay = pole_and_delay(at(gamma, BAND_HZ) / gamma_low, BAND_HZ)
 
     # z current per volt at Rf's far end and per volt at Y
     s = laplace(frequency)
@@ -184,20 +232,21 @@ def read_parameters(blocks, network):
     # X impedance as the loop sees it: what turns beta Yxo into the measured feedback current
     zx = (-beta * yxo / from_feedback - 1) / yxx
     rx = at(zx, LOW_HZ).real
-    lx = at(zx, BAND_HZ).imag / (2 * np.pi * BAND_HZ)
-    if lx <= 0:
-        raise MeasureError(f"X is not inductive at {BAND_HZ:g} Hz (reactance {at(zx, BAND_HZ).imag:.4g} ohm)")
+    lx, lx_lag = inductance_and_lag(at(zx, ZX_HZ) - rx, ZX_HZ)
 
     # follower gain: the forward current against the feedback current, with the lumped Zx
-    alpha_response = from_y * (1 + yxx * (rx + s * lx)) / (beta * yxx)
+    alpha_response = from_y * (1 + yxx * (rx + s * lx * (1 + s * lx_lag))) / (beta * yxx)
     alpha = at(alpha_response, LOW_HZ).real
-    alpha_pole, alpha_zero, alpha_delay = pole_and_delay(at(alpha_response, BAND_HZ) / alpha, BAND_HZ)
+    try:
+        alpha_pole, alpha_lag, alpha_zero = second_order([at(alpha_response, f) / alpha for f in ALPHA_HZ], ALPHA_HZ)
+    except MeasureError as error:
+        raise MeasureError(f"the follower's gain: {error}")
 
     input_pole = pole_from_phase(at(driven["y"], BAND_HZ) / at(driven["y"], LOW_HZ).real, BAND_HZ)
-    return Parameters(input_pole_hz=input_pole, alpha=alpha, alpha_pole_hz=alpha_pole, alpha_zero_hz=alpha_zero,
-                      alpha_delay_s=alpha_delay,
-                      rx_ohm=rx, lx_henry=lx, beta=beta, rt_ohm=rt, ct_farad=ct, cz_farad=cz, rz_ohm=rz,
-                      gamma=gamma_low, gamma_pole_hz=gamma_pole, rf_ohm=rf, rf_lag_s=rf_lag, rg_ohm=rg, cx_farad=cx)
+    return Parameters(input_pole_hz=input_pole, alpha=alpha, alpha_pole_hz=alpha_pole, alpha_lag_hz=alpha_lag,
+                      alpha_zero_hz=alpha_zero, rx_ohm=rx, lx_henry=lx, lx_lag_s=lx_lag, beta=beta, rt_ohm=rt,
+                      ct_farad=ct, cz_farad=cz, rz_ohm=rz, gamma=gamma_low, gamma_pole_hz=gamma_pole,
+                      gamma_delay_s=gamma_delay, rf_ohm=rf, rf_lag_s=rf_lag, rg_ohm=rg, cx_farad=cx)
 
 
 def read_noise(text, marker):
@@ -480,10 +529,11 @@ def circuit_bandwidth(folder, header, netlist, vin, start=()):
 def parameter_figures(p):
     return {
         "input_pole_mhz": p.input_pole_hz / 1e6, "alpha": p.alpha, "alpha_pole_mhz": p.alpha_pole_hz / 1e6,
-        "alpha_zero_mhz": p.alpha_zero_hz / 1e6,
-        "alpha_delay_ps": p.alpha_delay_s * 1e12, "rx_ohm": p.rx_ohm, "lx_nh": p.lx_henry * 1e9, "beta": p.beta,
+        "alpha_lag_mhz": p.alpha_lag_hz / 1e6, "alpha_zero_mhz": p.alpha_zero_hz / 1e6, "rx_ohm": p.rx_ohm,
+        "lx_nh": p.lx_henry * 1e9, "lx_lag_ps": p.lx_lag_s * 1e12, "beta": p.beta,
         "rt_mohm": p.rt_ohm / 1e6, "ct_pf": p.ct_farad * 1e12, "cz_pf": p.cz_farad * 1e12, "rz_ohm": p.rz_ohm,
-        "gamma": p.gamma, "gamma_pole_mhz": p.gamma_pole_hz / 1e6, "rf_ohm": p.rf_ohm, "rf_lag_ps": p.rf_lag_s * 1e12,
+        "gamma": p.gamma, "gamma_pole_mhz": p.gamma_pole_hz / 1e6, "gamma_delay_ps": p.gamma_delay_s * 1e12,
+        "rf_ohm": p.rf_ohm, "rf_lag_ps": p.rf_lag_s * 1e12,
         "rg_ohm": p.rg_ohm, "cx_pf": p.cx_farad * 1e12,
     }
 

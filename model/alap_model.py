@@ -35,7 +35,6 @@ class Parameters:
     # follower, as the current-feedback loop sees it
     alpha: float
     alpha_pole_hz: float
-    alpha_delay_s: float
     rx_ohm: float
     lx_henry: float
 
@@ -51,6 +50,7 @@ class Parameters:
     # diamond into its load
     gamma: float
     gamma_pole_hz: float
+    gamma_delay_s: float
 
     # feedback network: Rf with the lag of its substrate capacitance, Rg, and the capacitance at X
     rf_ohm: float
@@ -58,11 +58,16 @@ class Parameters:
     rg_ohm: float
     cx_farad: float
 
-    # where the follower's gain rises above alpha in the band, a zero takes the place of its pole
+    # the follower's own loop: the lag of GP and the mirror path, and a zero, negative in the right half-plane
+    alpha_lag_hz: float = NONE_HZ
     alpha_zero_hz: float = NONE_HZ
+    # the lag of the follower's loop as X's inductance carries it
+    lx_lag_s: float = 0.0
 
     def __post_init__(self):
-        _check(self, signed=("alpha_delay_s", "rx_ohm", "ct_farad", "rf_lag_s"))
+        _check(self, signed=("rx_ohm", "ct_farad", "rf_lag_s", "gamma_delay_s", "alpha_zero_hz", "lx_lag_s"))
+        if self.alpha_zero_hz == 0:
+            raise ModelError("alpha_zero_hz is 0, but a zero must lie away from the origin")
 
 
 @dataclass(frozen=True)
@@ -118,12 +123,13 @@ def input_network(p, s):
 
 
 def follower_gain(p, s):
-    return (p.alpha * np.exp(-s * p.alpha_delay_s) * (1 + s / (2 * np.pi * p.alpha_zero_hz))
-            / (1 + s / (2 * np.pi * p.alpha_pole_hz)))
+    """The follower's closed loop, crossing at alpha_pole_hz with the lag of its second pole at alpha_lag_hz."""
+    pole, lag = 2 * np.pi * p.alpha_pole_hz, 2 * np.pi * p.alpha_lag_hz
+    return p.alpha * (1 + s / (2 * np.pi * p.alpha_zero_hz)) / (1 + s / pole + s**2 / (pole * lag))
 
 
 def x_impedance(p, s):
-    return p.rx_ohm + s * p.lx_henry
+    return p.rx_ohm + s * p.lx_henry * (1 + s * p.lx_lag_s)
 
 
 def z_impedance(p, s):
@@ -132,7 +138,7 @@ def z_impedance(p, s):
 
 
 def buffer_gain(p, s):
-    return p.gamma / (1 + s / (2 * np.pi * p.gamma_pole_hz))
+    return p.gamma * np.exp(-s * p.gamma_delay_s) / (1 + s / (2 * np.pi * p.gamma_pole_hz))
 
 
 def transimpedance(p, s):

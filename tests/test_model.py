@@ -26,9 +26,9 @@ TAU = 1e-9
 
 def ideal(**changes):
     """A conveyor with no parasitics: every pole far away, Zx and the network's capacitance negligible."""
-    values = dict(input_pole_hz=1e15, alpha=1.0, alpha_pole_hz=1e15, alpha_delay_s=0.0, rx_ohm=0.0, lx_henry=1e-18,
-                  beta=1.0, rt_ohm=1e15, ct_farad=1e-12, cz_farad=1e-24, rz_ohm=1.0, gamma=1.0, gamma_pole_hz=1e15,
-                  rf_ohm=1000.0, rf_lag_s=0.0, rg_ohm=1000.0, cx_farad=1e-24)
+    values = dict(input_pole_hz=1e15, alpha=1.0, alpha_pole_hz=1e15, rx_ohm=0.0, lx_henry=1e-18, beta=1.0,
+                  rt_ohm=1e15, ct_farad=1e-12, cz_farad=1e-24, rz_ohm=1.0, gamma=1.0, gamma_pole_hz=1e15,
+                  gamma_delay_s=0.0, rf_ohm=1000.0, rf_lag_s=0.0, rg_ohm=1000.0, cx_farad=1e-24)
     values.update(changes)
     return Parameters(**values)
 
@@ -47,10 +47,10 @@ def quiet(**changes):
 
 
 def typical():
-    return Parameters(input_pole_hz=4.1e9, alpha=0.999, alpha_pole_hz=237e6, alpha_delay_s=42e-12, rx_ohm=-0.0004,
-                      lx_henry=596e-9, beta=0.9993, rt_ohm=988e6, ct_farad=0.154e-12, cz_farad=0.805e-12,
-                      rz_ohm=722.0, gamma=0.905, gamma_pole_hz=793e6, rf_ohm=1000.0, rf_lag_s=38.7e-12,
-                      rg_ohm=1000.0, cx_farad=0.156e-12)
+    return Parameters(input_pole_hz=4.1e9, alpha=0.999, alpha_pole_hz=242e6, alpha_lag_hz=436e6, alpha_zero_hz=458e6,
+                      rx_ohm=-0.0004, lx_henry=563e-9, lx_lag_s=112e-12, beta=0.9993, rt_ohm=988e6,
+                      ct_farad=0.154e-12, cz_farad=0.805e-12, rz_ohm=722.0, gamma=0.905, gamma_pole_hz=1.79e9,
+                      gamma_delay_s=116e-12, rf_ohm=1000.0, rf_lag_s=38.7e-12, rg_ohm=1000.0, cx_farad=0.156e-12)
 
 
 # model
@@ -72,6 +72,23 @@ def test_inductive_x_in_the_classic_form():
     t = 1 / (1 / 1e15 + s * 1e-12)
     classic = 2 * t / (t + 1000 + 2 * s * 200e-9)
     assert np.allclose(alap_model.closed_loop(p, frequency), classic, rtol=1e-6)
+
+
+def test_x_impedance_with_its_lag():
+    p = ideal(rx_ohm=2.0, lx_henry=500e-9, lx_lag_s=100e-12)
+    s = 2j * np.pi * 200e6
+    assert alap_model.x_impedance(p, s) == pytest.approx(2.0 + s * 500e-9 * (1 + s * 100e-12))
+
+
+def test_second_order_follower():
+    # alpha = A/(1 + A) of a loop A = wa/s/(1 + s/wl) crossing at wa with its second pole at wl
+    p = ideal(alpha=0.99, alpha_pole_hz=240e6, alpha_lag_hz=440e6)
+    s = 2j * np.pi * np.array([50e6, 150e6, 300e6])
+    loop = 2 * np.pi * 240e6 / s / (1 + s / (2 * np.pi * 440e6))
+    assert follower_gain(p, s) == pytest.approx(0.99 * loop / (1 + loop), rel=1e-6)
+    # without its lag the follower is the old single pole
+    single = follower_gain(ideal(alpha=0.99, alpha_pole_hz=240e6), s)
+    assert single == pytest.approx(0.99 / (1 + s / (2 * np.pi * 240e6)), rel=1e-6)
 
 
 def test_finite_transimpedance_lowers_the_gain():
@@ -338,27 +355,61 @@ def test_pole_readers():
     assert bench.pole_from_phase(1 / (1 + 1j * 150 / 800), 150e6) == pytest.approx(800e6)
     with pytest.raises(MeasureError, match="single pole"):
         bench.pole_from_phase(1 + 1j * 150 / 800, 150e6)
-    pole, zero, delay = bench.pole_and_delay(np.exp(-2j * np.pi * 150e6 * 40e-12) / (1 + 1j * 150 / 240), 150e6)
-    assert (pole, zero) == (pytest.approx(240e6), NONE_HZ)
-    assert delay == pytest.approx(40e-12)
-    pole, zero, delay = bench.pole_and_delay(np.exp(2j * np.pi * 150e6 * 40e-12) / (1 + 1j * 150 / 240), 150e6)
-    assert delay == pytest.approx(-40e-12)
-
-    # a follower that peaks in the band reads as a zero
-    pole, zero, delay = bench.pole_and_delay(np.exp(-2j * np.pi * 150e6 * 40e-12) * (1 + 1j * 150 / 1300), 150e6)
-    assert (pole, zero) == (NONE_HZ, pytest.approx(1300e6))
-    assert delay == pytest.approx(40e-12)
-    for bad in (0.0, complex(math.inf, 0), complex(math.nan, 0)):
-        with pytest.raises(MeasureError, match="neither a pole nor a zero"):
+    pole, delay = bench.pole_and_delay(np.exp(-2j * np.pi * 150e6 * 40e-12) / (1 + 1j * 150 / 1800), 150e6)
+    assert (pole, delay) == (pytest.approx(1800e6), pytest.approx(40e-12))
+    pole, delay = bench.pole_and_delay(np.exp(2j * np.pi * 150e6 * 40e-12) / (1 + 1j * 150 / 240), 150e6)
+    assert (pole, delay) == (pytest.approx(240e6), pytest.approx(-40e-12))
+    for bad in (0.0, complex(math.inf, 0), complex(math.nan, 0), 1.01 * np.exp(-0.1j)):
+        with pytest.raises(MeasureError, match="no single pole"):
             bench.pole_and_delay(bad, 150e6)
 
 
-@pytest.mark.parametrize("zero, pole", [(1.3e9, NONE_HZ), (NONE_HZ, 1.3e9)])
-def test_follower_zero_and_pole_mirror(zero, pole):
-    s = 2j * np.pi * 150e6
-    gain = follower_gain(ideal(alpha_pole_hz=pole, alpha_zero_hz=zero), s)
-    expected = 1 + s / (2 * np.pi * 1.3e9)
-    assert gain == pytest.approx(expected if zero < pole else 1 / expected)
+def second_order_response(frequency, pole, lag, zero):
+    s = 2j * np.pi * np.asarray(frequency)
+    return (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole) + s**2 / (4 * np.pi**2 * pole * lag))
+
+
+@pytest.mark.parametrize("pole, lag, zero", [(242e6, 436e6, 458e6), (163e6, 327e6, 184e6), (293e6, 595e6, -1.3e9)])
+def test_second_order_read_back(pole, lag, zero):
+    frequency = np.array(bench.ALPHA_HZ)
+    found = bench.second_order(second_order_response(frequency, pole, lag, zero), frequency)
+    assert found == pytest.approx((pole, lag, zero), rel=1e-6)
+
+
+def test_second_order_reads_a_single_pole():
+    frequency = np.array(bench.ALPHA_HZ)
+    pole, lag, zero = bench.second_order(1 / (1 + 1j * frequency / 240e6), frequency)
+    assert pole == pytest.approx(240e6, rel=1e-9)
+    assert (lag, zero) == (NONE_HZ, NONE_HZ)
+
+
+@pytest.mark.parametrize("response, message", [
+    # a delay of several periods, and a notch, which needs a second-order numerator
+    (lambda f: np.exp(-2j * np.pi * f * 5e-9), "fits"),
+    (lambda f: (1 - (f / 200e6) ** 2) / (1 + 1j * f / 100e6), "fits"),
+    (lambda f: np.where(f > 200e6, np.nan, 1.0), "finite"),
+    (lambda f: np.where(f > 200e6, 0.0, 1.0), "finite"),
+])
+def test_response_that_no_second_order_form_fits_fails(response, message):
+    frequency = np.array([100e6, 150e6, 250e6])
+    with pytest.raises(MeasureError, match=message):
+        bench.second_order(response(frequency), frequency)
+
+
+def test_garbled_second_order_input_fails():
+    with pytest.raises(MeasureError, match="two frequencies"):
+        bench.second_order([0.9], [150e6])
+    with pytest.raises(MeasureError, match="two frequencies"):
+        bench.second_order([0.9, 0.8], [150e6, 200e6, 250e6])
+
+
+def test_follower_that_no_form_fits_fails(tmp_path):
+    blocks, network = blocks_of(typical(), tmp_path)
+    driven = blocks["input"]
+    late = np.exp(-2j * np.pi * SWEEP * 5e-9)
+    blocks["input"] = bench.Response(write(tmp_path / "late.txt", SWEEP, driven["y"], driven["z"] * late), ["y", "z"])
+    with pytest.raises(MeasureError, match="the follower's gain: .*fits"):
+        bench.read_parameters(blocks, network)
 
 
 @pytest.mark.parametrize("rf, rg", [(1000.0, 1432.0), (1432.0, 1000.0)])

@@ -8,16 +8,18 @@ The conveyor is described as the current-feedback loop sees it. With X's admitta
 
     Vout/Vin = Hin · α · T · Yxx / (1 + Yxx · Zx + T · Yxo),    T = β · Zt · γ
 
-which is the classic α·A·T/(T + Rf + A·Zx), A = 1 + Rf/Rg, when Rf and Rg are plain resistors. The lumped forms are below. The follower's gain, read at one frequency in the band, takes a pole where its magnitude there is below α0 and a zero where the follower peaks above α0; the unused one is printed as 10^9 MHz, which stands for none.
+which is the classic α·A·T/(T + Rf + A·Zx), A = 1 + Rf/Rg, when Rf and Rg are plain resistors. The lumped forms are below.
+
+The follower's own loop has two poles, the Miller integrator on GN and the lag of GP and the mirror path. Closed, a loop A = ωα/s/(1 + s/ωl) gives α0/(1 + s/ωα + s²/(ωα·ωl)), which dips below α0 or peaks above it in the band depending on its damping. The fit needs a zero beside these poles at every corner, lowest at ss_hot. The same loop makes X's output impedance an inductance whose current lags, rx + s·Lx·(1 + s·τx), so its real part falls below rx in the band. The diamond loses less than 0.25 dB up to 300 MHz but lags steadily in phase, so it takes a pole and a delay. A pole or zero printed as 10^9 MHz stands for none, and a negative zero lies in the right half-plane.
 
 | Term | Form | Parameters |
 |---|---|---|
 | Hin, probe source and selector into Y | 1/(1 + s/ωin) | input_pole_mhz |
-| α, follower gain | α0 · exp(−s·τα) · (1 + s/ωαz)/(1 + s/ωα) | alpha, alpha_pole_mhz, alpha_zero_mhz, alpha_delay_ps |
-| Zx, X impedance | rx + s·Lx | rx_ohm, lx_nh |
+| α, follower gain | α0 · (1 + s/ωαz)/(1 + s/ωα + s²/(ωα·ωl)) | alpha, alpha_pole_mhz, alpha_lag_mhz, alpha_zero_mhz |
+| Zx, X impedance | rx + s·Lx·(1 + s·τx) | rx_ohm, lx_nh, lx_lag_ps |
 | β, current followers | β0 | beta |
 | Zt, Z node | 1/(1/Rt + s·Ct + s·Cz/(1 + s·Rz·Cz)) | rt_mohm, ct_pf, cz_pf, rz_ohm |
-| γ, diamond into its load | γ0/(1 + s/ωγ) | gamma, gamma_pole_mhz |
+| γ, diamond into its load | γ0 · exp(−s·τγ)/(1 + s/ωγ) | gamma, gamma_pole_mhz, gamma_delay_ps |
 | Yxo, Rf with the lag of its substrate capacitance | 1/(Rf · (1 + s·τf)) | rf_ohm, rf_lag_ps |
 | Yxx, network at X | 1/Rf + 1/Rg + s·Cx | rg_ohm, cx_pf |
 
@@ -57,14 +59,16 @@ The circuit is simulated with Rf's OUT end parted from OUT by a large inductor a
 | Rt | Z's conductance under the Z current | 1 kHz |
 | Ct + Cz | Z's susceptance | 1 MHz |
 | Cz, Rz, Ct | the real part and the loss of susceptance of Z's admittance | 150 MHz |
-| γ0, ωγ | OUT over Z under the Z current | 100 kHz, phase at 150 MHz |
+| γ0, ωγ, τγ | OUT over Z under the Z current | 100 kHz, magnitude and phase at 150 MHz |
 | Rf, τf, Rg, Cx | the feedback network alone | 100 kHz, phase and susceptance at 150 MHz |
 | β0 | Z current per volt at Rf's held end, over Yxo | 100 kHz |
-| rx, Lx | the X impedance that turns β0·Yxo into that Z current | 100 kHz, reactance at 150 MHz |
-| α0, ωα, τα | Z current per volt at Y, against the feedback path with the lumped Zx | 100 kHz, magnitude and phase at 150 MHz |
+| rx, Lx, τx | the X impedance that turns β0·Yxo into that Z current | 100 kHz, reactance and resistance at 200 MHz |
+| α0, ωα, ωl, ωαz | Z current per volt at Y, against the feedback path with the lumped Zx | 100 kHz, fitted at 150 and 250 MHz |
 | ωin | Y per volt at the probe source | phase at 150 MHz |
 
-Poles, Lx and the Z branch are read at 150 MHz, inside the band where the closed loop rolls off. The follower's own loop has a resonance near 50 MHz when X is left open, so α and Zx measured with X open do not follow low-order forms. Read with X loaded, they do, but Lx as the loop sees it (about 600 nH at tt) holds the effect of the copies and of the follower's Miller capacitors as well. The substrate capacitance of the rsil feedback resistors must be in the model. A trial closure of the same block responses with plain resistors gave 163 MHz at tt against the circuit's 178.7 MHz.
+Poles and the Z branch are read at 150 MHz, inside the band where the closed loop rolls off, Zx in its middle at 200 MHz and the follower across it. The follower's own loop has a resonance near 50 MHz when X is left open, so α and Zx measured with X open do not follow low-order forms. Read with X loaded, they do, but Lx as the loop sees it (about 560 nH at tt) holds the effect of the copies and of the follower's Miller capacitor as well.
+
+The follower's form is fitted in least squares to α/α0 at its two frequencies as α/α0 · (1 + a·s + b·s²) = 1 + c·s, which is linear in a, b and c. A response of first order makes that system degenerate, so the crossing and the lag are fitted alone first and the zero is added only where they miss by more than 1%. The bench stops with an error when the fit puts a pole in the right half-plane or misses the response by more than 10% at either frequency. The substrate capacitance of the rsil feedback resistors must be in the model. A trial closure of the same block responses with plain resistors gave 163 MHz at tt against the circuit's 178.7 MHz.
 
 ## Noise
 
@@ -72,17 +76,17 @@ The noise figures come from .noise at 10 MHz with X open for AC. The follower's 
 
 ## Results
 
-The table lists the figures that the model bench printed at the five corners in the sign-off run of `.ci/run` on a clean clone of commit 98e18e3 (2026-12-25, 17:11 to 17:24 UTC), with the conveyor core, the output follower, the feedback network and the input selector extracted and the other blocks as schematics.
+The table lists the figures that the model and step benches printed at the five corners in the run `signoff sim signoff/alap.toml model step` on commit 4c1d7d3 (2026-12-25, 23:18 to 23:23 UTC), with the conveyor core, the output follower, the feedback network and the input selector extracted and the other blocks as schematics. The settling times are the 1% settling of the step bench's 0.3 V step on the slower edge, through the model with its slew limit and on the circuit.
 
-| Corner | Model bandwidth | Circuit bandwidth | Bandwidth error | Model gain error | Model input noise at 10 MHz |
-|---|---|---|---|---|---|
-| tt | 181.2 MHz | 191.0 MHz | 5.10% | 0.100% | 10.5 nV/rtHz |
-| ss_cold | 171.5 MHz | 181.1 MHz | 5.34% | 0.099% | 9.83 nV/rtHz |
-| ss_hot | 148.7 MHz | 155.1 MHz | 4.11% | 0.070% | 14.3 nV/rtHz |
-| ss_cold_lowr | 190.3 MHz | 195.4 MHz | 2.61% | 0.131% | 8.99 nV/rtHz |
-| ff_hot | 175.9 MHz | 180.6 MHz | 2.56% | 0.092% | 12.6 nV/rtHz |
+| Corner | Model bandwidth | Circuit bandwidth | Bandwidth error | Model gain error | Model input noise at 10 MHz | Model settling | Step bench settling |
+|---|---|---|---|---|---|---|---|
+| tt | 230.4 MHz | 235.7 MHz | 2.26% | 0.100% | 10.3 nV/rtHz | 7.03 ns | 10.01 ns |
+| ss_cold | 243.0 MHz | 248.0 MHz | 2.02% | 0.099% | 9.62 nV/rtHz | 4.80 ns | 8.20 ns |
+| ss_hot | 167.6 MHz | 171.8 MHz | 2.43% | 0.070% | 13.9 nV/rtHz | 8.33 ns | 8.99 ns |
+| ss_cold_lowr | 246.0 MHz | 253.1 MHz | 2.78% | 0.131% | 8.85 nV/rtHz | 9.07 ns | 10.43 ns |
+| ff_hot | 197.3 MHz | 201.5 MHz | 2.10% | 0.092% | 12.4 nV/rtHz | 11.11 ns | 11.68 ns |
 
-At ss_hot the follower's gain read at 150 MHz lies 0.7% above its low-frequency value, so the follower's term takes a zero at 1.28 GHz there instead of a pole. The records below were made on the circuit before the saturation and supply repairs and before the model had its slew limit, and have not been repeated since.
+At tt the follower reads as a crossing at 242 MHz with its lag at 436 MHz and a zero at 458 MHz, Lx as 563 nH with a lag of 112 ps, and the diamond as a pole at 1.79 GHz with a delay of 116 ps. The model's settling stays below the circuit's at every corner, most at ss_cold (4.8 against 8.2 ns), because it leaves out the gate nodes' part in slewing. The records below were made on the circuit before the saturation, supply and flatness repairs and before the model had its slew limit and its second-order follower, and have not been repeated since.
 
 The bench prints every parameter beside these figures.
 

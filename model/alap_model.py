@@ -72,7 +72,7 @@ class Parameters:
 
 @dataclass(frozen=True)
 class Slew:
-    """The follower's first stage at rest and its Miller capacitance, XCCN + XCCP."""
+    """The follower's first stage at rest and its Miller capacitance from X to the gate nodes."""
     tail_a: float
     # fold sink of the Y half, which pulls on GN through its cascode
     sink_y_a: float

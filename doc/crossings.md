@@ -25,10 +25,11 @@ The ss_lowr_lowv corner is cold and at the low supply, so the least headroom of 
 | supply | bias block, power-down | active_ma, pd_ua | active_current (tt only), powerdown_current |
 | coreloss | level shifters | supply_before_ma, coreloss_ua | core_loss_current |
 | zres | regulated cascodes | zres_mohm, zres_ratio | zres_ratio |
-| ac | whole buffer, bandwidth | bw_mhz, peaking_db | bandwidth, peaking |
-| psrr | whole buffer, supply rejection | psrr_db | supply_rejection |
+| ac | whole buffer, bandwidth | bw_mhz, bw_flat_mhz, peaking_db | bandwidth, flat_bandwidth (tt only), peaking |
+| psrr | whole buffer, supply rejection | psrr_db, psrr_10mhz_db, psrr_100mhz_db | supply_rejection, supply_rejection_10mhz and supply_rejection_100mhz (tt only) |
+| stability | current-feedback, follower and booster loops | cfa_pm_deg, follower_pm_deg, rgc_pm_deg | cfa_phase_margin, follower_phase_margin, rgc_phase_margin |
 
-The rows gain_error, transfer, test_mode, active_current, powerdown_current, bandwidth and supply_rejection are the specification's, with the limits of the locked limits file. The rows core_loss_current, zres_ratio and peaking are the project's own, in signoff/alap.toml. The wake bench is left out because it runs the controller for minutes.
+The rows gain_error, transfer, test_mode, active_current, powerdown_current, bandwidth and supply_rejection are the specification's, with the limits of the locked limits file. The rows core_loss_current, zres_ratio, peaking, flat_bandwidth, supply_rejection_10mhz and supply_rejection_100mhz are the project's own, in signoff/alap.toml. The wake bench is left out because it runs the controller for minutes.
 
 ## Command
 
@@ -36,37 +37,43 @@ The rows gain_error, transfer, test_mode, active_current, powerdown_current, ban
 make crossings
 ```
 
-This runs `signoff sim sweeps/crossings.toml dc testmode supply coreloss zres ac psrr --corner tt,ss_cold,ff_hot_lowv,ss_lowr_lowv,ff_highr_hot -j 2 --out build/crossings` and then writes the table below to build/crossings/table.md with benches/run_table.py. The script reads each limit from signoff/alap.toml and the file it includes, and marks a figure beyond it with "(missed)". The active current row is held at tt only. The target fails when a run gives no figure, and it also returns the simulation's own status. A run takes about 2 minutes on two cores.
+This runs `signoff sim sweeps/crossings.toml dc testmode supply coreloss zres ac psrr stability --corner tt,ss_cold,ff_hot_lowv,ss_lowr_lowv,ff_highr_hot -j 2 --out build/crossings` and then writes the table below to build/crossings/table.md with benches/run_table.py. The script reads each limit from signoff/alap.toml and the file it includes, and marks a figure beyond it with "(missed)". The active current row is held at tt only. The target fails when a run gives no figure, and it also returns the simulation's own status. A run takes about 20 minutes on two cores, most of it in the stability bench.
 
 The benches in sweeps/crossings.toml are copies of those in signoff/alap.toml and must be kept equal to them. The configuration has no rows and no Liberty, so `signoff run` on it fails by design. It serves `signoff sim` only.
 
 ## Results
 
-Run on 2026-12-25 from 17:27 to 17:42 UTC with `make crossings`. The conveyor core, the output follower, the feedback network and the input selector are simulated from their extracted layouts, and the bias block and the level shifters from their schematics with estimated wire loads.
+Run on 2026-12-25 from 23:06 to 23:26 UTC with `make crossings`, on the circuit with the flattened follower (failure notes, Flatness lost to the follower's crossing). The conveyor core, the output follower, the feedback network and the input selector are simulated from their extracted layouts, and the bias block and the level shifters from their schematics with estimated wire loads.
 
 | Blocks | Figure | Row and limit | tt | ss_cold | ff_hot_lowv | ss_lowr_lowv | ff_highr_hot |
 |---|---|---|---|---|---|---|---|
-| signal path | dc.out_lo (V) | none | 1.249 | 1.249 | 1.249 | 1.249 | 1.25 |
+| signal path | dc.out_lo (V) | none | 1.25 | 1.25 | 1.25 | 1.249 | 1.25 |
 | signal path | dc.out_mid (V) | none | 1.549 | 1.549 | 1.549 | 1.549 | 1.549 |
 | signal path | dc.out_hi (V) | none | 1.849 | 1.849 | 1.849 | 1.849 | 1.849 |
-| signal path | dc.gain_error_pct (%) | gain_error, at most 1.5 | 0.09967 | 0.099 | 0.09167 | 0.1305 | 0.06967 |
-| signal path | dc.transfer_error_pct (%) | transfer, at most 2 | 0.06081 | 0.05965 | 0.05839 | 0.0785 | 0.04596 |
-| input selector, divider | testmode.test_error_pct (%) | test_mode, at most 2 | 0.01849 | 0.01538 | 0.05128 | 0.01426 | 0.03121 |
-| bias block | supply.active_ma (mA) | active_current, at most 4.5 (at tt only) | 3.245 | 3.15 | 3.267 | 3.238 | 3.258 |
-| bias block, power-down | supply.pd_ua (uA) | powerdown_current, at most 2 | 0.001796 | 0.0004533 | 0.02395 | 0.0004709 | 0.02643 |
-| level shifters | coreloss.supply_before_ma (mA) | none | 3.294 | 3.2 | 3.316 | 3.286 | 3.308 |
-| level shifters | coreloss.coreloss_ua (uA) | core_loss_current, at most 2 | 0.001866 | 0.001181 | 0.02232 | 0.001107 | 0.02504 |
-| regulated cascodes | zres.zres_mohm (Mohm) | none | 969.7 | 1031 | 680.3 | 822.4 | 976 |
-| regulated cascodes | zres.zres_ratio | zres_ratio, at least 100 | 629.5 | 696 | 451.2 | 563.8 | 579.8 |
-| whole buffer | ac.bw_mhz (MHz) | bandwidth, at least 120 | 191 | 181.2 | 175.9 | 191.3 | 176.3 |
-| whole buffer | ac.peaking_db (dB) | peaking, at most 1 | 0 | 0 | 0.2204 | 0 | 0.03502 |
-| whole buffer | psrr.psrr_db (dB) | supply_rejection, at least 40 | 52.82 | 52.63 | 52.05 | 50.77 | 57.91 |
+| signal path | dc.gain_error_pct (%) | gain_error, at most 1.5 | 0.09983 | 0.099 | 0.092 | 0.1305 | 0.07 |
+| signal path | dc.transfer_error_pct (%) | transfer, at most 2 | 0.05745 | 0.05713 | 0.05007 | 0.07545 | 0.03875 |
+| input selector, divider | testmode.test_error_pct (%) | test_mode, at most 2 | 0.02249 | 0.01859 | 0.06191 | 0.01814 | 0.03925 |
+| bias block | supply.active_ma (mA) | active_current, at most 4.5 (at tt only) | 3.305 | 3.207 | 3.332 | 3.293 | 3.324 |
+| bias block, power-down | supply.pd_ua (uA) | powerdown_current, at most 2 | 0.002987 | 0.001473 | 0.02563 | 0.001421 | 0.02821 |
+| level shifters | coreloss.supply_before_ma (mA) | none | 3.354 | 3.256 | 3.381 | 3.342 | 3.373 |
+| level shifters | coreloss.coreloss_ua (uA) | core_loss_current, at most 2 | 0.002039 | 0.001347 | 0.02376 | 0.00131 | 0.02649 |
+| regulated cascodes | zres.zres_mohm (Mohm) | none | 838.8 | 901.4 | 554 | 720.6 | 816.2 |
+| regulated cascodes | zres.zres_ratio | zres_ratio, at least 100 | 640.6 | 707.9 | 467.8 | 573 | 599.3 |
+| whole buffer | ac.bw_mhz (MHz) | bandwidth, at least 120 | 235.7 | 248 | 194.4 | 244.3 | 198.7 |
+| whole buffer | ac.bw_flat_mhz (MHz) | flat_bandwidth, at least 50 (at tt only) | 60.89 | 25.38 | 154.4 | 188.5 | 29.26 |
+| whole buffer | ac.peaking_db (dB) | peaking, at most 1 | 0 | 0 | 0.9114 | 0.3808 | 0 |
+| whole buffer | psrr.psrr_db (dB) | supply_rejection, at least 40 | 68.81 | 67.82 | 68.41 | 68.34 | 68.68 |
+| whole buffer | psrr.psrr_10mhz_db (dB) | supply_rejection_10mhz, at least 40 (at tt only) | 46.96 | 46.05 | 46.36 | 45.71 | 48.99 |
+| whole buffer | psrr.psrr_100mhz_db (dB) | supply_rejection_100mhz, at least 20 (at tt only) | 22.53 | 23.1 | 19.89 | 22.13 | 20.55 |
+| current-feedback loop | stability.cfa_pm_deg (deg) | cfa_phase_margin, at least 45 | 63.66 | 70.54 | 53.39 | 53.57 | 71.39 |
+| Y-to-X follower loop | stability.follower_pm_deg (deg) | follower_phase_margin, at least 45 | 59.07 | 63.62 | 50.83 | 55.39 | 59.1 |
+| booster loops | stability.rgc_pm_deg (deg) | rgc_phase_margin, at least 45 | 52.38 | 52.58 | 52.75 | 52.07 | 53.13 |
 
-Every block works at every crossing, and no figure misses its row. The closest to its limit is the supply rejection at ss_lowr_lowv, 50.8 dB against 40 dB and the project's aim of 50 dB. The lowest bandwidth is 175.9 MHz at ff_hot_lowv, where the Z resistance is also lowest (680 Mohm, a ratio of 451), and the largest peaking is 0.22 dB there. A peaking of 0 dB means that the response never rose above its low-frequency gain.
+Every block works at every crossing, and no figure misses a row that holds it there. The rows marked at tt only are the project's aims, and the crossings print them for comparison. The closest to its limit is the peaking at ff_hot_lowv, 0.91 dB against the project's 1 dB, where the follower's margin is also lowest (50.8 deg) and the current-feedback margin is 53.4 deg. Fast devices hot at the low supply have the least damped follower, as the flatness note explains. The 0.1 dB bandwidth is 25 to 29 MHz at the two crossings with high passives (ss_cold and ff_highr_hot), where the larger Rf and Cz let the response droop before it rolls off, and 154 to 189 MHz at the two with low passives, where it rises slightly first. The rejection at 100 MHz is 19.9 dB at ff_hot_lowv, against the 20 dB that the project aims for at tt. The lowest bandwidth is 194.4 MHz at ff_hot_lowv.
 
-An earlier run of the same command, at 09:50 UTC on the circuit before the saturation and supply repairs, gave 41.7 dB of rejection at ss_lowr_lowv and 0.94 dB of peaking at ff_highr_hot, and one at 07:59 UTC on an earlier circuit missed the peaking row at ff_hot_lowv and ff_highr_hot.
+Every loop margin was also run at the crossings for the first time here. The weakest booster loop keeps 52.1 deg (ss_lowr_lowv), and the current-feedback loop 53.4 deg (ff_hot_lowv), above the 45 deg rows.
 
-The loop margins at the crossings are not part of this target. They can be run with `signoff sim sweeps/crossings.toml stability --corner ss_cold,ff_hot_lowv,ss_lowr_lowv,ff_highr_hot -j 2 --out build/crossings_stability`, which was not run on the circuit recorded above.
+An earlier run of the same command without the stability bench, at 17:27 UTC on the circuit before the flatness repair, gave 50.8 dB of rejection at 1 MHz at ss_lowr_lowv and 0.22 dB of peaking at ff_hot_lowv, and one at 09:50 UTC, before the saturation and supply repairs, gave 41.7 dB and 0.94 dB of peaking at ff_highr_hot.
 
 ## Supply rejection
 

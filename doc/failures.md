@@ -64,6 +64,8 @@ Halving the output stage's rest current instead gave 7.2 mV and less margin. The
 
 Cz sets both the current-feedback crossing at the lowest Rf (ss_cold_lowr) and the bandwidth at the highest (ss_hot). With the follower as it is, 0.1 pF of Cz moved the margin at ss_cold_lowr by about 3.4 deg and the bandwidth at ss_hot by about 11 MHz. A resistor in series with Cz adds a zero that buys margin without costing bandwidth, as long as it stays well below Rf. At 950 ohm it gave 56 deg at ss_cold_lowr, but there the loop gain above the zero levels out near Rz/Rf, close to one, and the bandwidth fell to 115 MHz. At 800 ohm the bandwidth stays above 135 MHz at every corner. These figures are from `signoff sim` runs of the stability and ac benches on the schematic between 08:10 and 09:10 UTC, at Vin 1.0 V. On the final circuit (`signoff sim signoff/alap.toml stability --schematic`, all five corners, 09:58 to 10:03 UTC, worst of the three inputs) the current-feedback margin is 56.7 deg at tt but 53.6 deg at ss_cold_lowr and 50.4 deg at ff_hot, below the aim of 55 deg, while the follower and booster loops have 61.7 deg or more. The attempts on Cz (0.7 and 0.8 pF), on Rz (300, 500, 650, 800 and 950 ohm) and on the Miller capacitors (1.5 to 2.4 pF) are recorded above; each step that raised the margin at ss_cold_lowr or ff_hot cost the bandwidth at ss_hot or ss_cold_lowr, or the falling step. The extracted core keeps 50.3 deg at ff_hot, above the 45 deg row, because the drawn wiring moved the current-feedback margin by less than 1 deg; the boosters lost about 8 deg to it (54.2 deg worst).
 
+After the flatness repair (XCCP removed, XCCN 2.45 pF, Cz 1.0 pF with Rz 725 ohm, a wider class-AB link and 250 uA of rest current) the current-feedback margin on the schematic, worst of the three inputs, is 65.1 deg at tt, 72.4 deg at ss_cold, 70.5 deg at ss_hot, 56.3 deg at ss_cold_lowr and 55.7 deg at ff_hot (`signoff sim signoff/alap.toml stability --schematic`, one corner a run, 23:08 to 23:14 UTC), so the 55 deg aim is met at every corner on the schematic. With the drawn blocks extracted the least is 54.4 deg, at ss_cold_lowr (stability bench, all five corners, 22:36 to 22:55 UTC).
+
 ## Mirror of the folded cascode too small at ss_cold
 
 A 20/0.5 um PMOS mirror under the fold put its pole far out at tt, but at ss_cold the bandwidth fell to 87 MHz on the schematic (64 MHz extracted), with a 14 MHz hump and a slow ring-down in the stability bench's kick. At 30/0.75 um ss_cold gives 151 MHz on the schematic.
@@ -145,6 +147,8 @@ The zres bench starts its decks from .nodeset lines of the closed circuit. The n
 ## Planted output-follower fault no longer caught
 
 The planted fault that types the diamond's N output device 30 um wide instead of 300 um was caught by the row on the model's bandwidth while the loop's worst bandwidth was 138 MHz. After the saturation and supply repairs, with the four blocks extracted, the faulty circuit still gave 163 to 167 MHz at ss_cold and tt, and at ss_hot the model bench stopped before it gave a figure, which is no catch. The circuit fault that moves the model's figure is now a transposed pair of digits in the length of Cz (32 um for 23 um), which takes the model's bandwidth at ss_hot to 104 MHz against the row's 120 MHz (`signoff sim signoff/alap.toml model --corner ss_hot` on a patched copy, 17:25 UTC).
+
+When the flatness repair took Cz to 1.0 pF (25.7 um square), the patch no longer applied. The same slip now types the length as 52.7 um, which doubles Cz, and the model's bandwidth at ss_hot falls to 49.2 MHz against the circuit's 48.1 MHz (`signoff sim signoff/alap.toml model --corner ss_hot` on a patched copy, 2026-12-25, after 23:14 UTC).
 
 ## Flatness lost to the follower's crossing
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case of those two holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The first cut of the circuit was then reviewed by simulation, which gave cases C1 to C11. A third review read the drawn core, the model and the controller (D1 to D6), and the plan for drawing every block and assembling the macro was reviewed by reading (L1 to L5, M1 to M3). D5, D6, L1 and L4 belong to the assembly of the macro and are not yet covered. The table gives the fix that the circuit carries and the bench or run that covers it. Figures name the run that made them.
+The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case of those two holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The first cut of the circuit was then reviewed by simulation, which gave cases C1 to C11. A third review read the drawn core, the model and the controller (D1 to D6), and the plan for drawing every block and assembling the macro was reviewed by reading (L1 to L5, M1 to M3). L1 and L4 belong to the assembly of the macro and are not yet covered. A fourth review ran the drawn signal path and CI on a clean clone (R1 to R5 of that review); its cases have a table of their own below, because their names repeat those of the plan's review. The table gives the fix that the circuit carries and the bench or run that covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - The follower's loop gain is (Rf || Rg)/(wL), so L of 50 nH puts its crossing near 1 GHz, beyond the X pole at ss_hot; a larger L takes margin from the current-feedback loop.
      - serious
      - Simulation confirmed it, and worse: compensated by gate capacitance alone, the follower is unstable when the current-feedback loop is opened, so neither margin can be read. Miller capacitors of 1.5 pF from X to GP and GN make the follower's crossing load-independent (about 70 MHz), and the capacitor at Z keeps the current-feedback crossing near 125 MHz. Note that the copies now also carry the Miller current, which the plan's estimate of L did not include.
-     - stability bench at every corner; in the sign-off run named in the README, with the drawn blocks extracted, the smallest margins are 52.4 deg for the current-feedback loop (ff_hot), 68.3 deg for the follower and 52.4 deg for the weakest booster. The Miller capacitors are now 4.2 pF on GN and 0.6 pF on GP (see D1 and the failure notes).
+     - stability bench at every corner; in the sign-off run named in the README, with the drawn blocks extracted, the smallest margins are 52.4 deg for the current-feedback loop (ff_hot), 68.3 deg for the follower and 52.4 deg for the weakest booster. The Miller capacitance is now 2.45 pF on GN alone (see D1, R3 of the review of the drawn signal path, and the failure notes).
    * - S4
      - After wake-up a user stops CLK; a later change of TEST then never reaches the selectors.
      - minor
@@ -85,7 +85,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - C3
      - Current-feedback margin of 45.7 deg at ss_cold_lowr, before extraction.
      - serious
-     - Cz with its series zero, the Miller capacitors and the fold currents were set for 55 deg on the schematic. After the supply and saturation repairs the current-feedback loop reaches it on the schematic at every corner but ff_hot (54.3 deg), an open item of the project; the trade against bandwidth is written in the failure notes. With the drawn blocks extracted the worst margin is 52.4 deg (ff_hot). The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
+     - Cz with its series zero, the Miller capacitors and the fold currents were set for 55 deg on the schematic. After the flatness repair the current-feedback loop reaches it on the schematic at every corner, 55.7 deg at ff_hot and 56.3 deg at ss_cold_lowr at least (`signoff sim signoff/alap.toml stability --schematic`, 23:08 to 23:14 UTC); the trade against bandwidth is written in the failure notes. With the drawn blocks extracted the worst margin is 54.4 deg (ss_cold_lowr, 22:36 to 22:55 UTC). The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
      - stability bench at every corner with the drawn blocks extracted (cfa, follower and rgc phase margin rows); project row peaking (at most 1 dB).
    * - C4
      - The step bench saw only the rising edge; the falling edge settled in 17.3 ns.
@@ -130,7 +130,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - D1
      - Supply rejection of 42.0 dB at 1 MHz at ss_cold_lowr (41.7 dB at the ss_lowr_lowv crossing), with a mechanism that a split by block can't name.
      - serious
-     - Each bias and control line was cut at its driver and driven alone, and its term at the pad (its own sensitivity times the ripple it carries) was added to VDD's direct path with every line held. No line mattered (PBIAS, the largest, alone gave 71.5 dB at tt). The residue was the Miller capacitor from GP to X: GP must move with VDD while X stays with the input, so the first stage had to feed that capacitor the ripple current. The Miller capacitance now sits mostly on GN (4.2 pF) with 0.6 pF on GP, which keeps GP's pole clear of the current-feedback crossing, and the rejection at 1 MHz is above 51 dB at every corner and crossing on the schematic, and at least 50.8 dB (ss_lowr_lowv) with the drawn blocks extracted in ``make crossings``. The table is in the corner crossings document.
+     - Each bias and control line was cut at its driver and driven alone, and its term at the pad (its own sensitivity times the ripple it carries) was added to VDD's direct path with every line held. No line mattered (PBIAS, the largest, alone gave 71.5 dB at tt). The residue was the Miller capacitor from GP to X: GP must move with VDD while X stays with the input, so the first stage had to feed that capacitor the ripple current. The Miller capacitance went mostly to GN at this step (4.2 pF, with 0.6 pF on GP), and with the flatness repair it sits on GN alone (2.45 pF), so the rejection at 1 MHz is at least 67.8 dB at every crossing with the drawn blocks extracted in ``make crossings`` (23:06 to 23:20 UTC). The table is in the corner crossings document.
      - psrr bench at every corner, which also prints the rejection at 10 and 100 MHz (supply_rejection row); ``make psrr-lines``, whose table is in the corner crossings document (section Supply rejection line by line).
    * - D2
      - At ff_hot a device of the signal path sat 42 mV into triode and the fold sinks 15 mV above saturation, because the stack above GN and below GP had about one Vgs of MN_X or MP_X to share.
@@ -147,6 +147,16 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - minor
      - One row module reads every drawn block's devices from its SPICE and draws device rows, dummies, rings, resistors, capacitors and straight tracks. Each block's script holds only its placement and matching.
      - LVS of every drawn block in each configuration; the module's tests.
+   * - D5
+     - The loop margins were not run at the corner crossings.
+     - minor
+     - ``make crossings`` runs the stability bench with the other benches at every crossing.
+     - ``make crossings`` (2026-12-25, 23:06 to 23:20 UTC): the least margins are 53.4 deg for the current-feedback loop and 50.8 deg for the follower (ff_hot_lowv), and 52.1 deg for the weakest booster (ss_lowr_lowv). The table is in the corner crossings document.
+   * - D6
+     - The model's settling had no slew limit (6.8 ns to 1% at tt against the circuit's 11.4 ns), and the probe-window table is used to plan measurements.
+     - minor
+     - The model's step is slew-limited: X follows a large step as a ramp at the first stage's current over the Miller capacitance, with both read from the circuit at the corner, and the ramp drives the model's linear response. The model bench prints its 1% settling per edge and the slower one (model_settle_ns). The model still settles faster than the circuit, because it leaves out how the gate nodes return to rest after the slew; the model's reference page says so, and the datasheet sets both side by side.
+     - model bench at every corner; at tt the model gives 7.0 ns against the step bench's 10.0 ns, and 11.1 against 11.7 ns at ff_hot (`signoff sim signoff/alap.toml model step`, 23:18 to 23:23 UTC); the probe-window record (``make model-window``, 23:26 UTC).
    * - L2
      - Magic can't extract the kit's isolbox, and dropping the isolated wells would lose about 0.3 pF at OUT.
      - serious
@@ -177,3 +187,44 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - minor
      - Every block's configuration lists all four drawn blocks with their layouts.
      - signoff/alap_core.toml, alap_diamond.toml, alap_fbnet.toml and alap_insel.toml.
+
+Review of the drawn signal path
+-------------------------------
+
+The fourth review ran CI on a clean clone and the anchor benches at tt with the diamond, the feedback network and the selector drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - On a machine whose python3 is the distribution's own, ``python3 -m pip install`` is refused and .ci/run stopped after 4 s.
+     - serious
+     - .ci/run installs python3-venv from the distribution, and ``make deps`` builds a virtual environment under build/venv from requirements.txt. The Makefile runs every script with that interpreter and puts the environment first in PATH, so the benches that signoff starts as python3 use it too.
+     - .ci/run on a clean clone with an empty HOME and the system PATH; its wall time is in the README.
+   * - R2
+     - No configuration that holds the drawn diamond can give SIGNOFF PASS, because the sign-off command's own schematic reader knows no isolbox.
+     - serious
+     - Nothing in the design changes. The item stands in the open items with a 'tool:' reason, and ``make lvs-wells`` runs the kit's KLayout deck on the diamond in its place.
+     - ``make lvs-wells`` in CI; the open items.
+   * - R3
+     - The gain at tt was 0.15 dB down at 20 MHz and 0.75 dB at 100 MHz, so it stayed within 0.1 dB only to 15.6 MHz, and 0.1% settling took 21.7 ns rising.
+     - serious
+     - The cause was the follower's own crossing, set by the Miller capacitor on GN alone: the capacitance moved there from GP for supply rejection slowed it. XCCN is 2.45 pF and XCCP is gone, the class-AB link is twice as wide, the output stage rests at about 250 uA, and Cz is 1.0 pF with Rz at 725 ohm. The model's follower term became second order to follow the flatter follower (failure notes, Flatness lost to the follower's crossing, and Model bandwidth with a flat follower).
+     - project rows flat_bandwidth (0.1 dB bandwidth at least 50 MHz at tt, from the ac bench, which prints it at every corner) and fine_settling (0.1% settling of the slower edge at most 19 ns at tt); 60.9 MHz and 13.7 ns with the drawn blocks extracted (22:36 to 22:55 UTC), and the figures of the run named in the README.
+   * - R4
+     - Supply rejection was 32.3 dB at 10 MHz and 13.9 dB at 100 MHz at tt, set by the ripple current of the Miller capacitor from GP to X.
+     - serious
+     - XCCP is removed (the trade against the current-feedback margin is in the corner crossings document), and VRP is held to VDD by 0.5 pF, because above a few MHz its load to VSS made it carry half the ripple.
+     - project rows supply_rejection_10mhz (at least 40 dB) and supply_rejection_100mhz (at least 20 dB) at tt, printed by the psrr bench at every corner; 47.0 and 22.5 dB at tt with the drawn blocks extracted (22:36 to 22:55 UTC); the curve from 100 kHz to 1 GHz in the datasheet.
+   * - R5
+     - The model's records dated from before the saturation and supply repairs.
+     - minor
+     - The records were rerun on the present circuit with the slew-limited step and the second-order follower.
+     - ``make model-noise``, ``make model-window`` and ``make model-linearity`` (2026-12-25, from 23:26 UTC), each naming its run in the model's reference page.
+

@@ -77,7 +77,7 @@ An earlier run of the same command without the stability bench, at 17:27 UTC on 
 
 ## Supply rejection
 
-The supply rejection at 1 MHz is set by the follower's Miller capacitor from GP to X (XCCP). MP_X and its copy keep their current only while GP moves with VDD, and X stays with the input, so the whole ripple stands across XCCP. Its current must come from the first stage through the follower loop, and what the loop leaves reaches the pad. The path is capacitive, so the rejection falls by 20 dB per decade above 1 MHz. XCCP is therefore 0.6 pF and XCCN, from GN to X, 4.2 pF, where both were 2.4 pF. The bias lines are no part of the residue: every line's own term lies at least 26 dB below it.
+Until the flatness repair the supply rejection at 1 MHz was set by the follower's Miller capacitor from GP to X (XCCP). MP_X and its copy keep their current only while GP moves with VDD, and X stays with the input, so the whole ripple stood across XCCP. Its current had to come from the first stage through the follower loop, and what the loop left reached the pad, so the rejection fell by 20 dB per decade above 1 MHz. XCCP first went from 2.4 to 0.6 pF and then, with the flatness repair, away, and the follower's only Miller capacitor is XCCN, from GN to X. The bias lines are no part of the residue: every line's own term lies at least 11 dB below it at 1 MHz.
 
 ### Line by line
 
@@ -105,6 +105,20 @@ The table gives the terms at 1 MHz at tt and at ss_lowr_lowv, the worst corner, 
 | whole circuit | | 44.4 | 53.2 | 41.8 | 51.1 |
 
 Before the change the direct term alone gave 43.9 dB at tt, at a phase of +89 deg, and the largest line term, PBIAS, lay 28 dB below it. In the same run, with the lines held, 1.2 pF on GP and 3.6 pF on GN raised the direct term to 49.3 dB, and all 4.8 pF on GN to 66.8 dB. VRN carries 0.147 V per volt of ripple, as its divider sets, but the X-side and copy boosters both regulate to it, so its sensitivity is only about 1 mV per volt.
+
+With the flatness repair and the drawn blocks extracted, the same target (`make psrr-lines`, 2026-12-25, 23:26 to 23:35 UTC) gives the terms below at 1 MHz. The direct term is still the largest, now 68 dB, and VRN, which carries 0.149 V per volt of ripple, comes 11 to 12 dB below it.
+
+| Term | tt (dB) | ss_cold_lowr (dB) | ss_lowr_lowv (dB) |
+|---|---|---|---|
+| direct, every line held | 68.1 | 68.9 | 68.1 |
+| VRN | 79.9 | 80.2 | 79.5 |
+| VRP against VDD | 84.3 | 85.1 | 83.9 |
+| PBIAS against VDD | 89.7 | 86.2 | 85.3 |
+| NCAS | 100.9 | 101.3 | 99.7 |
+| NBIAS | 108.0 | 109.7 | 109.1 |
+| PCAS against VDD | 109.7 | 111.8 | 110.8 |
+| SEL_PROBE against VDD | 138.2 | 137.0 | 136.5 |
+| whole circuit | 68.8 | 69.2 | 68.3 |
 
 ### Every corner
 

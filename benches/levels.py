@@ -37,7 +37,7 @@ def level_text(name):
 
 
 def subcircuits(text):
-    """{name: (ports, [(instance, nodes, model)])} of every .subckt in a SPICE text."""
+    """{name: (ports, [(instance, nodes, model, parameters)])} of every .subckt in a SPICE text."""
     found, current = {}, None
     text = re.sub(r"\n\+", " ", text)
     for line in text.splitlines():
@@ -52,14 +52,15 @@ def subcircuits(text):
             current = None
         elif current and first.startswith("x"):
             plain = [w for w in words[1:] if "=" not in w]
-            found[current][1].append((first, plain[:-1], plain[-1].lower()))
+            parameters = " ".join(w for w in words[1:] if "=" in w)
+            found[current][1].append((first, plain[:-1], plain[-1].lower(), parameters))
     return found
 
 
 def mos_devices(subckts, top, instance):
     """(ngspice name, cell, gate net inside that cell) of every MOS device under one instance of a subcircuit."""
     found = []
-    for name, nodes, model in subckts[top][1]:
+    for name, nodes, model, _ in subckts[top][1]:
         path = f"{instance}.{name}"
         if MOS.fullmatch(model):
             found.append((f"n.{path}.n{model}", top, nodes[1].lower()))

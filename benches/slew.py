@@ -4,7 +4,7 @@ import sys
 from collections import namedtuple
 from pathlib import Path
 
-from levels import LEVELS, MOS, PROBE_MODE, NetlistError, bench_deck, level_text, own_levels, simulate
+from levels import LEVELS, MOS, PROBE_MODE, NetlistError, bench_deck, level_text, own_levels, simulate, subcircuits
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from alap_model import Slew  # noqa: E402
@@ -19,24 +19,11 @@ Stage = namedtuple("Stage", "pair_feedback pair_y sink_feedback sink_y miller")
 
 
 def instances(text):
-    """{subcircuit: (ports, [(instance, nodes, model, parameters)])} of a SPICE text, names and nets in lower case."""
-    found, current = {}, None
-    text = re.sub(r"\n\+", " ", text)
-    for line in text.splitlines():
-        words = re.sub(r"\s+\$\s.*|;.*", "", line).split()
-        if not words or words[0].startswith("*"):
-            continue
-        first = words[0].lower()
-        if first == ".subckt":
-            current = words[1].lower()
-            found[current] = ([w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"], [])
-        elif first == ".ends":
-            current = None
-        elif current and first.startswith("x"):
-            plain = [w.lower() for w in words[1:] if "=" not in w]
-            parameters = " ".join(w for w in words[1:] if "=" in w)
-            found[current][1].append((first, plain[:-1], plain[-1], parameters))
-    return found
+    """subcircuits() of a SPICE text with every port and net in lower case."""
+    return {name: ([port.lower() for port in ports],
+                   [(instance, [node.lower() for node in nodes], model, parameters)
+                    for instance, nodes, model, parameters in lines])
+            for name, (ports, lines) in subcircuits(text).items()}
 
 
 def paths_to(subckts, top, path, wanted):

@@ -31,7 +31,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - Running the controller at transistor level in wake, supply and testmode, with mismatch samples, would exceed CI's time.
      - serious
      - Only the wake bench runs alap with the controller; the other benches drive alap_ana through kit buffers. One wake run at ss_cold took 136 s (`signoff sim signoff/alap.toml wake --corner ss_cold`, 2026-12-25).
-     - the wall time printed by .ci/run, 788 s for the whole run with every configuration and four blocks extracted, on a clean clone on this 8-core machine (2026-12-25, 17:11 UTC).
+     - the wall time printed by .ci/run, 687 s for the whole run with every configuration and four blocks extracted, on a clean clone on this 8-core machine (2026-12-25, 23:49 UTC).
    * - R5
      - Through the current-feedback loop the follower's load becomes (Rf || Rg)(1 + wc/s), which a leaf-cell bench does not see.
      - minor
@@ -66,7 +66,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - The follower's loop gain is (Rf || Rg)/(wL), so L of 50 nH puts its crossing near 1 GHz, beyond the X pole at ss_hot; a larger L takes margin from the current-feedback loop.
      - serious
      - Simulation confirmed it, and worse: compensated by gate capacitance alone, the follower is unstable when the current-feedback loop is opened, so neither margin can be read. Miller capacitors of 1.5 pF from X to GP and GN make the follower's crossing load-independent (about 70 MHz), and the capacitor at Z keeps the current-feedback crossing near 125 MHz. Note that the copies now also carry the Miller current, which the plan's estimate of L did not include.
-     - stability bench at every corner; in the sign-off run named in the README, with the drawn blocks extracted, the smallest margins are 52.4 deg for the current-feedback loop (ff_hot), 68.3 deg for the follower and 52.4 deg for the weakest booster. The Miller capacitance is now 2.45 pF on GN alone (see D1, R3 of the review of the drawn signal path, and the failure notes).
+     - stability bench at every corner; in the sign-off run named in the README, with the drawn blocks extracted, the smallest margins are 54.4 deg for the current-feedback loop (ss_cold_lowr), 52.0 deg for the follower (ff_hot) and 52.1 deg for the weakest booster (ss_cold_lowr). The Miller capacitance is now 2.45 pF on GN alone (see D1, R3 of the review of the drawn signal path, and the failure notes).
    * - S4
      - After wake-up a user stops CLK; a later change of TEST then never reaches the selectors.
      - minor
@@ -136,12 +136,12 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - At ff_hot a device of the signal path sat 42 mV into triode and the fold sinks 15 mV above saturation, because the stack above GN and below GP had about one Vgs of MN_X or MP_X to share.
      - serious
      - MN_X and MP_X with their copies narrowed to 64/1 and 80/1 um, which lifts GN and GP's Vsg, the fold cascodes and the PMOS mirror widened or shortened for a lower vdsat, the mirror branch's PMOS class-AB device removed because p1 now sits above GP, and NCAS and PCAS generated at about six times the cascodes' density over a smaller rppd drop, so that they follow the cascodes' vdsat rather than the resistor corner. The copy matching lost to the narrower devices raised the pad offset sigma from 4.1 to 6.2 mV; that aim of the project is open.
-     - oplist bench at every corner with the drawn blocks extracted (project row saturation): no device short, the least margin 112 mV at ff_hot, in the run named in the README.
+     - oplist bench at every corner with the drawn blocks extracted (project row saturation): no device short, the least margin 111 mV at ff_hot, in the run named in the README.
    * - D3
      - CI took 1677 s with one block drawn, near its 30-minute aim, with five blocks still to draw.
      - serious
      - The stability, zres and model benches first solve the closed circuit's operating point once and start every deck that opens a loop from it with .nodeset lines, so Newton no longer falls back to gmin stepping in each deck (about 8 s each at tt before, about 1 s after, with the same margins). Their decks save only the nodes that are read, the stability sweep starts at 10 kHz, zres sweeps 10 mHz to 100 Hz around its 1 Hz reading, and the closed-loop kicks step at 20 ps. ``make check`` runs the tests and every configuration side by side, each into its own folder.
-     - the wall time that .ci/run prints: 788 s on a clean clone on this 8-core machine with four blocks drawn (2026-12-25, 17:11 UTC), against 1677 s in the review's run with one.
+     - the wall time that .ci/run prints: 687 s on a clean clone on this 8-core machine with four blocks drawn (2026-12-25, 23:49 UTC), against 1677 s in the review's run with one.
    * - D4
      - The core's layout script carried a hand copy of every device, so a size changed in a schematic reached the layout only as an LVS failure.
      - minor
@@ -206,7 +206,7 @@ The fourth review ran CI on a clean clone and the anchor benches at tt with the 
      - On a machine whose python3 is the distribution's own, ``python3 -m pip install`` is refused and .ci/run stopped after 4 s.
      - serious
      - .ci/run installs python3-venv from the distribution, and ``make deps`` builds a virtual environment under build/venv from requirements.txt. The Makefile runs every script with that interpreter and puts the environment first in PATH, so the benches that signoff starts as python3 use it too.
-     - .ci/run on a clean clone with an empty HOME and the system PATH; its wall time is in the README.
+     - .ci/run on a clean clone with an empty HOME and the system PATH: green in 687 s (2026-12-25, 23:49 UTC), the run named in the README.
    * - R2
      - No configuration that holds the drawn diamond can give SIGNOFF PASS, because the sign-off command's own schematic reader knows no isolbox.
      - serious
@@ -216,12 +216,12 @@ The fourth review ran CI on a clean clone and the anchor benches at tt with the 
      - The gain at tt was 0.15 dB down at 20 MHz and 0.75 dB at 100 MHz, so it stayed within 0.1 dB only to 15.6 MHz, and 0.1% settling took 21.7 ns rising.
      - serious
      - The cause was the follower's own crossing, set by the Miller capacitor on GN alone: the capacitance moved there from GP for supply rejection slowed it. XCCN is 2.45 pF and XCCP is gone, the class-AB link is twice as wide, the output stage rests at about 250 uA, and Cz is 1.0 pF with Rz at 725 ohm. The model's follower term became second order to follow the flatter follower (failure notes, Flatness lost to the follower's crossing, and Model bandwidth with a flat follower).
-     - project rows flat_bandwidth (0.1 dB bandwidth at least 50 MHz at tt, from the ac bench, which prints it at every corner) and fine_settling (0.1% settling of the slower edge at most 19 ns at tt); 60.9 MHz and 13.7 ns with the drawn blocks extracted (22:36 to 22:55 UTC), and the figures of the run named in the README.
+     - project rows flat_bandwidth (0.1 dB bandwidth at least 50 MHz at tt, from the ac bench, which prints it at every corner) and fine_settling (0.1% settling of the slower edge at most 19 ns at tt); 60.9 MHz and 13.7 ns with the drawn blocks extracted in the run named in the README.
    * - R4
      - Supply rejection was 32.3 dB at 10 MHz and 13.9 dB at 100 MHz at tt, set by the ripple current of the Miller capacitor from GP to X.
      - serious
      - XCCP is removed (the trade against the current-feedback margin is in the corner crossings document), and VRP is held to VDD by 0.5 pF, because above a few MHz its load to VSS made it carry half the ripple.
-     - project rows supply_rejection_10mhz (at least 40 dB) and supply_rejection_100mhz (at least 20 dB) at tt, printed by the psrr bench at every corner; 47.0 and 22.5 dB at tt with the drawn blocks extracted (22:36 to 22:55 UTC); the curve from 100 kHz to 1 GHz in the datasheet.
+     - project rows supply_rejection_10mhz (at least 40 dB) and supply_rejection_100mhz (at least 20 dB) at tt, printed by the psrr bench at every corner; 47.0 and 22.5 dB at tt with the drawn blocks extracted in the run named in the README; the curve from 100 kHz to 1 GHz in the datasheet.
    * - R5
      - The model's records dated from before the saturation and supply repairs.
      - minor

@@ -20,33 +20,33 @@ alap_core holds the follower, both current followers and the Z network (Cz with 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 98e18e3 with an empty HOME (2026-12-25, 17:11 to 17:24 UTC, 788 s on 8 cores). The conveyor core, the output follower, the feedback network and the input selector are extracted from their layouts in every run, and the bias block and the level shifters are schematics with estimated wire loads. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. The four drawn blocks' own configurations gave SIGNOFF OPEN, each with DRC clean, LVS matched on the core, feedback network and selector, capacitance extracted and its locked row met at five corners. What stays open in each is the diamond's LVS, which the sign-off command can't read (an item with a tool reason in signoff/pending, for which the kit's own LVS deck stands in).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit ac111cd with an empty HOME and the system PATH (2026-12-25 23:49 UTC to 2026-12-26 00:01 UTC, 687 s on 8 cores). The conveyor core, the output follower, the feedback network and the input selector are extracted from their layouts in every run, and the bias block and the level shifters are schematics with estimated wire loads. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. The four drawn blocks' own configurations gave SIGNOFF OPEN, each with DRC clean, LVS matched on the core, feedback network and selector, capacitance extracted and its locked row met at five corners. What stays open in each is the diamond's LVS, which the sign-off command can't read (an item with a tool reason in signoff/pending, for which the kit's own LVS deck stands in).
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| -3 dB bandwidth | at least 120 MHz | 191 MHz | 155 MHz (ss_hot) | extracted |
+| -3 dB bandwidth | at least 120 MHz | 236 MHz | 172 MHz (ss_hot) | extracted |
 | gain error, two-point slope | at most 1.5% | 0.100% | 0.131% (ss_cold_lowr) | extracted |
 | gain error, 20 mismatch samples | at most 1.5% | 0.142% worst | | extracted |
-| transfer error at 1.0, 1.15 and 1.3 V | at most 2% | 0.061% | 0.079% (ss_cold_lowr) | extracted |
-| supply rejection at 1 MHz | at least 40 dB | 52.8 dB | 51.2 dB (ss_cold_lowr) | extracted |
-| pad error from EN + 250 ns until TEST | at most 15 mV | 0.001 mV | 0.002 mV (ff_hot) | extracted |
-| active supply current | at most 4.5 mA | 3.25 mA | | extracted |
-| power-down current | at most 2 uA | 0.002 uA | 0.026 uA (ff_hot) | extracted |
-| test-mode error | at most 2% | 0.018% | 0.060% (ss_hot) | extracted |
-| test-mode error, 20 mismatch samples | at most 2% | 0.79% worst | | extracted |
-| settling to 1%, slower edge of a 0.3 V step up and down | at most 20 ns | 11.8 ns | | extracted |
-| current-feedback loop phase margin | at least 45 deg | 60.5 deg | 52.4 deg (ff_hot) | extracted |
-| follower loop phase margin | at least 45 deg | 72.1 deg | 68.3 deg (ff_hot) | extracted |
-| booster loop phase margin, weakest of four | at least 45 deg | 52.6 deg | 52.4 deg (ss_cold_lowr) | extracted |
-| model bandwidth against the transistors | at most 10% | 5.1% | 5.3% (ss_cold) | model and extracted |
+| transfer error at 1.0, 1.15 and 1.3 V | at most 2% | 0.057% | 0.076% (ss_cold_lowr) | extracted |
+| supply rejection at 1 MHz | at least 40 dB | 68.8 dB | 67.3 dB (ss_hot) | extracted |
+| pad error from EN + 250 ns until TEST | at most 15 mV | 0.0003 mV | 0.0007 mV (ss_hot, ff_hot) | extracted |
+| active supply current | at most 4.5 mA | 3.30 mA | | extracted |
+| power-down current | at most 2 uA | 0.003 uA | 0.028 uA (ff_hot) | extracted |
+| test-mode error | at most 2% | 0.022% | 0.068% (ss_hot) | extracted |
+| test-mode error, 20 mismatch samples | at most 2% | 0.47% worst | | extracted |
+| settling to 1%, slower edge of a 0.3 V step up and down | at most 20 ns | 10.0 ns | | extracted |
+| current-feedback loop phase margin | at least 45 deg | 63.7 deg | 54.4 deg (ss_cold_lowr) | extracted |
+| follower loop phase margin | at least 45 deg | 59.1 deg | 52.0 deg (ff_hot) | extracted |
+| booster loop phase margin, weakest of four | at least 45 deg | 52.4 deg | 52.1 deg (ss_cold_lowr) | extracted |
+| model bandwidth against the transistors | at most 10% | 2.3% | 2.8% (ss_cold_lowr) | model and extracted |
 | controller bench, mismatches against the reference model | 0 | 0 | | RTL and gate netlist |
 | controller outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
 | controller setup and hold slack, 5% derate | at least 0 ns | 9.17 ns setup (slow), 0.123 ns hold (fast) | | routed |
 | controller router violations | 0 | 0 | | routed |
-| bandwidth, stretch | at least 200 MHz | 191 MHz | 155 MHz (missed) | extracted |
-| input noise at 10 MHz, stretch | at most 20 nV/rtHz | 10.1 nV/rtHz | | extracted |
+| bandwidth, stretch | at least 200 MHz | 236 MHz | 172 MHz (missed) | extracted |
+| input noise at 10 MHz, stretch | at most 20 nV/rtHz | 10.15 nV/rtHz | | extracted |
 
-The project's own rows in the same run: no device of the signal path within 100 mV of triode at any corner (least margin 112 mV at ff_hot), Z resistance with the boosters 629 times that with plain cascodes at tt (473 at ff_hot, at least 100), peaking 0.15 dB worst (at most 1 dB), pad move at the clamp release 0.75 mV worst (at most 5 mV), settled and test-mode pad in the wake run within 0.08%, VDD current after VDD_CORE is lost 0.025 uA worst, transfer error in 20 mismatch samples 1.13% worst (at most 2%), the model's own bandwidth 149 MHz at worst (ss_hot, at least 120 MHz), both of the flow's netlists proven equal to the controller netlist that the wake bench simulates, and, in the feedback network's configuration, 33.46 ohm of metal and cuts in series with each chain with a difference of 0.000 ohm between Rf's and Rg's (at most 1 ohm). The supply rejection is 32.3 dB at 10 MHz and 13.9 dB at 100 MHz at tt (30.5 and 12.3 dB at ss_cold_lowr). Every row at every corner, and in mismatch, is in the datasheet, and the open items are listed in signoff/pending.
+The project's own rows in the same run: the gain stays within 0.1 dB to 60.9 MHz at tt (at least 50 MHz), settles to 0.1% in 13.7 ns on the slower edge at tt (at most 19 ns), and rejects supply ripple by 47.0 dB at 10 MHz and 22.5 dB at 100 MHz at tt (at least 40 and 20 dB). No device of the signal path is within 100 mV of triode at any corner (least margin 111 mV at ff_hot), Z resistance with the boosters is 641 times that with plain cascodes at tt (487 at ff_hot, at least 100), peaking is 0.77 dB worst (ff_hot, at most 1 dB), the pad moves 0.69 mV worst at the clamp release (at most 5 mV), the settled and test-mode pad in the wake run are within 0.08%, the VDD current after VDD_CORE is lost is 0.026 uA worst, the transfer error in 20 mismatch samples is 0.67% worst (at most 2%), the model's own bandwidth is 168 MHz at worst (ss_hot, at least 120 MHz), both of the flow's netlists are proven equal to the controller netlist that the wake bench simulates, and, in the feedback network's configuration, 33.46 ohm of metal and cuts stand in series with each chain with a difference of 0.000 ohm between Rf's and Rg's (at most 1 ohm). Every row at every corner, and in mismatch, is in the datasheet, with the 0.1 dB bandwidth and the rejection at 10 and 100 MHz by corner, and the open items are listed in signoff/pending.
 
 ## Commands
 
@@ -56,9 +56,9 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. On an 8-core machine `.ci/run` took 788 s on a clean clone with an empty HOME (2026-12-25, 17:11 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the four drawn blocks' configurations.
+`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. On an 8-core machine `.ci/run` took 687 s on a clean clone with an empty HOME and the system PATH (2026-12-25, 23:49 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the four drawn blocks' configurations.
 
-The main job, the step, AC, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/wake_tt.png, doc/model_tt.png) and the pictures of the drawn blocks (doc/layout_core.png, doc/layout_diamond.png, doc/layout_fbnet.png, doc/layout_insel.png):
+The main job, the step, AC, supply rejection, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/flatness_tt.png, doc/psrr_tt.png, doc/wake_tt.png, doc/model_tt.png) and the pictures of the drawn blocks (doc/layout_core.png, doc/layout_diamond.png, doc/layout_fbnet.png, doc/layout_insel.png):
 
 ```
 make main
@@ -68,7 +68,7 @@ Runs outside CI, each recorded in the corner crossings, mismatch or model docume
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (sweeps/crossings.toml) |
+| `make crossings` | each block's shortest bench and the loop margins at the crossings of the specification's ranges (sweeps/crossings.toml) |
 | `make mismatch` | dc and testmode with 100 fixed-seed mismatch samples at tt |
 | `make psrr-paths` | supply rejection at 1 MHz block by block, at tt and ss_cold_lowr |
 | `make psrr-lines` | supply rejection at 1 MHz line by line: each bias and control line's term at the pad, and VDD's direct path |

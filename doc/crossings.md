@@ -122,20 +122,20 @@ With the flatness repair and the drawn blocks extracted, the same target (`make 
 
 ### Every corner
 
-The psrr bench prints the rejection at 1, 10 and 100 MHz. These figures are from the same circuit on the schematic, `signoff sim signoff/alap.toml psrr --schematic` at the locked corners (16:13 to 16:17 UTC) and `signoff sim sweeps/crossings.toml psrr --schematic` at the crossings (16:28 UTC).
+The psrr bench prints the rejection at 1, 10 and 100 MHz. With the flatness repair and the drawn blocks extracted, the locked corners come from the sign-off run named in the README (2026-12-25, 23:49 UTC) and the crossings from `make crossings` (23:06 to 23:20 UTC).
 
 | Corner | 1 MHz (dB) | 10 MHz (dB) | 100 MHz (dB) |
 |---|---|---|---|
-| tt | 53.2 | 32.8 | 15.4 |
-| ss_cold | 53.0 | 32.6 | 15.8 |
-| ss_hot | 55.0 | 34.8 | 15.6 |
-| ss_cold_lowr | 51.5 | 31.0 | 13.5 |
-| ff_hot | 52.8 | 32.4 | 14.3 |
-| ff_hot_lowv | 52.5 | 32.1 | 13.9 |
-| ss_lowr_lowv | 51.1 | 30.6 | 13.3 |
-| ff_highr_hot | 58.6 | 38.5 | 16.3 |
+| tt | 68.8 | 47.0 | 22.5 |
+| ss_cold | 67.8 | 46.0 | 23.1 |
+| ss_hot | 67.3 | 46.2 | 19.6 |
+| ss_cold_lowr | 69.2 | 46.4 | 22.6 |
+| ff_hot | 68.8 | 47.0 | 20.4 |
+| ff_hot_lowv | 68.4 | 46.4 | 19.9 |
+| ss_lowr_lowv | 68.3 | 45.7 | 22.1 |
+| ff_highr_hot | 68.7 | 49.0 | 20.6 |
 
-The rejection at 1 MHz is at least 51.1 dB at every locked corner and crossing on the schematic, against the specification's 40 dB and the project's aim of 50 dB. With the drawn blocks extracted it is 51.2 dB at worst at the locked corners (the sign-off run named in the README) and 50.8 dB at ss_lowr_lowv (Results above). The remaining XCCP still sets it. Less capacitance on GP raised it further (65.0 dB at ss_cold_lowr with none) but cost the current-feedback loop its damping, as the failure notes record.
+The rejection at 1 MHz is at least 67.3 dB at every locked corner and crossing, against the specification's 40 dB and the project's aim of 50 dB, and at least 45.7 dB at 10 MHz. At 100 MHz the project aims at 20 dB at tt, and ss_hot and ff_hot_lowv fall 0.4 and 0.1 dB short of that figure. Before the flatness repair the same bench gave 51.1 to 58.6 dB at 1 MHz, 30.6 to 38.5 dB at 10 MHz and 13.3 to 16.3 dB at 100 MHz on the schematic at these corners (16:13 to 16:28 UTC).
 
 ### By block
 

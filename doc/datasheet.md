@@ -4,7 +4,7 @@ ALAP copies one on-die node, usually a core supply rail, onto a probe pad at a g
 
 ALAP stays powered down until it is enabled. A small controller on the 1.2 V core supply sequences wake-up and test mode, and level shifters carry its outputs into the 3.3 V domain.
 
-Every figure below is marked with its source: the schematic (sch), the model (mod) or the circuit with its drawn blocks extracted (ext). The drawn blocks are the conveyor core, the output follower, the feedback network and the input selector; the bias block and the level shifters are schematics with estimated wire loads. Unless a row names another run, figures come from the sign-off run of `.ci/run` on a clean clone of commit 98e18e3 (2026-12-25, 17:11 to 17:24 UTC, `signoff run signoff/alap.toml` and the four drawn blocks' configurations under `make check`).
+Every figure below is marked with its source: the schematic (sch), the model (mod) or the circuit with its drawn blocks extracted (ext). The drawn blocks are the conveyor core, the output follower, the feedback network and the input selector; the bias block and the level shifters are schematics with estimated wire loads. Unless a row names another run, figures come from the sign-off run of `.ci/run` on a clean clone of commit ac111cd (2026-12-25 23:49 UTC to 2026-12-26 00:01 UTC, `signoff run signoff/alap.toml` and the four drawn blocks' configurations under `make check`).
 
 ## Functions
 
@@ -52,7 +52,7 @@ EN low clears the sequence asynchronously, so a low pulse of any length restarts
 
 ![Wake-up and test-mode entry at tt](wake_tt.png)
 
-In the wake run at tt (the sign-off run above) EN rises just after a clock edge, the worst phase, with PROBE at 1.3 V. The clamps release 101.6 ns after EN, the pad moves by 0.58 mV at the release, and it stays within 15 mV of its final value from 69 ns after EN on. TEST rises at 620 ns, and the pad moves to the tap's value through the break-before-make sequence, with one cycle in which neither input drives Y. The curve comes from the same bench in `make main` (2026-12-25, 17:27 to 17:37 UTC), which gave the same figures.
+In the wake run at tt (the sign-off run above) EN rises just after a clock edge, the worst phase, with PROBE at 1.3 V. The clamps release 101.6 ns after EN, the pad moves by 0.58 mV at the release, and it stays within 15 mV of its final value from 71 ns after EN on. TEST rises at 620 ns, and the pad moves to the tap's value through the break-before-make sequence, with one cycle in which neither input drives Y. The curve comes from the same bench in `make main` (2026-12-25, 23:44 to 23:49 UTC).
 
 ## Controller
 
@@ -111,44 +111,59 @@ Conditions: load 2 pF ∥ 1 kΩ to 1.5 V, PROBE driven through 100 Ω, VREF 0.75
 
 | Parameter | Limit | Typical (tt) | Worst over corners | Source |
 |---|---|---|---|---|
-| Bandwidth, −3 dB | at least 120 MHz | 191 MHz | 155 MHz (ss_hot) | ext |
-| Peaking of the closed-loop response | | 0 dB | 0.15 dB (ff_hot) | ext |
+| Bandwidth, −3 dB | at least 120 MHz | 236 MHz | 172 MHz (ss_hot) | ext |
+| Bandwidth, 0.1 dB | at least 50 MHz at tt (project's aim) | 60.9 MHz | 25.4 MHz (ss_cold) | ext |
+| Peaking of the closed-loop response | at most 1 dB (project's row) | 0 dB | 0.77 dB (ff_hot) | ext |
 | Gain error, slope from 1.0 to 1.3 V against 2.000 | at most 1.5% | 0.100% | 0.131% (ss_cold_lowr) | ext |
 | Gain error, 20 mismatch samples at tt | at most 1.5% | | 0.142% | ext |
-| Transfer error against 2·Vin − 0.75 V | at most 2% | 0.061% | 0.079% (ss_cold_lowr) | ext |
-| Transfer error, 20 mismatch samples at tt | at most 2% | | 1.13% | ext |
-| Supply rejection at 1 MHz | at least 40 dB | 52.8 dB | 51.2 dB (ss_cold_lowr) | ext |
-| Supply rejection at 10 MHz | | 32.3 dB | 30.5 dB (ss_cold_lowr) | ext |
-| Supply rejection at 100 MHz | | 13.9 dB | 12.3 dB (ss_cold_lowr) | ext |
-| Largest pad error from 250 ns after EN until TEST rises | at most 15 mV | 0.001 mV | 0.002 mV (ff_hot) | ext |
-| Pad move at the clamp release | | 0.58 mV | 0.75 mV (ss_cold_lowr) | ext |
-| Active VDD current at Vin 1.15 V, less load current | at most 4.5 mA | 3.25 mA | | ext |
-| Power-down VDD current | at most 2 µA | 0.002 µA | 0.026 µA (ff_hot) | ext |
-| VDD current after VDD_CORE is removed while active | at most 2 µA | 0.002 µA | 0.025 µA (ff_hot) | ext |
-| Test-mode error against 2·0.35·VDD − 0.75 V | at most 2% | 0.018% | 0.060% (ss_hot) | ext |
-| Test-mode error, 20 mismatch samples at tt | at most 2% | | 0.79% | ext |
-| Settling to 1% after a 1.0 to 1.3 V step, slower edge | at most 20 ns | 11.8 ns | | ext |
-| Settling to 0.1%, slower edge | | 21.7 ns | | ext |
-| Phase margin, current-feedback loop | at least 45° | 60.5° | 52.4° (ff_hot) | ext |
-| Phase margin, follower loop | at least 45° | 72.1° | 68.3° (ff_hot) | ext |
-| Phase margin, weakest of the four booster loops | at least 45° | 52.6° | 52.4° (ss_cold_lowr) | ext |
-| Z resistance with the boosters against plain cascodes | | 629 | 473 (ff_hot) | ext |
-| Least margin between vds and vdsat in the signal path | at least 100 mV | 145 mV | 112 mV (ff_hot) | ext |
-| Input noise at 10 MHz | | 10.1 nV/√Hz | | ext |
+| Transfer error against 2·Vin − 0.75 V | at most 2% | 0.057% | 0.076% (ss_cold_lowr) | ext |
+| Transfer error, 20 mismatch samples at tt | at most 2% | | 0.67% | ext |
+| Supply rejection at 1 MHz | at least 40 dB | 68.8 dB | 67.3 dB (ss_hot) | ext |
+| Supply rejection at 10 MHz | at least 40 dB at tt (project's aim) | 47.0 dB | 46.0 dB (ss_cold) | ext |
+| Supply rejection at 100 MHz | at least 20 dB at tt (project's aim) | 22.5 dB | 19.6 dB (ss_hot) | ext |
+| Largest pad error from 250 ns after EN until TEST rises | at most 15 mV | 0.0003 mV | 0.0007 mV (ss_hot, ff_hot) | ext |
+| Pad move at the clamp release | at most 5 mV (project's row) | 0.58 mV | 0.69 mV (ss_cold_lowr) | ext |
+| Active VDD current at Vin 1.15 V, less load current | at most 4.5 mA | 3.30 mA | | ext |
+| Power-down VDD current | at most 2 µA | 0.003 µA | 0.028 µA (ff_hot) | ext |
+| VDD current after VDD_CORE is removed while active | at most 2 µA (project's row) | 0.002 µA | 0.026 µA (ff_hot) | ext |
+| Test-mode error against 2·0.35·VDD − 0.75 V | at most 2% | 0.022% | 0.068% (ss_hot) | ext |
+| Test-mode error, 20 mismatch samples at tt | at most 2% | | 0.47% | ext |
+| Settling to 1% after a 1.0 to 1.3 V step, slower edge | at most 20 ns | 10.0 ns (rising; 7.6 ns falling) | | ext |
+| Settling to 0.1%, slower edge | at most 19 ns at tt (project's aim) | 13.7 ns (rising; 13.6 ns falling) | | ext |
+| Phase margin, current-feedback loop | at least 45° | 63.7° | 54.4° (ss_cold_lowr) | ext |
+| Phase margin, follower loop | at least 45° | 59.1° | 52.0° (ff_hot) | ext |
+| Phase margin, weakest of the four booster loops | at least 45° | 52.4° | 52.1° (ss_cold_lowr) | ext |
+| Z resistance with the boosters against plain cascodes | at least 100 (project's row) | 641 | 487 (ff_hot) | ext |
+| Least margin between vds and vdsat in the signal path | at least 100 mV (project's row) | 145 mV | 111 mV (ff_hot) | ext |
+| Input noise at 10 MHz | | 10.15 nV/√Hz | | ext |
 
-Every phase margin is the worst of Vin 1.0, 1.15 and 1.3 V, and every stability run first checks that a 5 mV input step rings down. Z itself is 970 MΩ at tt with the boosters and 1.54 MΩ with every cascode gate held. Every device of the signal path carries its current with at least 100 mV between vds and vdsat at every corner, with the input at 1.0 and at 1.3 V.
+Every phase margin is the worst of Vin 1.0, 1.15 and 1.3 V, and every stability run first checks that a 5 mV input step rings down. Z itself is 839 MΩ at tt with the boosters and 1.31 MΩ with every cascode gate held. Every device of the signal path carries its current with at least 100 mV between vds and vdsat at every corner, with the input at 1.0 and at 1.3 V.
 
 ### Supply rejection
 
-The rejection at 1 MHz is set by the follower's Miller capacitor from GP to X (XCCP). MP_X and its copy keep their current only while GP moves with VDD, and X stays with the input, so the whole ripple stands across XCCP, and its current must come from the first stage through the follower loop. Most of the Miller capacitance therefore sits on GN (4.2 pF), and only 0.6 pF on GP, enough to keep GP's pole clear of the current-feedback crossing. No bias line adds a term within 26 dB of that path; the line-by-line split is in the corner crossings document (section Supply rejection). The path is capacitive, so the rejection falls by about 20 dB per decade above 1 MHz.
+The follower's only Miller capacitor runs from GN to X. GN is referred to VSS, so no ripple stands across it, and the capacitor from GP to X that earlier set the rejection is gone: GP must move with VDD for MP_X and its copy to keep their current, and the ripple current of such a capacitor entered X and reached the pad as that current times Rf. What remains is VDD's direct path through the devices' own capacitances, about 68 dB at 1 MHz, with every bias line at least 11 dB below it (the line-by-line table is in the corner crossings document). VRP, the reference of the PMOS boosters, is held to VDD by 0.5 pF, because above a few MHz its load to VSS let it carry half of the ripple. The rejection falls by about 20 dB per decade above 1 MHz.
 
 | Corner | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|
-| tt | 52.8 dB | 32.3 dB | 13.9 dB |
-| ss_cold | 52.6 dB | 32.2 dB | 14.3 dB |
-| ss_hot | 54.5 dB | 34.2 dB | 13.2 dB |
-| ss_cold_lowr | 51.2 dB | 30.5 dB | 12.3 dB |
-| ff_hot | 52.4 dB | 31.9 dB | 12.7 dB |
+| tt | 68.8 dB | 47.0 dB | 22.5 dB |
+| ss_cold | 67.8 dB | 46.0 dB | 23.1 dB |
+| ss_hot | 67.3 dB | 46.2 dB | 19.6 dB |
+| ss_cold_lowr | 69.2 dB | 46.4 dB | 22.6 dB |
+| ff_hot | 68.8 dB | 47.0 dB | 20.4 dB |
+
+The curve from 100 kHz to 1 GHz is under Typical curves.
+
+### Gain flatness
+
+The follower's closed-loop gain from Y to X multiplies the whole response, so the follower's own crossing (near 90 MHz) sets how flat the gain stays, and the current-feedback loop's slight lift near its crossing offsets part of the follower's droop. Fast devices hot give the least damped follower, so the response lifts there before it rolls off (0.77 dB of peaking at ff_hot), and slow devices with high passives droop first. The ac bench prints the 0.1 dB bandwidth at every corner.
+
+| Corner | −3 dB | 0.1 dB | Peaking |
+|---|---|---|---|
+| tt | 236 MHz | 60.9 MHz | 0 dB |
+| ss_cold | 248 MHz | 25.4 MHz | 0 dB |
+| ss_hot | 172 MHz | 31.0 MHz | 0 dB |
+| ss_cold_lowr | 253 MHz | 196 MHz | 0.37 dB |
+| ff_hot | 202 MHz | 158 MHz | 0.77 dB |
 
 ### By corner
 
@@ -156,76 +171,82 @@ Every figure of the locked rows and of the project's own rows at each corner, fr
 
 <!-- corner table begins -->
 
-Generated by doc/corner_table.py from the sign-off run of .ci/run on a clean clone of commit 98e18e3, 2026-12-25, 17:11 to 17:24 UTC.
+Generated by doc/corner_table.py from the sign-off run of .ci/run on a clean clone of commit ac111cd, 2026-12-25 23:49 UTC to 2026-12-26 00:01 UTC.
 
 | Row | Limit | tt | ss_cold | ss_hot | ss_cold_lowr | ff_hot |
 |---|---|---|---|---|---|---|
-| bandwidth | at least 120 MHz | 191 | 181 | 155 | 195 | 181 |
-| gain_error | at most 1.5 % | 0.0997 | 0.099 | 0.0695 | 0.131 | 0.0918 |
-| supply_rejection | at least 40 dB | 52.8 | 52.6 | 54.5 | 51.2 | 52.4 |
-| wake_up | at most 15 mV | 0.0009 | 0.0004 | 0.001 | 0.0011 | 0.0016 |
-| active_current | at most 4.5 mA | 3.25 |  |  |  |  |
-| powerdown_current | at most 2 uA | 0.0018 | 0.000453 | 0.0061 | 0.000494 | 0.0264 |
-| test_mode | at most 2 % | 0.0185 | 0.0154 | 0.0595 | 0.000562 | 0.0354 |
-| transfer | at most 2 % | 0.0608 | 0.0597 | 0.0423 | 0.0787 | 0.0594 |
-| step_settling | at most 20 ns | 11.8 |  |  |  |  |
-| cfa_phase_margin | at least 45 deg | 60.5 | 66.5 | 62.7 | 55.6 | 52.4 |
-| follower_phase_margin | at least 45 deg | 72.1 | 74.2 | 69.9 | 71.7 | 68.3 |
-| rgc_phase_margin | at least 45 deg | 52.6 | 53.1 | 53.6 | 52.4 | 52.4 |
-| model_bandwidth | at most 10 % | 5.1 | 5.34 | 4.11 | 2.61 | 2.56 |
-| bandwidth_stretch | at least 200 MHz (stretch) | 191 | 181 | 155 | 195 | 181 |
+| bandwidth | at least 120 MHz | 236 | 248 | 172 | 253 | 202 |
+| gain_error | at most 1.5 % | 0.0998 | 0.099 | 0.0697 | 0.131 | 0.092 |
+| supply_rejection | at least 40 dB | 68.8 | 67.8 | 67.3 | 69.2 | 68.8 |
+| wake_up | at most 15 mV | 0.0003 | 0.0001 | 0.0007 | 0.0004 | 0.0007 |
+| active_current | at most 4.5 mA | 3.3 |  |  |  |  |
+| powerdown_current | at most 2 uA | 0.00299 | 0.00147 | 0.00693 | 0.00151 | 0.0282 |
+| test_mode | at most 2 % | 0.0225 | 0.0186 | 0.068 | 0.00259 | 0.044 |
+| transfer | at most 2 % | 0.0574 | 0.0571 | 0.0356 | 0.0759 | 0.0516 |
+| step_settling | at most 20 ns | 10 |  |  |  |  |
+| cfa_phase_margin | at least 45 deg | 63.7 | 70.5 | 68.8 | 54.4 | 54.6 |
+| follower_phase_margin | at least 45 deg | 59.1 | 63.6 | 57.7 | 56.2 | 52 |
+| rgc_phase_margin | at least 45 deg | 52.4 | 52.6 | 53.8 | 52.1 | 52.6 |
+| model_bandwidth | at most 10 % | 2.26 | 2.02 | 2.43 | 2.78 | 2.1 |
+| bandwidth_stretch | at least 200 MHz (stretch) | 236 | 248 | 172 | 253 | 202 |
 | input_noise_stretch | at most 20 nV/rtHz (stretch) | 10.1 |  |  |  |  |
 | logic_bench | at most 0 | 0 |  |  |  |  |
 | logic_reset | at most 0 | 0 |  |  |  |  |
 | logic_setup_slack | at least 0 ns | 9.17 |  |  |  |  |
 | logic_hold_slack | at least 0 ns | 0.123 |  |  |  |  |
 | logic_route_violations | at most 0 | 0 |  |  |  |  |
-| wake_settled | at most 2 % | 0.0608 | 0.0597 | 0.0423 | 0.0787 | 0.0594 |
-| wake_tap | at most 2 % | 0.0185 | 0.0154 | 0.0595 | 0.000541 | 0.0354 |
-| core_loss_current | at most 2 uA | 0.00187 | 0.00118 | 0.00542 | 0.00111 | 0.025 |
+| wake_settled | at most 2 % | 0.0575 | 0.0571 | 0.0356 | 0.0759 | 0.0516 |
+| wake_tap | at most 2 % | 0.0225 | 0.0186 | 0.068 | 0.00258 | 0.044 |
+| core_loss_current | at most 2 uA | 0.00204 | 0.00135 | 0.00666 | 0.00131 | 0.0263 |
 | saturation | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| wake_release | at most 5 mV | 0.581 | 0.562 | 0.74 | 0.751 | 0.612 |
-| peaking | at most 1 dB | 0 | 0 | 0 | 0 | 0.149 |
-| zres_ratio | at least 100 | 629 | 696 | 524 | 597 | 473 |
+| wake_release | at most 5 mV | 0.585 | 0.394 | 0.437 | 0.694 | 0.684 |
+| peaking | at most 1 dB | 0 | 0 | 0 | 0.37 | 0.77 |
+| flat_bandwidth | at least 50 MHz | 60.9 |  |  |  |  |
+| fine_settling | at most 19 ns | 13.7 |  |  |  |  |
+| supply_rejection_10mhz | at least 40 dB | 47 |  |  |  |  |
+| supply_rejection_100mhz | at least 20 dB | 22.5 |  |  |  |  |
+| zres_ratio | at least 100 | 641 | 708 | 546 | 604 | 487 |
 | controller_netlist | at most 0 | 0 |  |  |  |  |
-| model_bandwidth_planning | at least 120 MHz | 181 | 171 | 149 | 190 | 176 |
+| model_bandwidth_planning | at least 120 MHz | 230 | 243 | 168 | 246 | 197 |
 
 | Row | Limit | Samples | Mean | Sigma | Worst |
 |---|---|---|---|---|---|
-| gain_error_mismatch | at most 1.5 % | 20 | 0.0976 | 0.0178 | 0.142 |
-| test_mode_mismatch | at most 2 % | 20 | 0.174 | 0.181 | 0.785 |
-| transfer_mismatch | at most 2 % | 20 | 0.242 | 0.254 | 1.13 |
+| gain_error_mismatch | at most 1.5 % | 20 | 0.0928 | 0.0225 | 0.142 |
+| test_mode_mismatch | at most 2 % | 20 | 0.207 | 0.134 | 0.47 |
+| transfer_mismatch | at most 2 % | 20 | 0.26 | 0.191 | 0.668 |
 
 <!-- corner table ends -->
 
 ## Model
 
-The model computes the closed-loop response from lumped parameters of the blocks: the follower's gain with its pole and delay, the resistance and inductance at X, the current followers' gain, the resistance and capacitance of Z with the Cz and Rz branch, the diamond's gain and pole into its load, and Rf and Rg with their substrate capacitance. The model bench reads every parameter from block benches at the corner, with the drawn blocks extracted, and runs the full circuit's AC beside it. Its equations, the frequency at which each parameter is read and its records (noise spectrum, linearity and a probe-window table) are in the model's reference page.
+The model computes the closed-loop response from lumped parameters of the blocks: the follower's gain as a second-order closed loop with a zero, the resistance and inductance at X, the current followers' gain, the resistance and capacitance of Z with the Cz and Rz branch, the diamond's gain, pole and delay into its load, and Rf and Rg with their substrate capacitance. The model bench reads every parameter from block benches at the corner, with the drawn blocks extracted, and runs the full circuit's AC beside it. Its equations, the frequency at which each parameter is read and its records (noise spectrum, linearity and a probe-window table) are in the model's reference page.
 
-| Corner | Model bandwidth (mod) | Circuit bandwidth (ext) | Difference | Gain error (mod) | Input noise at 10 MHz (mod) |
-|---|---|---|---|---|---|
-| tt | 181.2 MHz | 191.0 MHz | 5.1% | 0.100% | 10.5 nV/√Hz |
-| ss_cold | 171.5 MHz | 181.1 MHz | 5.3% | 0.099% | 9.8 nV/√Hz |
-| ss_hot | 148.7 MHz | 155.1 MHz | 4.1% | 0.070% | 14.3 nV/√Hz |
-| ss_cold_lowr | 190.3 MHz | 195.4 MHz | 2.6% | 0.131% | 9.0 nV/√Hz |
-| ff_hot | 175.9 MHz | 180.6 MHz | 2.6% | 0.092% | 12.6 nV/√Hz |
+| Corner | Model bandwidth (mod) | Circuit bandwidth (ext) | Difference | Gain error (mod) | Input noise at 10 MHz (mod) | 1% settling (mod) | 1% settling (ext) |
+|---|---|---|---|---|---|---|---|
+| tt | 230.4 MHz | 235.7 MHz | 2.3% | 0.100% | 10.3 nV/√Hz | 7.0 ns | 10.0 ns |
+| ss_cold | 243.0 MHz | 248.0 MHz | 2.0% | 0.099% | 9.6 nV/√Hz | 4.8 ns | 8.2 ns |
+| ss_hot | 167.6 MHz | 171.8 MHz | 2.4% | 0.070% | 13.9 nV/√Hz | 8.3 ns | 9.0 ns |
+| ss_cold_lowr | 246.0 MHz | 253.1 MHz | 2.8% | 0.131% | 8.9 nV/√Hz | 9.1 ns | 10.4 ns |
+| ff_hot | 197.3 MHz | 201.5 MHz | 2.1% | 0.092% | 12.4 nV/√Hz | 11.1 ns | 11.7 ns |
 
-At ss_hot the follower's gain as the loop sees it peaks slightly in the band, so the model takes a zero (1.28 GHz) in place of the follower's pole there. The specification's limit on the difference is 10% at every corner. The model has no slew limit, so its settling is shorter than the circuit's, and above 20 MHz its noise reads high. Both are stated in the model's records, which were made on the circuit before the saturation and supply repairs and have not been repeated since.
+Both settling columns are the slower edge of the step bench's 1.0 to 1.3 V step and back. The sign-off run holds the step bench at tt only, so the circuit's settling at the other corners comes from `signoff sim signoff/alap.toml model step` at all five corners on the same circuit (2026-12-25, 23:18 to 23:23 UTC), whose model figures equal the sign-off run's.
+
+The follower's own loop is less damped since the flatness repair, so the model takes the follower's gain as a second-order closed loop with a zero, read at 150 and 250 MHz, and the inductance at X with a lag of its own. The specification's limit on the difference is 10% at every corner. The model's step is limited by the follower's slew rate, the first stage's current over the Miller capacitance, and still settles faster than the circuit, because it leaves out how the gate nodes return to rest after the slew. Above 20 MHz its noise reads high. Both are stated in the model's records, which were made on the present circuit.
 
 ![Model against transistors at tt](model_tt.png)
 
 ## Mismatch
 
-A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-25, 17:27 to 17:56 UTC, drawn blocks extracted) gives the spread below. The pad's offset sigma is 4.0 mV, the same at every input. On the schematics the same samples give 6.2 mV, because the schematic draws one mismatch for each multi-finger device while the extracted netlists draw one for each drawn unit; the mismatch page gives both.
+A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-25, 23:06 to 23:28 UTC, drawn blocks extracted) gives the spread below. The pad's offset sigma is 3.7 mV, the same at every input. The schematics, which draw one mismatch for each multi-finger device while the extracted netlists draw one for each drawn unit, gave 6.2 mV before the flatness repair and were not rerun; the mismatch page gives both.
 
 | Figure | Mean | Sigma | Worst | Source |
 |---|---|---|---|---|
-| Pad at Vin 1.0 V | 1.2496 V | 4.04 mV | | ext |
-| Pad at Vin 1.15 V | 1.5493 V | 4.04 mV | | ext |
-| Pad at Vin 1.3 V | 1.8490 V | 4.04 mV | | ext |
-| Transfer error | 0.25% | 0.21% | 1.13% | ext |
-| Gain error | 0.102% | 0.019% | 0.15% | ext |
-| Test-mode error | 0.20% | 0.17% | 0.79% | ext |
+| Pad at Vin 1.0 V | 1.2492 V | 3.68 mV | | ext |
+| Pad at Vin 1.15 V | 1.5489 V | 3.68 mV | | ext |
+| Pad at Vin 1.3 V | 1.8486 V | 3.69 mV | | ext |
+| Transfer error | 0.25% | 0.17% | 0.73% | ext |
+| Gain error | 0.098% | 0.021% | 0.14% | ext |
+| Test-mode error | 0.19% | 0.13% | 0.57% | ext |
 
 ## Layout
 
@@ -235,7 +256,7 @@ The areas are those that the run above gives for each cell's drawing.
 
 | Block | Cell | Size | Area | Matching |
 |---|---|---|---|---|
-| Conveyor core (follower, both current followers, Cz and Rz) | alap_core | 104.2 × 197.1 µm | 20 538 µm² | MP_X with its copy, MN_X with its copy, both cascode pairs and the input pair interleaved ABBA with a dummy at each end |
+| Conveyor core (follower, both current followers, Cz and Rz) | alap_core | 103.8 × 187.3 µm | 19 434 µm² | MP_X with its copy, MN_X with its copy, both cascode pairs and the input pair interleaved ABBA with a dummy at each end |
 | Output follower | alap_diamond | 91.0 × 56.5 µm | 5 137 µm² | XM1 beside XM5 and XM2 beside XM6, with equal fingers in the same orientation; XM1 and XM5 each in an isolated p-well |
 | Feedback network | alap_fbnet | 92.0 × 78.4 µm | 7 213 µm² | the eight Rf and eight Rg units interleaved with a dummy at each end, every joint of both chains the same Metal2 strap over the same Via1 cuts |
 | Input selector and test divider | alap_insel | 117.5 × 74.7 µm | 8 777 µm² | the seven divider units below the tap and the thirteen above share one centroid in a row of 21 places with a dummy in the middle, and dummies at the ends |
@@ -256,4 +277,8 @@ Extraction gives capacitance only, so the resistance of the drawn wiring is not 
 
 ![Closed-loop response at tt](ac_tt.png)
 
-These plots, the wake-up curve and the model's come from `make main` (2026-12-25, 17:27 to 17:37 UTC, tt, the four drawn blocks extracted), as written by doc/plots.py, and the layout pictures from the same target. Its figures equal those of the sign-off run above. The step runs up from 1.0 to 1.3 V and back down.
+![Gain flatness at tt, 1 MHz to 1 GHz on a 1 dB grid](flatness_tt.png)
+
+![Supply rejection at tt, 100 kHz to 1 GHz](psrr_tt.png)
+
+These plots, the wake-up curve and the model's come from `make main` (2026-12-25, 23:44 to 23:49 UTC, tt, the four drawn blocks extracted), as written by doc/plots.py, and the layout pictures from the same target. The step runs up from 1.0 to 1.3 V and back down. The flatness plot gives the gain against its value at 100 kHz, with the 0.1 dB line dashed.

@@ -1,4 +1,6 @@
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT  ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 YOSYS    ?= yosys
 
 BUILD       := build

@@ -205,7 +205,7 @@ The fourth review ran CI on a clean clone and the anchor benches at tt with the 
    * - R1
      - On a machine whose python3 is the distribution's own, ``python3 -m pip install`` is refused and .ci/run stopped after 4 s.
      - serious
-     - .ci/run installs python3-venv from the distribution, and ``make deps`` builds a virtual environment under build/venv from requirements.txt. The Makefile runs every script with that interpreter and puts the environment first in PATH, so the benches that signoff starts as python3 use it too.
+     - .ci/run installs python3-venv from the distribution, and ``make deps`` builds a virtual environment under build/venv from requirements.txt. The Makefile runs every script with that interpreter and puts the environment first in PATH, so the benches that signoff starts as python3 use it too. The Makefile also exports PDK_ROOT and FLOW_HOME with the machine's paths as defaults, because ``make main`` in an empty environment after .ci/run stopped in the layout pictures without PDK_ROOT (clean clone, 2026-12-26, 00:11 UTC).
      - .ci/run on a clean clone with an empty HOME and the system PATH: green in 687 s (2026-12-25, 23:49 UTC), the run named in the README.
    * - R2
      - No configuration that holds the drawn diamond can give SIGNOFF PASS, because the sign-off command's own schematic reader knows no isolbox.

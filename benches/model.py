@@ -36,7 +36,7 @@ LOW_HZ = 1e5
 C_TOTAL_HZ = 1e6
 NOISE_HZ = 10e6
 # poles and the Z branch are read inside the band where the closed loop rolls off, because the follower's own loop
-# puts a resonance near 50 MHz into its low-order fits
+# puts a resonance into fits read lower down
 BAND_HZ = 150e6
 # the follower's second-order form is fitted across the roll-off, and X's inductance is read in its middle
 ALPHA_HZ = (150e6, 250e6)

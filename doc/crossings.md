@@ -89,9 +89,9 @@ make psrr-lines
 
 This runs `signoff sim sweeps/crossings.toml psrr_lines psrr --corner tt,ss_cold_lowr,ss_lowr_lowv -j 2 --out build/psrr_lines` and writes the table of both benches to build/psrr_lines/table.md. Each term is printed as psrr_LINE_db, the rejection that it alone would give, with its phase as term_LINE_deg.
 
-The table gives the terms at 1 MHz at tt and at ss_lowr_lowv, the worst corner, as the rejection that each would give alone. The circuit before the change (XCCP and XCCN of 2.4 pF, with the sizes of the sign-off run in the README) was run from 15:35 to 15:37 UTC and the present circuit from 16:26 to 16:28 UTC, both on 2026-12-25 with every block as a schematic (`--schematic`), because the drawn core did not yet follow the new sizes.
+The table gives the terms at 1 MHz at tt and at ss_lowr_lowv, the worst corner, as the rejection that each would give alone. The circuit before the supply repair (XCCP and XCCN of 2.4 pF) was run from 15:35 to 15:37 UTC and the circuit after it (XCCP 0.6 pF, XCCN 4.2 pF) from 16:26 to 16:28 UTC, both on 2026-12-25 with every block as a schematic (`--schematic`), because the drawn core did not yet follow the new sizes.
 
-| Term | Ripple on the line (V/V) | Before, tt (dB) | Now, tt (dB) | Before, ss_lowr_lowv (dB) | Now, ss_lowr_lowv (dB) |
+| Term | Ripple on the line (V/V) | Before, tt (dB) | After, tt (dB) | Before, ss_lowr_lowv (dB) | After, ss_lowr_lowv (dB) |
 |---|---|---|---|---|---|
 | direct, every line held | | 43.9 | 53.3 | 41.5 | 51.3 |
 | PBIAS against VDD | 0.015 | 71.5 | 84.2 | 71.2 | 79.3 |

@@ -66,9 +66,9 @@ The circuit is simulated with Rf's OUT end parted from OUT by a large inductor a
 | α0, ωα, ωl, ωαz | Z current per volt at Y, against the feedback path with the lumped Zx | 100 kHz, fitted at 150 and 250 MHz |
 | ωin | Y per volt at the probe source | phase at 150 MHz |
 
-Poles and the Z branch are read at 150 MHz, inside the band where the closed loop rolls off, Zx in its middle at 200 MHz and the follower across it. The follower's own loop has a resonance near 50 MHz when X is left open, so α and Zx measured with X open do not follow low-order forms. Read with X loaded, they do, but Lx as the loop sees it (about 560 nH at tt) holds the effect of the copies and of the follower's Miller capacitor as well.
+Poles and the Z branch are read at 150 MHz, inside the band where the closed loop rolls off, Zx in its middle at 200 MHz and the follower across it. The follower's own loop has a resonance when X is left open (near 50 MHz on the circuit before the flatness repair, not measured again since), so α and Zx measured with X open do not follow low-order forms. Read with X loaded, they do, but Lx as the loop sees it (about 560 nH at tt) holds the effect of the copies and of the follower's Miller capacitor as well.
 
-The follower's form is fitted in least squares to α/α0 at its two frequencies as α/α0 · (1 + a·s + b·s²) = 1 + c·s, which is linear in a, b and c. A response of first order makes that system degenerate, so the crossing and the lag are fitted alone first and the zero is added only where they miss by more than 1%. The bench stops with an error when the fit puts a pole in the right half-plane or misses the response by more than 10% at either frequency. The substrate capacitance of the rsil feedback resistors must be in the model. A trial closure of the same block responses with plain resistors gave 163 MHz at tt against the circuit's 178.7 MHz.
+The follower's form is fitted in least squares to α/α0 at its two frequencies as α/α0 · (1 + a·s + b·s²) = 1 + c·s, which is linear in a, b and c. A response of first order makes that system degenerate, so the crossing and the lag are fitted alone first and the zero is added only where they miss by more than 1%. The bench stops with an error when the fit puts a pole in the right half-plane or misses the response by more than 10% at either frequency. The substrate capacitance of the rsil feedback resistors must be in the model. A trial closure of the block responses with plain resistors, on the first drawn core, gave 163 MHz at tt against the circuit's 178.7 MHz.
 
 ## Noise
 

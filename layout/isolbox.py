@@ -7,7 +7,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rows import NetlistError, read_block  # noqa: E402
+from rows import NetlistError, read_block, read_subcircuits  # noqa: E402
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -15,7 +15,7 @@ PSD = (14, 0)
 NWELL = (31, 0)
 NBULAY = (32, 0)
 
-# conductors from diffusion to Metal5, each with its label layers
+# conductors from diffusion to TopMetal2, each with its label layers
 STACK = [
     ("diff", None, []),
     ("cont", (6, 0), []),
@@ -28,7 +28,14 @@ STACK = [
     ("metal4", (50, 0), [(50, 25), (50, 2)]),
     ("via4", (66, 0), []),
     ("metal5", (67, 0), [(67, 25), (67, 2)]),
+    ("topvia1", (125, 0), []),
+    ("topmetal1", (126, 0), [(126, 25), (126, 2)]),
+    ("topvia2", (133, 0), []),
+    ("topmetal2", (134, 0), [(134, 25), (134, 2)]),
 ]
+
+# the macro's isolbox devices sit two levels down, in alap_diamond within alap_macro within alap_ana
+LEVELS = 4
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
@@ -84,30 +91,89 @@ def region(layout, cell, number):
     return db.Region(cell.begin_shapes_rec(layout.layer(*number)))
 
 
-def net_of(l2n, layer, shapes, what):
+def instance_paths(schematic, cell_name):
+    """{subcircuit: its instance path below cell_name, as read_block names it}, for subcircuits placed once."""
+    try:
+        subcircuits = read_subcircuits(schematic)
+    except NetlistError as error:
+        raise WellError(str(error)) from None
+    paths = {}
+
+    def walk(name, path, depth):
+        if depth > 8:
+            raise WellError(f"{name} nests too deep")
+        for words in subcircuits[name][2]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            if words[0][:1].lower() != "x" or not nodes or nodes[-1].lower() not in subcircuits:
+                continue
+            child = nodes[-1].lower()
+            paths.setdefault(child, []).append(path + [words[0][1:].lower()])
+            walk(child, path + [words[0][1:].lower()], depth + 1)
+
+    if cell_name.lower() not in subcircuits:
+        raise WellError(f"{schematic} has no subcircuit {cell_name}")
+    walk(cell_name.lower(), [], 0)
+    return {name: ".".join(found[0]) for name, found in paths.items() if len(found) == 1}
+
+
+def flattened(layout, cell, paths):
+    """A flat copy of the cell whose labels below the top carry the instance path of their cell.
+
+    A label of a cell that is placed more than once, or that paths does not know, is dropped.
+    """
+    copy = db.Layout()
+    copy.dbu = layout.dbu
+    top = copy.create_cell(cell.name)
+    top.copy_tree(cell)
+    for index in top.called_cells():
+        child = copy.cell(index)
+        prefix = paths.get(child.name.lower())
+        for layer in copy.layer_indexes():
+            texts = [shape for shape in child.shapes(layer).each() if shape.is_text()]
+            for shape in texts:
+                if prefix:
+                    shape.text = db.Text(f"{prefix}.{shape.text.string}", shape.text.trans)
+                else:
+                    shape.delete()
+    top.flatten(-1, True)
+    return copy, top
+
+
+def net_of(l2n, labels, layer, shapes, what):
     # probe inside each piece, since the middle of a ring is its hole
     names = set()
     for piece in shapes.decompose_convex_to_region().each():
         net = l2n.probe_net(layer, piece.bbox().center())
         if net is None:
             raise WellError(f"{what} at {piece.bbox()} is on no net")
-        if not net.name:
+        if not labels.get(net.cluster_id):
             raise WellError(f"{what} at {piece.bbox()} is on a net with no label")
-        names.add(net.name)
+        names.add(name_of(labels[net.cluster_id], what))
     if len(names) != 1:
         listed = ", ".join(sorted(names)) or "no net"
         raise WellError(f"{what} is on {listed}, not one net")
     return names.pop()
 
 
-def find_wells(layout, cell):
+def name_of(labels, what):
+    # a label of the top names the net; below it, the one nearest the top
+    top = {label for label in labels if "." not in label}
+    if len(top) > 1:
+        raise WellError(f"{what} is on a net labelled {', '.join(sorted(top))}")
+    return top.pop() if top else min(labels, key=lambda label: (label.count("."), label))
+
+
+def find_wells(layout, cell, paths=None):
     """Each isolated p-well with its drawn outline and the nets of its three terminals.
 
     The outline is the NWell ring around the nBuLay, the p-well net that of the p+ taps inside
     the ring, the NWell net that of the ring's n+ tap, and the bulk that of the substrate's p+ taps.
     The ring must overlap the nBuLay all the way round, since that overlap is the only path from
-    the ring's tap to the buried layer.
+    the ring's tap to the buried layer. A cell that places others is flattened first, its labels
+    below the top named by paths (instance_paths).
     """
+    if cell.child_cells():
+        layout, cell = flattened(layout, cell, paths or {})
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}
     activ = l2n.make_layer(layout.layer(*ACTIV), "activ")
@@ -128,6 +194,15 @@ def find_wells(layout, cell):
         l2n.connect(layers[lower], layers[upper])
     l2n.extract_netlist()
 
+    # every label of each net, since the extractor keeps one name where a net has several
+    labels = {}
+    for name, _, texts in STACK[1:]:
+        for text_layer in texts:
+            for text in db.Texts(cell.begin_shapes_rec(layout.layer(*text_layer))).each():
+                net = l2n.probe_net(layers[name], text.trans.disp)
+                if net is not None:
+                    labels.setdefault(net.cluster_id, set()).add(text.string)
+
     nwell = region(layout, cell, NWELL).merged()
     nbulay = region(layout, cell, NBULAY).merged()
     diffusion = region(layout, cell, ACTIV) - region(layout, cell, GATPOLY)
@@ -137,7 +212,7 @@ def find_wells(layout, cell):
     substrate_taps = ptap.outside(nwell).not_interacting(nbulay)
     if substrate_taps.is_empty():
         raise WellError("no p+ tap on the substrate")
-    bulk = net_of(l2n, diff, substrate_taps, "substrate tap")
+    bulk = net_of(l2n, labels, diff, substrate_taps, "substrate tap")
 
     wells = []
     for buried in nbulay.each():
@@ -165,20 +240,36 @@ def find_wells(layout, cell):
         wells.append(Well(
             db.DBox(outline.left * layout.dbu, outline.bottom * layout.dbu,
                     outline.right * layout.dbu, outline.top * layout.dbu),
-            net_of(l2n, diff, taps, f"p-well tap of the well at {outline}"),
-            net_of(l2n, diff, ring_taps, f"n+ ring of the well at {outline}"),
+            net_of(l2n, labels, diff, taps, f"p-well tap of the well at {outline}"),
+            net_of(l2n, labels, diff, ring_taps, f"n+ ring of the well at {outline}"),
             bulk))
     wells.sort(key=lambda well: (well.box.bottom, well.box.left))
     return wells
 
 
-def strip(schematic, output):
-    """The schematic without its isolbox devices, for Magic's extraction and match."""
-    path = Path(schematic)
+def inlined(path, seen=None):
+    """The lines of a SPICE file with each file that it includes written in its place, once."""
+    path = Path(path)
+    seen = set() if seen is None else seen
     if not path.is_file():
         raise WellError(f"{path}: no such file")
-    kept, dropping, dropped = [], False, 0
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    lines = []
     for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            lines += inlined(path.parent / words[1].strip("'\""), seen)
+        else:
+            lines.append(line)
+    return lines
+
+
+def strip(schematic, output):
+    """The schematic without its isolbox devices, its included files written in, for Magic's extraction and match."""
+    kept, dropping, dropped = [], False, 0
+    for line in inlined(schematic):
         if line.startswith("+") and dropping:
             continue
         words = line.split("$")[0].split()
@@ -188,7 +279,7 @@ def strip(schematic, output):
             continue
         kept.append(line)
     if not dropped:
-        raise WellError(f"{path} holds no isolbox")
+        raise WellError(f"{schematic} holds no isolbox")
     Path(output).write_text("\n".join(kept) + "\n")
     return dropped
 
@@ -200,12 +291,22 @@ def magic_configuration(cell, schematic, layout, output):
         f'[library]\ncells = ["{cell}"]\nschematic = "{schematic}"\nlayout = "{layout}"\n')
 
 
-def compare(wells, schematic, cell_name):
-    """Pairs each drawn well with the schematic's isolbox on the same p-well: nets and size within 1%."""
+def flat_block(schematic, cell_name):
     try:
-        block = read_block(schematic, cell_name)
+        return read_block(schematic, cell_name, levels=LEVELS)
     except NetlistError as error:
         raise WellError(str(error)) from None
+
+
+def magic_name(net):
+    """A net of the flattened schematic as Magic's netlist names it: mac.dia.pgate is xmac_xdia_pgate."""
+    *path, name = net.split(".")
+    return "_".join([f"x{part}" for part in path] + [name])
+
+
+def compare(wells, schematic, cell_name):
+    """Pairs each drawn well with the schematic's isolbox on the same p-well: nets and size within 1%."""
+    block = flat_block(schematic, cell_name)
     wanted = {device.nets[0]: device for device in block.devices.values() if device.model == "isolbox"}
     drawn = {}
     for well in wells:
@@ -245,11 +346,14 @@ def add_wells(netlist, cell_name, wells, output):
     nets = set()
     for line in lines[start:end]:
         nets.update(word for word in line.split()[1:] if "=" not in word)
+    named = []
     for well in wells:
+        well = Well(well.box, *map(magic_name, (well.pwell, well.nwell, well.bulk)))
         for net in (well.pwell, well.nwell, well.bulk):
             if net not in nets:
                 raise WellError(f"net {net} of a drawn well is not in {path}")
-    added = [well.line(f"Xisolbox{index}") for index, well in enumerate(wells)]
+        named.append(well)
+    added = [well.line(f"Xisolbox{index}") for index, well in enumerate(named)]
     Path(output).write_text("\n".join(lines[:end] + added + lines[end:]) + "\n")
     return added
 
@@ -260,10 +364,7 @@ def kit_netlist(schematic, cell_name, output, keep_nwell=False):
     The deck takes an isolbox's NWell terminal from the nBuLay alone and joins that to nothing drawn,
     so each one is given a net of its own unless keep_nwell is set; find_wells traces the ring instead.
     """
-    try:
-        block = read_block(schematic, cell_name)
-    except NetlistError as error:
-        raise WellError(str(error)) from None
+    block = flat_block(schematic, cell_name)
     nets = {net for device in block.devices.values() for net in device.nets} | set(block.ports)
     lines = [f"* {block.name} for the kit's LVS deck", f".subckt {block.name} {' '.join(block.ports)}"]
     freed = []
@@ -271,6 +372,10 @@ def kit_netlist(schematic, cell_name, output, keep_nwell=False):
         size = f"w={device.w:g}u l={device.l:g}u"
         if device.kind in ("n", "p"):
             lines.append(f"M{name} {' '.join(device.nets)} {device.model} {size}")
+        elif device.kind == "r":
+            lines.append(f"R{name} {' '.join(device.nets)} {device.model} {size}")
+        elif device.kind == "c":
+            lines.append(f"C{name} {' '.join(device.nets)} {device.model} {size}")
         elif device.model == "isolbox":
             pwell, nwell, bulk = device.nets
             if not keep_nwell:
@@ -344,7 +449,7 @@ def main(argv=None):
             print(f"{args.log}: {verdict(args.log)}")
             return 0
         layout, cell = read_layout(args.gds, args.cell)
-        wells = find_wells(layout, cell)
+        wells = find_wells(layout, cell, instance_paths(args.schematic, args.cell))
         compare(wells, args.schematic, args.cell)
         if args.command == "check":
             for index, well in enumerate(wells):

@@ -144,12 +144,13 @@ def read_subcircuits(path, found=None):
     return found
 
 
-def read_block(path, top, prefixes=None):
-    """Flattens subcircuit top of path down to kit devices.
+def read_block(path, top, prefixes=None, levels=1):
+    """Flattens subcircuit top of path down to kit devices, through at most levels of subcircuits.
 
     A child's devices and inner nets are named with the prefix of its instance
     (prefixes maps instance name to prefix; by default the instance name without
-    its leading x), so XMT in xvf becomes vf.MT and its net tail vf.tail.
+    its leading x), so XMT in xvf becomes vf.MT and its net tail vf.tail. Below the
+    first level the prefixes add up: xdia in xmac makes mac.dia.
     """
     subcircuits = read_subcircuits(path)
     if top.lower() not in subcircuits:
@@ -197,9 +198,11 @@ def read_block(path, top, prefixes=None):
                 child_ports = subcircuits[model][1]
                 if len(child_ports) != len(nets):
                     raise NetlistError(f"{subcircuit}: {instance} gives {len(nets)} nets to {len(child_ports)} ports")
-                if prefix:
-                    raise NetlistError(f"{subcircuit}: {instance} is a second level of hierarchy")
-                child_prefix = prefixes.get(instance.lower(), instance[1:].lower())
+                if depth + 1 > levels:
+                    raise NetlistError(f"{subcircuit}: {instance} is a second level of hierarchy" if levels == 1
+                                       else f"{subcircuit}: {instance} is more than {levels} levels down")
+                child_prefix = prefixes.get(instance.lower(), instance[1:].lower()) if not prefix \
+                    else f"{prefix}.{instance[1:].lower()}"
                 child_binding = {port.lower(): net for port, net in zip(child_ports, nets)}
                 expand(model, child_prefix, child_binding, depth + 1)
             else:
@@ -602,7 +605,9 @@ class Drawing:
         trunk = {}
         wanted = sorted((net for net in spread if len(spread[net]) > 1 or net in span),
                         key=lambda net: (net not in span, -sum(len(channels[c][net]) for c in spread[net])))
-        for net in wanted:
+        # then every other port that reaches a channel, after the rest so that their columns stay put
+        ports = [net for net in self.block.ports if net in spread and net not in wanted]
+        for net in wanted + ports:
             if net not in spread:
                 raise NetlistError(f"{net} reaches a capacitor but no row")
             xs = sorted(x for c in spread[net] for x in channels[c][net])
@@ -672,10 +677,16 @@ class Drawing:
         cap_y = rows_top + 4.0
         plates = {device.nets[0] for device in caps}
         bottoms = {device.nets[1] for device in caps}
+        rows_bottom = self.track_y(0, "low", max(self.lanes((0, "low")) - 1, 0))
         for net, x in trunk.items():
             ys = reach[net]
             high = cap_y + 1.0 if net in bottoms else cap_y - 2.5 if net in plates else max(ys)
-            self.rect(self.top, "Metal5", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
+            low = min(ys)
+
+            # a port's trunk spans every row, so that a wire from above can land on it anywhere
+            if net in self.block.ports:
+                low, high = min(low, rows_bottom), max(high, rows_top)
+            self.rect(self.top, "Metal5", x - WIRE / 2, low - WIRE / 2, x + WIRE / 2, high + WIRE / 2)
 
         # mim capacitors, top plates down to their trunks on TopMetal1
         previous = None
@@ -856,3 +867,503 @@ def cut_row(drawing, cell, head):
     start = (head["x1"] + head["x2"]) / 2 - (count - 1) * CUT_PITCH / 2
     for k in range(count):
         drawing.square(cell, "Via1", start + k * CUT_PITCH, head["y"], VIA)
+
+
+# macro: drawn blocks placed as cells and joined by straight tracks on the top metals
+
+MACRO_LAYERS = {
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
+}
+CHECKED = {"Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "MIM": (36, 0)}
+
+# a port's pin is its label on the highest metal that has one
+PIN_LAYERS = [(5, (67, 2)), (4, (50, 2)), (3, (30, 2))]
+
+# upper metals (um): TopMetal2 tracks of 2.0 at 2.0 space, each landing a TopMetal1 pad that takes
+# a TopVia2 of 0.9 with 0.5 enclosure on a TopVia1 of 0.42 with 0.1 of Metal5 around it
+TRACK = 2.0
+TRACK_SPACE = 2.0
+LANDING = 1.9
+LANDING_SPACE = 1.64
+TOP_CUT = 0.42
+CUT_LANDING = 0.62
+UPPER_CUT = 0.9
+UPPER_CUT_SPACE = 1.06
+METAL_CLEAR = 0.3
+MIM_CLEAR = 0.6
+LOWER_CUT_PITCH = 0.41
+
+# rings, straps and margins (um); supply lines stay at 4 um, below the width at which TM2.bR asks 5 um of space
+SUPPLY = 4.0
+RING_SPACE = 2.0
+CLEAR = 3.0
+COLUMN = LANDING + LANDING_SPACE
+STEP = 0.5
+FAR = 1e6
+
+
+def distance(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+def block_terminals(pya, layout, cell):
+    """{port: (level, x, y1, y2, pin box)} in um, from the port labels of the cell's top.
+
+    A Metal5 pin is the trunk under its label, from y1 to y2 at x; a pin on Metal3 or Metal4 is the
+    point of its label, with the pin shape around it.
+    """
+    dbu = layout.dbu
+    found = {}
+    for level, pin in PIN_LAYERS:
+        index = layout.find_layer(*pin)
+        if index is None:
+            continue
+        metal = pya.Region(cell.begin_shapes_rec(layout.layer(pin[0], 0))).merged()
+        shapes = list(cell.shapes(index).each())
+        for shape in shapes:
+            if not shape.is_text() or shape.text.string in found:
+                continue
+            point = shape.text.trans.disp
+            probe = pya.Region(pya.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+            if level == 5:
+                column = metal & pya.Region(pya.Box(point.x - 1, -10 ** 9, point.x + 1, 10 ** 9))
+                piece = column.merged().interacting(probe)
+                if piece.is_empty():
+                    raise NetlistError(f"{cell.name}: the label {shape.text.string} is on no Metal5")
+                box = piece.bbox()
+                found[shape.text.string] = (level, point.x * dbu, box.bottom * dbu, box.top * dbu, None)
+                continue
+            if metal.interacting(probe).is_empty():
+                raise NetlistError(f"{cell.name}: the label {shape.text.string} is on no Metal{level}")
+            boxes = [other.bbox() for other in shapes if not other.is_text() and other.bbox().contains(point)]
+            box = boxes[0] if boxes else pya.Box(point.x - 150, point.y - 150, point.x + 150, point.y + 150)
+            found[shape.text.string] = (level, point.x * dbu, point.y * dbu, point.y * dbu,
+                                        (box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu))
+    return found
+
+
+class Terminal:
+    """A block's port in the macro: a Metal5 trunk at x from y1 to y2, or a pin point on Metal3 or Metal4."""
+
+    def __init__(self, instance, port, level, x, y1, y2, box):
+        self.instance = instance
+        self.port = port
+        self.level = level
+        self.x = x
+        self.y1 = y1
+        self.y2 = y2
+        self.box = box
+
+    @property
+    def trunk(self):
+        return self.level == 5
+
+    def __repr__(self):
+        return f"{self.instance}.{self.port}"
+
+
+class Macro:
+    """A cell that places the drawn blocks of a subcircuit as instances of their own cells and joins
+    them with straight tracks on the metals above theirs.
+
+    Each net takes one horizontal TopMetal2 track across the blocks that it joins, and a via stack
+    down to each of its pins where the track crosses it. VDD and VSS run as rings around the cell and
+    as full-width straps, and the pins of the cell end at its left or right edge.
+    """
+
+    def __init__(self, schematic, name, folder="build/layout"):
+        import pya
+
+        self.pya = pya
+        subcircuits = read_subcircuits(schematic)
+        if name.lower() not in subcircuits:
+            raise NetlistError(f"{schematic} has no subcircuit {name}")
+        self.name, self.ports, body = subcircuits[name.lower()]
+        self.spelling = {port.lower(): port for port in self.ports}
+        self.instances = {}
+        for words in body:
+            if words[0].startswith("."):
+                continue
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop().lower()
+            if words[0][0].lower() != "x" or model not in subcircuits:
+                raise NetlistError(f"{self.name}: {words[0]} is no instance of a block that was read")
+            cell, ports, _ = subcircuits[model]
+            if len(ports) != len(nodes):
+                raise NetlistError(f"{self.name}: {words[0]} gives {len(nodes)} nets to {len(ports)} ports")
+            self.instances[words[0].lower()] = (cell, {port: self.net(net) for port, net in zip(ports, nodes)})
+        self.folder = folder
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(self.name)
+        self.index = {layer: self.layout.layer(*number) for layer, number in MACRO_LAYERS.items()}
+        self.blocks = {}
+        self.placed = {}
+        self.terminals = {}
+        self.regions = {layer: pya.Region() for layer in CHECKED}
+        self.drawn = {"TopMetal2": [], "TopMetal1": []}
+        self.tracks = {}
+        self.columns = {}
+        self.pins = {}
+
+    def net(self, name):
+        return self.spelling.get(name.lower(), name.lower())
+
+    # shapes
+
+    def rect(self, cell, layer, x1, y1, x2, y2):
+        cell.shapes(self.index[layer]).insert(self.pya.Box(grid(x1), grid(y1), grid(x2), grid(y2)))
+
+    def square(self, cell, layer, x, y, size):
+        x, y, half = grid(x), grid(y), grid(size / 2)
+        cell.shapes(self.index[layer]).insert(self.pya.Box(x - half, y - half, x + half, y + half))
+
+    def cuts(self, cell, layer, x1, y1, x2, y2, size, space, enclosure):
+        # as many cuts as fit in the box with the enclosure, in rows and columns
+        across = max(1, int((x2 - x1 - 2 * enclosure - size) / (size + space)) + 1)
+        up = max(1, int((y2 - y1 - 2 * enclosure - size) / (size + space)) + 1)
+        for i in range(across):
+            for j in range(up):
+                x = (x1 + x2) / 2 + (i - (across - 1) / 2) * (size + space)
+                y = (y1 + y2) / 2 + (j - (up - 1) / 2) * (size + space)
+                self.square(cell, layer, x, y, size)
+
+    def label(self, cell, metal, text, box):
+        x1, y1, x2, y2 = box
+        self.rect(cell, f"{metal}.pin", x1, y1, x2, y2)
+        for purpose in ("pin", "text"):
+            point = self.pya.Trans(grid((x1 + x2) / 2), grid((y1 + y2) / 2))
+            cell.shapes(self.index[f"{metal}.{purpose}"]).insert(self.pya.Text(text, point))
+
+    # placement
+
+    def block(self, cell_name):
+        if cell_name in self.blocks:
+            return self.blocks[cell_name]
+        path = os.path.join(self.folder, f"{cell_name}.gds")
+        if not os.path.isfile(path):
+            raise NetlistError(f"{path}: no such file")
+        source = self.pya.Layout()
+        source.read(path)
+        original = source.cell(cell_name)
+        if original is None:
+            raise NetlistError(f"{path} has no cell {cell_name}")
+        cell = self.layout.create_cell(cell_name)
+        cell.copy_tree(original)
+        terminals = block_terminals(self.pya, self.layout, cell)
+        regions = {layer: self.pya.Region(cell.begin_shapes_rec(self.layout.layer(*number))).merged()
+                   for layer, number in CHECKED.items()}
+        self.blocks[cell_name] = (cell, terminals, regions)
+        return self.blocks[cell_name]
+
+    def place(self, instance, left, bottom):
+        """Places an instance with its lower left corner at (left, bottom); returns its box in um."""
+        instance = instance.lower()
+        if instance not in self.instances:
+            raise NetlistError(f"{self.name} has no instance {instance}")
+        if instance in self.placed:
+            raise NetlistError(f"{instance} is placed twice")
+        cell_name, nets = self.instances[instance]
+        cell, terminals, regions = self.block(cell_name)
+        box = cell.dbbox()
+        dx, dy = grid(left - box.left), grid(bottom - box.bottom)
+        self.top.insert(self.pya.CellInstArray(cell.cell_index(), self.pya.Trans(dx, dy)))
+        dx, dy = dx * 0.001, dy * 0.001
+        self.placed[instance] = (box.left + dx, box.bottom + dy, box.right + dx, box.top + dy)
+        for port, net in nets.items():
+            if port not in terminals:
+                raise NetlistError(f"{cell_name} has no label for its port {port}")
+            level, x, y1, y2, pin = terminals[port]
+            moved = pin and (pin[0] + dx, pin[1] + dy, pin[2] + dx, pin[3] + dy)
+            self.terminals.setdefault(net, []).append(Terminal(instance, port, level, x + dx, y1 + dy, y2 + dy, moved))
+        for layer, region in regions.items():
+            self.regions[layer] += region.moved(grid(dx), grid(dy))
+        return self.placed[instance]
+
+    def row(self, instances, left, bottom, gap, lift=None):
+        """Places instances left to right, gap apart, each raised by lift[instance]; returns the right end."""
+        lift = lift or {}
+        for instance in instances:
+            left = self.place(instance, left, bottom + lift.get(instance, 0.0))[2] + gap
+        return left - gap
+
+    # routing
+
+    def route(self, edges, straps, joined=()):
+        """Tracks for every net, straps for the supplies, the rings and the pins.
+
+        edges maps each pin of the cell but the supplies to "left" or "right". straps lists
+        (net, instances): one full-width strap on a supply net that crosses the trunks of that
+        net in each of the instances named; every block trunk of a supply net meets a strap.
+        joined lists groups of pins that a closed cell joins with a TopMetal1 strap between the
+        blocks and the rings; their columns are kept free here.
+        """
+        missing = sorted(set(self.instances) - set(self.placed))
+        if missing:
+            raise NetlistError(f"{self.name}: {', '.join(missing)} placed nowhere")
+        supplies = {net for net, _ in straps}
+        for port in self.ports:
+            if port not in edges and port not in supplies:
+                raise NetlistError(f"pin {port} has no edge")
+            if port not in self.terminals:
+                raise NetlistError(f"pin {port} reaches no block")
+        for port, edge in edges.items():
+            if port not in self.ports or edge not in ("left", "right"):
+                raise NetlistError(f"{port}: no pin of {self.name} at edge {edge}")
+        self.joined = [list(group) for group in joined]
+        group_of = {net: k for k, group in enumerate(self.joined) for net in group}
+
+        # what each track must cross: y within every trunk it lands on, or at the pin point it stacks on
+        wanted = []
+        for net, terminals in self.terminals.items():
+            if net in supplies or (len(terminals) < 2 and net not in edges):
+                continue
+            low, high, fixed = -FAR, FAR, None
+            for terminal in terminals:
+                if terminal.trunk:
+                    low, high = max(low, terminal.y1 + CUT_LANDING), min(high, terminal.y2 - CUT_LANDING)
+                elif fixed is None or abs(fixed - terminal.y1) < 1e-6:
+                    fixed = terminal.y1
+                else:
+                    raise NetlistError(f"{net} has pins at two heights, {fixed:g} and {terminal.y1:g} um")
+            if fixed is not None:
+                if not low <= fixed <= high:
+                    raise NetlistError(f"{net}: its pin at {fixed:g} um is beyond its trunks")
+                low = high = fixed
+            if low > high:
+                raise NetlistError(f"{net}: its trunks share no height ({' '.join(map(str, terminals))})")
+            xs = [terminal.x for terminal in terminals]
+            x1, x2 = min(xs) - LANDING / 2, max(xs) + LANDING / 2
+            if edges.get(net) == "left":
+                x1 = -FAR
+            if edges.get(net) == "right":
+                x2 = FAR
+            wanted.append((net, low, high, x1, x2, TRACK, terminals))
+        for net, instances in straps:
+            low, high = -FAR, FAR
+            for instance in instances:
+                own = [t for t in self.terminals.get(net, []) if t.instance == instance.lower() and t.trunk]
+                if not own:
+                    raise NetlistError(f"a strap of {net} is to cross {instance}, which has no {net} trunk")
+                for terminal in own:
+                    low = max(low, terminal.y1 + SUPPLY / 2)
+                    high = min(high, terminal.y2 - SUPPLY / 2)
+            if low > high:
+                raise NetlistError(f"no strap of {net} crosses {', '.join(instances)}")
+            wanted.append((net, low, high, -FAR, FAR, SUPPLY, self.terminals[net]))
+
+        # the most constrained first, each at the lowest height that clears what is there,
+        # a net of a joined group as near the rest of its group as it can be
+        wanted.sort(key=lambda entry: (entry[2] - entry[1], -(min(entry[4], FAR / 2) - max(entry[3], -FAR / 2))))
+        ordered = []
+        for entry in wanted:
+            if entry in ordered:
+                continue
+            ordered.append(entry)
+            if entry[0] in group_of:
+                ordered += [other for other in wanted
+                            if other[0] in self.joined[group_of[entry[0]]] and other not in ordered]
+        wanted = ordered
+        self.tracks = {}
+        self.supply_tracks = []
+        for net, low, high, x1, x2, width, terminals in wanted:
+            group = [self.tracks[other][0] for other in self.joined[group_of[net]] if other in self.tracks] \
+                if net in group_of else []
+            candidates = [low + k * STEP for k in range(int((high - low) / STEP + 1e-6) + 1)] if high > low else [low]
+            if group:
+                middle = sum(group) / len(group)
+                candidates.sort(key=lambda y: abs(y - middle))
+            for y in candidates:
+                trouble = self.trouble(y, x1, x2, width, terminals)
+                if not trouble:
+                    break
+            else:
+                raise NetlistError(f"no height from {low:g} to {high:g} um clears the track of {net}: {trouble}")
+            self.commit(net, y, x1, x2, width, terminals)
+            if net in supplies:
+                self.supply_tracks.append((net, y))
+            else:
+                self.tracks[net] = (y, x1, x2, width)
+
+        # every trunk of a supply meets a strap of its own net
+        for net in supplies:
+            for terminal in self.terminals[net]:
+                if not any(n == net and self.landings(y, [terminal], SUPPLY) for n, y in self.supply_tracks):
+                    raise NetlistError(f"{terminal} meets no strap of {net}")
+        self.outline()
+
+    def landings(self, y, terminals, width):
+        """The stacks of a track at height y: (terminal, TopMetal1 box)."""
+        found = []
+        for terminal in terminals:
+            if terminal.trunk and not terminal.y1 + CUT_LANDING <= y <= terminal.y2 - CUT_LANDING:
+                continue
+            half = max(LANDING, width) / 2
+            found.append((terminal, (terminal.x - LANDING / 2, y - half, terminal.x + LANDING / 2, y + half)))
+        return found
+
+    def lower(self, terminal, y):
+        """Metal4 and Metal5 boxes of a stack from a pin up to TopVia1."""
+        if terminal.trunk:
+            return {"Metal5": (terminal.x - CUT_LANDING / 2, y - CUT_LANDING / 2,
+                               terminal.x + CUT_LANDING / 2, y + CUT_LANDING / 2)}
+        x1, _, x2, _ = terminal.box
+        x1, x2 = min(x1, terminal.x - CUT_LANDING / 2), max(x2, terminal.x + CUT_LANDING / 2)
+        return {"Metal4": (x1, y - 0.25, x2, y + 0.25), "Metal5": (x1, y - CUT_LANDING / 2, x2, y + CUT_LANDING / 2)}
+
+    def box(self, rect, grow=0.0):
+        return self.pya.Region(self.pya.Box(grid(rect[0] - grow), grid(rect[1] - grow),
+                                            grid(rect[2] + grow), grid(rect[3] + grow)))
+
+    def trouble(self, y, x1, x2, width, terminals):
+        """What a track at height y would come too near, or None."""
+        track = (x1, y - width / 2, x2, y + width / 2)
+        for other in self.drawn["TopMetal2"]:
+            if distance(track, other) < TRACK_SPACE:
+                return f"the TopMetal2 of {other[4]}"
+        for terminal, pad in self.landings(y, terminals, width):
+            for other in self.drawn["TopMetal1"]:
+                if distance(pad, other) < LANDING_SPACE:
+                    return f"the TopMetal1 of {other[4]} at {terminal}"
+            if not self.regions["TopMetal1"].interacting(self.box(pad, LANDING_SPACE)).is_empty():
+                return f"a block's TopMetal1 at {terminal}"
+            if not self.regions["MIM"].interacting(self.box(pad, MIM_CLEAR)).is_empty():
+                return f"a block's MIM at {terminal}"
+
+            # the stack may touch the metal of its own pin, and no other metal of the block
+            point = self.pya.Point(grid(terminal.x), grid(y))
+            for layer, lower in self.lower(terminal, y).items():
+                for polygon in self.regions[layer].interacting(self.box(lower, METAL_CLEAR)).each():
+                    if not (layer == f"Metal{terminal.level}" and polygon.inside(point)):
+                        return f"the {layer} of a block beside {terminal}"
+        return None
+
+    def commit(self, net, y, x1, x2, width, terminals):
+        self.drawn["TopMetal2"].append((x1, y - width / 2, x2, y + width / 2, net))
+        for _, pad in self.landings(y, terminals, width):
+            self.drawn["TopMetal1"].append(pad + (net,))
+
+    def outline(self):
+        """The strap columns of the joined groups, the rings and the cell's edges."""
+        boxes = list(self.placed.values())
+        left = min(box[0] for box in boxes)
+        right = max(box[2] for box in boxes)
+        ys = [box[1] for box in boxes] + [box[3] for box in boxes]
+        for y, x1, x2, width in self.tracks.values():
+            ys += [y - width / 2, y + width / 2]
+        ys += [y - SUPPLY / 2 for _, y in self.supply_tracks] + [y + SUPPLY / 2 for _, y in self.supply_tracks]
+
+        # columns right of the blocks, a group in the first column where its span clears the others
+        self.columns = {}
+        taken = []
+        for k, group in enumerate(self.joined):
+            missing = [net for net in group if net not in self.tracks]
+            if missing:
+                raise NetlistError(f"joined pins {', '.join(missing)} have no track")
+            if any(self.tracks[net][2] < FAR for net in group):
+                raise NetlistError(f"joined pins {', '.join(group)} do not all end at the right edge")
+            heights = [self.tracks[net][0] for net in group]
+            span = (min(heights) - LANDING / 2, max(heights) + LANDING / 2)
+            column = 0
+            while any(c == column and span[0] < s[1] + LANDING_SPACE and s[0] < span[1] + LANDING_SPACE
+                      for c, s in taken):
+                column += 1
+            taken.append((column, span))
+            self.columns[k] = (right + CLEAR + LANDING / 2 + column * COLUMN, span)
+        count = 1 + max((column for column, _ in taken), default=-1)
+        inner_right = right + CLEAR + count * COLUMN + (CLEAR - LANDING_SPACE if count else 0)
+        inner_left = left - CLEAR
+        self.ring_inner = (inner_left - SUPPLY, min(ys) - CLEAR - SUPPLY, inner_right + SUPPLY, max(ys) + CLEAR + SUPPLY)
+        x1, y1, x2, y2 = self.ring_inner
+        self.edge = (x1 - RING_SPACE - SUPPLY, y1 - RING_SPACE - SUPPLY, x2 + RING_SPACE + SUPPLY, y2 + RING_SPACE + SUPPLY)
+
+    # drawing
+
+    def stack(self, cell, terminal, y, width):
+        """Via stack from a block's pin up to a track at height y."""
+        pad = self.landings(y, [terminal], width)[0][1]
+        lower = self.lower(terminal, y)
+        if not terminal.trunk:
+            x1, _, x2, _ = lower["Metal4"]
+            if terminal.level == 3:
+                self.cuts(cell, "Via3", x1, y - 0.25, x2, y + 0.25, VIA, LOWER_CUT_PITCH - VIA, 0.1)
+            self.rect(cell, "Metal4", *lower["Metal4"])
+            self.cuts(cell, "Via4", x1, y - 0.25, x2, y + 0.25, VIA, LOWER_CUT_PITCH - VIA, 0.1)
+        self.rect(cell, "Metal5", *lower["Metal5"])
+        self.square(cell, "TopVia1", terminal.x, y, TOP_CUT)
+        self.rect(cell, "TopMetal1", *pad)
+        self.square(cell, "TopVia2", terminal.x, y, UPPER_CUT)
+
+    def draw(self):
+        """Tracks, stacks, rings, straps and pins of the open cell."""
+        cell = self.top
+        x1, y1, x2, y2 = self.edge
+        for net, (y, left, right, width) in self.tracks.items():
+            left, right = max(left, x1), min(right, x2)
+            self.rect(cell, "TopMetal2", left, y - width / 2, right, y + width / 2)
+            for terminal in self.terminals[net]:
+                self.stack(cell, terminal, y, width)
+            if left == x1 or right == x2:
+                end = left if left == x1 else right - TRACK
+                self.pins[net] = ("TopMetal2", (end, y - width / 2, end + TRACK, y + width / 2))
+
+        # rings: VSS outside, VDD inside, each with TopMetal1 sides and TopMetal2 top and bottom
+        rings = {"VDD": self.ring_inner, "VSS": self.edge}
+        for net, (rx1, ry1, rx2, ry2) in rings.items():
+            for x in (rx1, rx2 - SUPPLY):
+                self.rect(cell, "TopMetal1", x, ry1, x + SUPPLY, ry2)
+            for y in (ry1, ry2 - SUPPLY):
+                self.rect(cell, "TopMetal2", rx1, y, rx2, y + SUPPLY)
+                for x in (rx1, rx2 - SUPPLY):
+                    self.cuts(cell, "TopVia2", x, y, x + SUPPLY, y + SUPPLY, UPPER_CUT, UPPER_CUT_SPACE, 0.5)
+
+        # straps from the left edge to the right side of their own ring, with a stack on every trunk
+        for net, y in self.supply_tracks:
+            rx1, _, rx2, _ = rings[net]
+            self.rect(cell, "TopMetal2", x1, y - SUPPLY / 2, rx2, y + SUPPLY / 2)
+            for x in (rx1, rx2 - SUPPLY):
+                self.cuts(cell, "TopVia2", x, y - SUPPLY / 2, x + SUPPLY, y + SUPPLY / 2, UPPER_CUT, UPPER_CUT_SPACE, 0.5)
+            for terminal, _ in self.landings(y, self.terminals[net], SUPPLY):
+                self.stack(cell, terminal, y, SUPPLY)
+            if net not in self.pins:
+                self.pins[net] = ("TopMetal2", (x1, y - SUPPLY / 2, x1 + SUPPLY, y + SUPPLY / 2))
+        for net, (metal, box) in self.pins.items():
+            self.label(cell, metal, net, box)
+
+    def close(self, name, nets):
+        """A cell that holds this one and joins each group with a TopMetal1 strap in its column.
+
+        nets maps each pin of the closed cell to the pin of this one whose place it takes.
+        """
+        cell = self.layout.create_cell(name)
+        cell.insert(self.pya.CellInstArray(self.top.cell_index(), self.pya.Trans()))
+        for k, group in enumerate(self.joined):
+            x, (low, high) = self.columns[k]
+            self.rect(cell, "TopMetal1", x - LANDING / 2, low, x + LANDING / 2, high)
+            for net in group:
+                self.square(cell, "TopVia2", x, self.tracks[net][0], UPPER_CUT)
+        for pin, inner in nets.items():
+            if inner not in self.pins:
+                raise NetlistError(f"{name}: {inner} is no pin of {self.name}")
+            metal, box = self.pins[inner]
+            self.label(cell, metal, pin, box)
+        return cell
+
+    def write(self, path, cell=None):
+        cell = cell or self.top
+        options = self.pya.SaveLayoutOptions()
+        options.select_cell(cell.cell_index())
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path, options)
+        box = cell.dbbox()
+        print(f"{cell.name} {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+        return box

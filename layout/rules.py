@@ -382,13 +382,14 @@ class Sheet:
 
 
 def pin_labels(layout, cell):
+    # the top cell's labels alone, since a placed block keeps the labels of its own ports
     labels = {}
     for level, (name, drawing, pin) in enumerate(CONDUCTORS):
         for layer in (drawing, pin):
             index = layout.find_layer(*layer)
             if index is None or index < 0:
                 continue
-            for text in db.Texts(cell.begin_shapes_rec(index)).each():
+            for text in db.Texts(cell.shapes(index)).each():
                 point = (level, text.trans.disp.x, text.trans.disp.y)
                 labels.setdefault(text.string, set()).add(point)
     return labels
@@ -397,16 +398,21 @@ def pin_labels(layout, cell):
 class Network:
     """The conductors of a cell as a resistor mesh, with every poly resistor body shorted."""
 
-    def __init__(self, layout, cell, sheet_resistance, cuts):
+    def __init__(self, layout, cell, sheet_resistance, cuts, pins=None):
         dbu = layout.dbu
         self.layout, self.cell, self.dbu = layout, cell, dbu
         self.tags = [name for name, _, _ in CONDUCTORS] + [name for name, _ in CUTS]
         self.labels = pin_labels(layout, cell)
-        cut_boxes = [boxes_um(flat_region(layout, cell, layer), dbu) for _, layer in CUTS]
+        conductors = [flat_region(layout, cell, drawing) for _, drawing, _ in CONDUCTORS]
+        cut_regions = [flat_region(layout, cell, layer) for _, layer in CUTS]
         # the kit's PCells draw a resistor's body on PolyRes alone and its heads on GatPoly
         polyres = flat_region(layout, cell, POLYRES)
         bodies = (flat_region(layout, cell, GATPOLY) | polyres).merged().interacting(polyres)
         contacts = flat_region(layout, cell, CONT).interacting(bodies)
+        if pins:
+            conductors, cut_regions, bodies = self.reached(pins, conductors, cut_regions, bodies, contacts)
+            contacts = contacts.interacting(bodies)
+        cut_boxes = [boxes_um(region, dbu) for region in cut_regions]
 
         # pins, contacts and cuts set the cell edges of the conductors they touch
         self.pin_boxes = []
@@ -417,7 +423,7 @@ class Network:
             self.pin_boxes.append(pins)
             outlines = pins + (boxes_um(contacts, dbu) if level == 0 else [])
             outlines += (cut_boxes[level - 1] if level else []) + (cut_boxes[level] if level < len(CUTS) else [])
-            sheet = Sheet(name, flat_region(layout, cell, drawing), dbu, sheet_resistance[name], first, outlines)
+            sheet = Sheet(name, conductors[level], dbu, sheet_resistance[name], first, outlines)
             self.sheets.append(sheet)
             first = sheet.end
             if first > MAX_CELLS:
@@ -453,6 +459,25 @@ class Network:
             self.resistor_nodes.append(node)
             node += 1
         self.nodes = node
+
+    def reached(self, pins, conductors, cuts, bodies, contacts):
+        """The conductors, cuts and resistor bodies that the pins reach, so that a large cell meshes only those."""
+        reached = [db.Region() for _ in conductors]
+        for name in pins:
+            for level, x, y in self.labels.get(name, ()):
+                reached[level] += conductors[level].interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+        count = -1
+        while count != sum(region.count() for region in reached):
+            count = sum(region.count() for region in reached)
+            for level, cut in enumerate(cuts):
+                touched = cut.interacting(reached[level]) + cut.interacting(reached[level + 1])
+                reached[level] = (reached[level] + conductors[level].interacting(touched)).merged()
+                reached[level + 1] = (reached[level + 1] + conductors[level + 1].interacting(touched)).merged()
+            # a resistor joins the Metal1 of its heads
+            heads = contacts.interacting(bodies.interacting(contacts.interacting(reached[0])))
+            reached[0] = (reached[0] + conductors[0].interacting(heads)).merged()
+        cuts = [cut.interacting(reached[level]).interacting(reached[level + 1]) for level, cut in enumerate(cuts)]
+        return reached, cuts, bodies.interacting(contacts.interacting(reached[0]))
 
     def add(self, first, second, conductance, tag):
         self.first.append(first)
@@ -624,7 +649,7 @@ def netlist_units(resistors, source, sink):
 
 def chains(layout, cell, requests, itf):
     sheet_resistance, cuts = read_itf(itf)
-    network = Network(layout, cell, sheet_resistance, cuts)
+    network = Network(layout, cell, sheet_resistance, cuts, {pin for _, source, sink in requests for pin in (source, sink)})
     results = []
     for name, source, sink in requests:
         total, units, parts = network.measure(source, sink)

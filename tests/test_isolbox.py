@@ -155,7 +155,6 @@ def test_kit_netlist_keeps_nwell(tmp_path):
     (".subckt cell A ISO1_nbulay\nXM1 A A pw pw sg13_hv_nmos w=1u l=1u\nXISO1 pw A A isolbox w=5u l=5u\n.ends\n",
      "already has a net ISO1_nbulay"),
     (".subckt cell A\nXM1 A A A A sg13_hv_nmos w=1u l=1u\n.ends\n", "holds no isolbox"),
-    (".subckt cell A\nXR1 A B A rppd w=1u l=4u\nXISO1 A A A isolbox w=5u l=5u\n.ends\n", "R1 is a rppd"),
     (".subckt cell A\nXM1 A A A A sg13_hv_nmos w=1u l=1u\n", "has no .ends"),
 ])
 def test_kit_netlist_refuses(tmp_path, text, message):
@@ -164,6 +163,28 @@ def test_kit_netlist_refuses(tmp_path, text, message):
     with pytest.raises(isolbox.WellError, match=message):
         isolbox.kit_netlist(path, "cell", tmp_path / "cell.cdl")
     assert not (tmp_path / "cell.cdl").exists()
+
+
+def test_kit_netlist_passives_and_levels(tmp_path):
+    (tmp_path / "leaf.spice").write_text(".subckt leaf A B VSS\nXR1 A B VSS rsil w=0.5u l=3u\n"
+                                         "XC1 B VSS cap_cmim w=10u l=10u\nXISO1 B A VSS isolbox w=5u l=6u\n.ends leaf\n")
+    (tmp_path / "mid.spice").write_text(".include leaf.spice\n.subckt mid A VSS\nxleaf A inner VSS leaf\n.ends mid\n")
+    top = tmp_path / "top.spice"
+    top.write_text(".include mid.spice\n.subckt top A VSS\nxmid A VSS mid\n.ends top\n")
+    output = tmp_path / "top.cdl"
+    assert isolbox.kit_netlist(top, "top", output) == ["mid.leaf.ISO1_nbulay"]
+    assert output.read_text().splitlines()[2:-1] == [
+        "Rmid.leaf.R1 A mid.inner VSS rsil w=0.5u l=3u",
+        "Cmid.leaf.C1 mid.inner VSS cap_cmim w=10u l=10u",
+        "Dmid.leaf.ISO1 mid.inner mid.leaf.ISO1_nbulay VSS isolbox w=5u l=6u"]
+    stripped = tmp_path / "stripped.spice"
+    assert isolbox.strip(top, stripped) == 1
+    text = stripped.read_text()
+    assert ".include" not in text and "isolbox" not in text
+    assert [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")] == ["leaf", "mid", "top"]
+    assert isolbox.instance_paths(top, "top") == {"mid": "mid", "leaf": "mid.leaf"}
+    assert isolbox.magic_name("mid.leaf.pgate") == "xmid_xleaf_pgate"
+    assert isolbox.magic_name("OUT") == "OUT"
 
 
 def test_netlist_command(tmp_path):

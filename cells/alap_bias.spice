@@ -103,14 +103,4 @@ XM48 VRN wakeb_soft VRN VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 $ half the clamp
 * the sinks' drains couple into nbias during a step, and the clamps' release kicks both lines
 XCD1 NBIAS VSS cap_cmim w=36u l=36u $ 2 pF, holds nbias to its rail
 XCD2 PBIAS VDD cap_cmim w=36u l=36u $ 2 pF, holds pbias to VDD, which also helps supply rejection
-
-* wire loads
-XCW1 NBIAS VSS cparasitic c=50f $ routes to every block
-XCW2 PBIAS VSS cparasitic c=50f
-XCW3 NCAS VSS cparasitic c=30f $ routes to the cascoded blocks
-XCW4 PCAS VSS cparasitic c=30f
-XCW5 VRN VSS cparasitic c=30f
-XCW6 VRP VSS cparasitic c=30f
-XCW7 IBIAS VSS cparasitic c=20f $ pin to the diode
-XCW8 pbias_copy VSS cparasitic c=20f $ spans the replicas
 .ends

@@ -63,8 +63,11 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CORE_CELLS   := cells/alap_core.spice cells/alap_vfollow.spice cells/alap_rgc_n.spice cells/alap_rgc_p.spice
 
-layout: $(LAYOUT_BUILD)/alap_core.gds $(LAYOUT_BUILD)/alap_diamond.gds $(LAYOUT_BUILD)/alap_diamond.extracted.spice \
-	$(LAYOUT_BUILD)/alap_fbnet.gds $(LAYOUT_BUILD)/alap_insel.gds $(LAYOUT_BUILD)/alap_bias.gds
+BLOCKS       := alap_core alap_diamond alap_fbnet alap_insel alap_bias
+MACRO_GDS    := $(LAYOUT_BUILD)/alap_macro.gds $(LAYOUT_BUILD)/alap_ana.gds
+WELL_CELLS   := alap_diamond alap_macro alap_ana
+
+layout: $(BLOCKS:%=$(LAYOUT_BUILD)/%.gds) $(MACRO_GDS) $(WELL_CELLS:%=$(LAYOUT_BUILD)/%.extracted.spice)
 
 $(LAYOUT_BUILD)/alap_core.gds: layout/alap_core.py layout/rows.py $(CORE_CELLS)
 	@mkdir -p $(LAYOUT_BUILD)
@@ -86,31 +89,41 @@ $(LAYOUT_BUILD)/alap_bias.gds: layout/alap_bias.py layout/rows.py cells/alap_bia
 	@mkdir -p $(LAYOUT_BUILD)
 	klayout -zz -r layout/alap_bias.py
 
-# magic can't extract an isolated well, so the diamond is matched against its schematic without
-# the isolbox devices, and each drawn well is added back to magic's netlist at its drawn size
-$(LAYOUT_BUILD)/alap_diamond.extracted.spice: $(LAYOUT_BUILD)/alap_diamond.gds layout/isolbox.py layout/rows.py \
-		cells/alap_diamond.spice | $(VENV_READY)
-	$(PYTHON) layout/isolbox.py strip cells/alap_diamond.spice --cell alap_diamond --layout $< \
-		-o $(LAYOUT_BUILD)/alap_diamond.magic.spice --config $(LAYOUT_BUILD)/alap_diamond.magic.toml
-	signoff extract $(LAYOUT_BUILD)/alap_diamond.magic.toml alap_diamond
-	$(PYTHON) layout/isolbox.py add $< $(BUILD)/extracted/alap_diamond.spice --cell alap_diamond \
-		--schematic cells/alap_diamond.spice -o $@
+# both drawings of the macro, the open alap_macro and alap_ana that holds it with each pair joined
+$(MACRO_GDS) &: layout/alap_macro.py layout/rows.py $(BLOCKS:%=$(LAYOUT_BUILD)/%.gds) \
+		cells/alap_macro.spice cells/alap_ana.spice
+	klayout -zz -r layout/alap_macro.py
 
-# the kit's own LVS deck on the diamond, which must log a match
+# magic can't extract an isolated well, so the diamond and the macro that holds it are matched against
+# their schematics without the isolbox devices, and each drawn well is added back to magic's netlist
+# at its drawn size
+$(WELL_CELLS:%=$(LAYOUT_BUILD)/%.extracted.spice): $(LAYOUT_BUILD)/%.extracted.spice: $(LAYOUT_BUILD)/%.gds \
+		layout/isolbox.py layout/rows.py cells/%.spice | $(VENV_READY)
+	$(PYTHON) layout/isolbox.py strip cells/$*.spice --cell $* --layout $< \
+		-o $(LAYOUT_BUILD)/$*.magic.spice --config $(LAYOUT_BUILD)/$*.magic.toml
+	signoff extract $(LAYOUT_BUILD)/$*.magic.toml $*
+	$(PYTHON) layout/isolbox.py add $< $(BUILD)/extracted/$*.spice --cell $* \
+		--schematic cells/$*.spice -o $@
+
+# the kit's own LVS deck on the diamond and on both drawings of the macro, each of which must log a match,
+# all of them even after one fails
 # the deck joins an isolbox's NWell terminal to no drawn shape, so its netlist gives each one a net
 # of its own, and isolbox.py check traces the ring's tap and its overlap with the nBuLay instead
 WELLS_BUILD := $(BUILD)/lvs_wells
 KIT_LVS     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 
 .PHONY: lvs-wells
-lvs-wells: $(LAYOUT_BUILD)/alap_diamond.gds | $(VENV_READY)
+lvs-wells: $(WELL_CELLS:%=$(LAYOUT_BUILD)/%.gds) | $(VENV_READY)
 	rm -rf $(WELLS_BUILD) && mkdir -p $(WELLS_BUILD)
-	$(PYTHON) layout/isolbox.py check $< --cell alap_diamond --schematic cells/alap_diamond.spice
-	$(PYTHON) layout/isolbox.py netlist cells/alap_diamond.spice --cell alap_diamond -o $(WELLS_BUILD)/alap_diamond.cdl
-	$(PYTHON) $(KIT_LVS) --layout=$< --netlist=$(WELLS_BUILD)/alap_diamond.cdl --topcell=alap_diamond \
-		--run_mode=deep --run_dir=$(WELLS_BUILD) > $(WELLS_BUILD)/run_lvs.txt 2>&1 \
-		|| { tail -n 20 $(WELLS_BUILD)/run_lvs.txt; exit 1; }
-	$(PYTHON) layout/isolbox.py verdict $(WELLS_BUILD)/alap_diamond.log
+	status=0; \
+	for cell in $(WELL_CELLS); do \
+		echo "$$cell:"; run=$(WELLS_BUILD)/$$cell; mkdir -p $$run; \
+		$(PYTHON) layout/isolbox.py check $(LAYOUT_BUILD)/$$cell.gds --cell $$cell --schematic cells/$$cell.spice \
+		&& $(PYTHON) layout/isolbox.py netlist cells/$$cell.spice --cell $$cell -o $$run/$$cell.cdl \
+		&& { $(PYTHON) $(KIT_LVS) --layout=$(LAYOUT_BUILD)/$$cell.gds --netlist=$$run/$$cell.cdl --topcell=$$cell \
+			--run_mode=deep --run_dir=$$run > $$run/run_lvs.txt 2>&1 || { tail -n 20 $$run/run_lvs.txt; false; }; } \
+		&& $(PYTHON) layout/isolbox.py verdict $$run/$$cell.log || status=1; \
+	done; exit $$status
 
 # small pictures of the drawn blocks for the documents, plotted at full size, then halved in 32 colours
 SHRINK = from PIL import Image; import sys; image = Image.open(sys.argv[1]).convert("RGB"); \
@@ -118,13 +131,14 @@ SHRINK = from PIL import Image; import sys; image = Image.open(sys.argv[1]).conv
 
 pictures: layout deps
 	@mkdir -p $(BUILD)/pictures
-	for block in core diamond fbnet insel bias; do \
-		GDS=$(LAYOUT_BUILD)/alap_$$block.gds PNG=$(BUILD)/pictures/layout_$$block.png klayout -zz -r layout/plot_layout.py \
-		&& $(PYTHON) -c '$(SHRINK)' $(BUILD)/pictures/layout_$$block.png doc/layout_$$block.png || exit 1; \
+	for picture in core:alap_core diamond:alap_diamond fbnet:alap_fbnet insel:alap_insel bias:alap_bias macro:alap_ana; do \
+		name=$${picture%%:*}; cell=$${picture#*:}; \
+		GDS=$(LAYOUT_BUILD)/$$cell.gds PNG=$(BUILD)/pictures/layout_$$name.png klayout -zz -r layout/plot_layout.py \
+		&& $(PYTHON) -c '$(SHRINK)' $(BUILD)/pictures/layout_$$name.png doc/layout_$$name.png || exit 1; \
 	done
 
 # the two kit rules that the project measures itself, on every drawn block, all of them even after one fails
-DRAWN := alap_core alap_diamond alap_fbnet alap_insel alap_bias
+DRAWN := $(BLOCKS) alap_macro alap_ana
 
 rules: layout deps
 	status=0; \

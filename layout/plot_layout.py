@@ -8,7 +8,7 @@ PNG = os.environ.get("PNG", "build/pictures/layout_core.png")
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 # drawn layers only, so the plot shows devices, resistor bodies, wiring and plates
-SHOWN = {(1, 0), (5, 0), (128, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0)}
+SHOWN = {(1, 0), (5, 0), (128, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (134, 0)}
 
 if not os.path.isfile(GDS):
     sys.exit(f"{GDS}: no such file")

@@ -1339,6 +1339,29 @@ class Macro:
         for net, (metal, box) in self.pins.items():
             self.label(cell, metal, net, box)
 
+    def joins(self, schematic, name):
+        """From the subcircuit that closes this cell: the groups of its pins that share a net, and
+        {pin of the closed cell: the pin of this one that takes its place}."""
+        subcircuits = read_subcircuits(schematic)
+        if name.lower() not in subcircuits:
+            raise NetlistError(f"{schematic} has no subcircuit {name}")
+        _, ports, body = subcircuits[name.lower()]
+        instances = [words for words in body if not words[0].startswith(".")]
+        nodes = [word for word in instances[0][1:] if "=" not in word] if len(instances) == 1 else []
+        if not nodes or nodes[-1].lower() != self.name.lower() or len(nodes) - 1 != len(self.ports):
+            raise NetlistError(f"{name} must hold one instance of {self.name} and nothing else")
+        shared = {}
+        for port, net in zip(self.ports, nodes[:-1]):
+            shared.setdefault(net.lower(), []).append(port)
+        groups = [found for found in shared.values() if len(found) > 1]
+        pins = {}
+        for port in ports:
+            found = shared.get(port.lower())
+            if not found:
+                raise NetlistError(f"{name}: pin {port} reaches no pin of {self.name}")
+            pins[port] = next((inner for inner in found if inner.lower() == port.lower()), found[0])
+        return groups, pins
+
     def close(self, name, nets):
         """A cell that holds this one and joins each group with a TopMetal1 strap in its column.
 

@@ -1,0 +1,41 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from rows import Macro  # noqa: E402
+
+# wiring: each net takes one horizontal TopMetal2 track across the blocks it joins, and each of its
+# block pins a via stack (TopVia2, a TopMetal1 landing, TopVia1) where the track crosses the pin's
+# Metal5 trunk, or the feedback network's Metal3 riser. Tracks keep their TopMetal1 landings off the
+# capacitor tops and their stacks off every other block metal. VDD and VSS run as rings and as
+# full-width straps with a stack on each block's trunk, and the pins end at the left or right edge.
+# alap_ana holds alap_macro and joins each of its pairs with a TopMetal1 strap in a column right of
+# the blocks, where every pair ends.
+
+macro = Macro("cells/alap_macro.spice", "alap_macro")
+GAP = 6.0
+
+# the shifters, the selector, the bias and the core in one row, the feedback network above the
+# diamond at the right; alap_bias sits beside alap_core so that the same VDD straps feed both VDD
+# trunks, and the bias lines and the core's PMOS sources see one supply
+SHIFTERS = ["xls1", "xls2", "xls3", "xls4", "xls5"]
+right = macro.row(SHIFTERS + ["xinsel", "xbias", "xcore"], 0.0, 0.0, GAP)
+diamond = macro.place("xdia", right + GAP, 0.0)
+macro.place("xfb", right + GAP, diamond[3] + 8.0)
+
+EDGES = {pin: "left" for pin in ("PROBE", "VDD_CORE", "BIAS_EN_C", "WAKE_C", "SEL_PROBE_C", "SEL_TAP_C", "DIV_EN_C")}
+EDGES.update({pin: "right" for pin in ("IBIAS", "VREF", "OUT", "X", "XFB", "FBX", "FBOUT", "Z", "ZD",
+                                      "BNZ", "CNZ", "BNX", "CNX", "BPZ", "CPZ", "BPX", "CPX")})
+STRAPS = [
+    ("VDD", SHIFTERS + ["xinsel", "xbias", "xcore", "xdia"]),
+    ("VDD", ["xbias", "xcore"]),
+    ("VSS", SHIFTERS + ["xinsel", "xbias", "xcore", "xdia"]),
+    ("VSS", ["xbias", "xcore", "xfb"]),
+]
+
+groups, pins = macro.joins("cells/alap_ana.spice", "alap_ana")
+macro.route(EDGES, STRAPS, groups)
+macro.draw()
+macro.write("build/layout/alap_macro.gds")
+macro.write("build/layout/alap_ana.gds", macro.close("alap_ana", pins))

@@ -64,7 +64,7 @@ export KLAYOUT_PATH
 CORE_CELLS   := cells/alap_core.spice cells/alap_vfollow.spice cells/alap_rgc_n.spice cells/alap_rgc_p.spice
 
 layout: $(LAYOUT_BUILD)/alap_core.gds $(LAYOUT_BUILD)/alap_diamond.gds $(LAYOUT_BUILD)/alap_diamond.extracted.spice \
-	$(LAYOUT_BUILD)/alap_fbnet.gds $(LAYOUT_BUILD)/alap_insel.gds
+	$(LAYOUT_BUILD)/alap_fbnet.gds $(LAYOUT_BUILD)/alap_insel.gds $(LAYOUT_BUILD)/alap_lshift.gds
 
 $(LAYOUT_BUILD)/alap_core.gds: layout/alap_core.py layout/rows.py $(CORE_CELLS)
 	@mkdir -p $(LAYOUT_BUILD)
@@ -81,6 +81,14 @@ $(LAYOUT_BUILD)/alap_fbnet.gds: layout/alap_fbnet.py layout/rows.py cells/alap_f
 $(LAYOUT_BUILD)/alap_insel.gds: layout/alap_insel.py layout/rows.py cells/alap_insel.spice
 	@mkdir -p $(LAYOUT_BUILD)
 	klayout -zz -r layout/alap_insel.py
+
+$(LAYOUT_BUILD)/alap_lshift.gds: layout/alap_lshift.py layout/rows.py cells/alap_lshift.spice
+	@mkdir -p $(LAYOUT_BUILD)
+	klayout -zz -r layout/alap_lshift.py
+
+# lef abstracts of the drawn blocks, for the macros that place them
+$(LAYOUT_BUILD)/%.lef: $(LAYOUT_BUILD)/%.gds cells/%.spice layout/lef.py layout/rows.py | $(VENV_READY)
+	$(PYTHON) layout/lef.py $< --cell $* --schematic cells/$*.spice -o $@
 
 # magic can't extract an isolated well, so the diamond is matched against its schematic without
 # the isolbox devices, and each drawn well is added back to magic's netlist at its drawn size
@@ -114,13 +122,13 @@ SHRINK = from PIL import Image; import sys; image = Image.open(sys.argv[1]).conv
 
 pictures: layout deps
 	@mkdir -p $(BUILD)/pictures
-	for block in core diamond fbnet insel; do \
+	for block in core diamond fbnet insel lshift; do \
 		GDS=$(LAYOUT_BUILD)/alap_$$block.gds PNG=$(BUILD)/pictures/layout_$$block.png klayout -zz -r layout/plot_layout.py \
 		&& $(PYTHON) -c '$(SHRINK)' $(BUILD)/pictures/layout_$$block.png doc/layout_$$block.png || exit 1; \
 	done
 
 # the two kit rules that the project measures itself, on every drawn block, all of them even after one fails
-DRAWN := alap_core alap_diamond alap_fbnet alap_insel
+DRAWN := alap_core alap_diamond alap_fbnet alap_insel alap_lshift
 
 rules: layout deps
 	status=0; \
@@ -134,7 +142,7 @@ test: logic deps
 
 # the tests and every configuration run side by side, each into its own log and run folder, and each runs
 # whole even after another fails; the logs are printed in order, then the open items
-CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel
+CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel alap_lshift
 CHECK_LOG := $(BUILD)/check
 
 check: logic layout deps rules lvs-wells

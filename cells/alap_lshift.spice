@@ -24,11 +24,4 @@ XMO2 OUT xb VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ about equal rise and fall
 XMO3 OUTB x VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 $ as mo1
 XMO4 OUTB x VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 $ as mo2
 
-* wire loads
-XCW1 inb VSS cparasitic c=1f
-XCW2 x VSS cparasitic c=2f
-XCW3 xb VSS cparasitic c=2f
-XCW4 OUT VSS cparasitic c=3f
-XCW5 OUTB VSS cparasitic c=3f
-
 .ends alap_lshift

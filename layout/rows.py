@@ -5,7 +5,13 @@ import re
 
 # netlist
 
-MOS_MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+# kit transistors: kind, PCell and gate oxide
+MOS_MODELS = {
+    "sg13_hv_nmos": ("n", "nmosHV", "thick"),
+    "sg13_hv_pmos": ("p", "pmosHV", "thick"),
+    "sg13_lv_nmos": ("n", "nmos", "thin"),
+    "sg13_lv_pmos": ("p", "pmos", "thin"),
+}
 RESISTOR_MODELS = ("rsil", "rppd", "rhigh")
 CAPACITOR_MODELS = ("cap_cmim",)
 WELL_MODELS = ("isolbox",)
@@ -27,8 +33,9 @@ class Device:
         self.model = model
         self.nets = nets
         self.params = params
+        self.oxide = None
         if model in MOS_MODELS:
-            self.kind = MOS_MODELS[model]
+            self.kind, _, self.oxide = MOS_MODELS[model]
         elif model in RESISTOR_MODELS:
             self.kind = "r"
         elif model in CAPACITOR_MODELS:
@@ -254,6 +261,8 @@ UNIT_GAP = 0.8
 RESISTOR_GAP = 1.0
 RING = 0.40
 RING_CLEAR = 1.0
+# rings this far apart leave 2.0 um of p-well between the n-wells of two p groups (NW.b1 asks 1.8 um
+# across nets) and 2.8 um from a thick group's ThickGateOx to a thin group's active (TGO.b, 0.27 um)
 BLOCK_GAP = 3.4
 GATE_Y = 0.42
 DRAIN_Y = 1.05
@@ -279,7 +288,8 @@ class Drawing:
     A row is a list of groups (kind, well, units) or (kind, well, units, options):
     kind is "n", "p" or "r", well the net of the group's guard ring (for resistors
     their bulk net), and units the space-separated device names, one per unit, with
-    dmy for a dummy. A device named in k units is split into k equal units. Options:
+    dmy for a dummy. A device named in k units is split into k equal units. A MOS
+    group holds devices of one gate oxide, and a thick one lies in ThickGateOx. Options:
     "isolation" names the block's isolbox device that the group sits in (n groups
     only), "orientation" is "vertical" (default) or "horizontal" for a resistor group.
     """
@@ -354,19 +364,21 @@ class Drawing:
 
     # devices
 
-    def unit(self, cell, row, x, kind, nets, finger_w, length, fingers):
-        """One fingered MOS unit at x, gate and drain taken up, source down; returns its width."""
+    def unit(self, cell, row, x, model, nets, finger_w, length, fingers):
+        """One fingered MOS unit of a kit model at x, gate and drain taken up, source down; returns its width."""
         drain, gate, source = nets
-        pitch = length + 0.38
-        self.pcell(cell, "nmosHV" if kind == "n" else "pmosHV",
-                   {"w": f"{finger_w * fingers:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, 0)
-        column = [x + 0.15 + i * pitch for i in range(fingers + 1)]
+        variant = self.pcell(cell, MOS_MODELS[model][1],
+                             {"w": f"{finger_w * fingers:g}u", "l": f"{length:g}u", "ng": str(fingers)}, x, 0)
+        first, offset, spacing = self.columns(variant, model, fingers)
+        pitch = length + spacing
+        column = [x + first + i * pitch for i in range(fingers + 1)]
+        width = 2 * first + fingers * pitch
         top = finger_w
 
         # gate bar and contact over the first source column
-        self.rect(cell, "GatPoly", x - 0.05, top + 0.22, x + 0.30 + fingers * pitch + 0.05, top + 0.62)
+        self.rect(cell, "GatPoly", x - 0.05, top + 0.22, x + width + 0.05, top + 0.62)
         for i in range(fingers):
-            left = column[i] + 0.19
+            left = column[i] + offset
             self.rect(cell, "GatPoly", left, top, left + length, top + 0.62)
         self.square(cell, "Cont", column[0], top + GATE_Y, 0.16)
         self.stack(cell, column[0], top + GATE_Y, 1, 3)
@@ -389,7 +401,20 @@ class Drawing:
         self.strap(cell, sources[0], sources[-1], SOURCE_Y)
         self.stack(cell, sources[0], SOURCE_Y, 2, 3)
         self.risers.append((row, "low", source, sources[0], SOURCE_Y))
-        return 0.30 + fingers * pitch
+        return width
+
+    def columns(self, variant, model, fingers):
+        """First contact column, its gate's offset from it and the pitch less the gate length, as the PCell draws them."""
+        cuts = sorted({shape.bbox().center().x for shape in variant.shapes(self.index["Cont"]).each()})
+        # the thin PMOS PCell draws each gate twice
+        gates = sorted({(shape.bbox().left, shape.bbox().width())
+                        for shape in variant.shapes(self.index["GatPoly"]).each()})
+        if len(cuts) != fingers + 1 or len(gates) != fingers:
+            raise RuntimeError(f"the {model} PCell drew {len(cuts)} contact columns and {len(gates)} gates "
+                               f"for {fingers} fingers")
+        dbu = self.layout.dbu
+        left, length = gates[0]
+        return round(cuts[0] * dbu, 6), round((left - cuts[0]) * dbu, 6), round((cuts[1] - cuts[0] - length) * dbu, 6)
 
     def resistor(self, cell, row, x, device, orientation="vertical"):
         """A poly resistor at x with its heads taken to the channels; returns its width."""
@@ -520,6 +545,9 @@ class Drawing:
                 x += ISO_RING + ISO_CLEAR
             elif kind == "n" and well != self.substrate:
                 raise NetlistError(f"an n group on {well} needs an isolbox")
+            oxides = {self.block[name].oxide for name in names if name != "dmy"}
+            if len(oxides) > 1:
+                raise NetlistError(f"the {kind} group on {well} mixes thick- and thin-oxide devices")
             start = x
             x += RING + RING_CLEAR
             for i, name in enumerate(names):
@@ -541,19 +569,22 @@ class Drawing:
                     x += self.resistor(cell, r, x, device, options.get("orientation", "vertical")) + RESISTOR_GAP
                     continue
                 if name == "dmy":
-                    finger_w, length, _ = drawn(self.block[neighbour], self.max_finger)
-                    x += self.unit(cell, r, x, kind, (well, well, well), finger_w, length, 1) + UNIT_GAP
+                    model = self.block[neighbour]
+                    finger_w, length, _ = drawn(model, self.max_finger)
+                    x += self.unit(cell, r, x, model.model, (well, well, well), finger_w, length, 1) + UNIT_GAP
                     continue
                 device = self.block[name]
                 if device.kind != kind or device.bulk != well:
                     raise NetlistError(f"{name} does not belong in a {kind} group on {well}")
                 finger_w, length, fingers = drawn(device, self.max_finger)
-                x += self.unit(cell, r, x, kind, (device.drain, device.gate, device.source),
+                x += self.unit(cell, r, x, device.model, (device.drain, device.gate, device.source),
                                finger_w, length, fingers // self.counts[name]) + UNIT_GAP
             x += RING_CLEAR - (RESISTOR_GAP if kind == "r" else UNIT_GAP)
             if kind != "r":
                 y1, y2 = self.ring(cell, r, kind, well, start, x + RING, height)
-                self.rect(cell, "ThickGateOx", start - 0.6, RING_LOW - RING / 2 - 0.6, x + RING + 0.6, height + 2.5)
+                if "thick" in oxides:
+                    self.rect(cell, "ThickGateOx", start - 0.6, RING_LOW - RING / 2 - 0.6, x + RING + 0.6,
+                              height + 2.5)
                 if isolation:
                     self.isolation(cell, r, isolation, well, start, y1, x + RING, y2)
                     x += ISO_CLEAR + ISO_RING

@@ -57,6 +57,23 @@ def test_terminals(top):
     assert top["C1"].bulk is None
 
 
+def test_gate_oxide(tmp_path):
+    path = write(tmp_path, ".subckt mixed A B VDD VSS\n"
+                 "XMI B A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nXMP B A VDD VDD sg13_lv_pmos w=1u l=0.13u\n"
+                 "XMH A B VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends mixed\n")
+    block = rows.read_block(path, "mixed")
+    assert [(block[name].kind, block[name].oxide) for name in ("MI", "MP", "MH")] == [
+        ("n", "thin"), ("p", "thin"), ("n", "thick")]
+
+
+def test_group_of_both_oxides_is_refused(tmp_path):
+    path = write(tmp_path, ".subckt mixed A B VSS\n"
+                 "XMI B A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nXMH A B VSS VSS sg13_hv_nmos w=1u l=0.45u\n.ends mixed\n")
+    drawing = rows.Drawing(rows.read_block(path, "mixed"))
+    with pytest.raises(rows.NetlistError, match="mixes thick- and thin-oxide devices"):
+        drawing.place([[("n", "VSS", "MI MH")]])
+
+
 def test_wire_loads_are_left_out(top):
     assert not [name for name in top.devices if "CW" in name]
 
@@ -140,7 +157,7 @@ def test_missing_subcircuit(tmp_path):
 @pytest.mark.parametrize("body, message", [
     ("XM A A A A sg13_hv_nmos w=1u l=1u\n", "no .ends"),
     ("XM A A A A sg13_hv_nmos w=1u l=1u\n.ends one\n.ends\n", ".ends with no .subckt"),
-    ("XM A A A A sg13_lv_nmos w=1u l=1u\n.ends one\n", "neither a kit device nor read"),
+    ("XM A A A A sg13_lv_nmos_rf w=1u l=1u\n.ends one\n", "neither a kit device nor read"),
     ("XM A A A A sg13_hv_nmos w=1u l=1u m=2\n.ends one\n", "repeat the instance"),
     ("XM A A A sg13_hv_nmos w=1u l=1u\n.ends one\n", "has 3 nets, sg13_hv_nmos takes 4"),
     ("XM A A A A sg13_hv_nmos l=1u\n.ends one\n", "has no w"),

@@ -77,6 +77,7 @@ Runs outside CI, each recorded in the corner crossings, mismatch or model docume
 | `make model-linearity` | the model's transfer over the input range at tt, beside the dc bench |
 | `make model-window` | the probe-window table: bandwidth, noise and settling by corner |
 | `make layout` | the drawn blocks' layouts into build/layout/ (no GDS is committed), and the diamond's netlist for simulation |
+| `make build/layout/NAME.lef` | the LEF abstract of a drawn block from its layout, every labelled port a pin and all other metal an obstruction |
 | `make lvs-wells` | the kit's KLayout LVS deck on the diamond, and the check of its isolated wells |
 | `make rules` | the project's rule script (LU.b and wide-line spacing) on every drawn block |
 | `make pictures` | the small layout pictures of the drawn blocks in doc/ |

@@ -203,3 +203,7 @@ The model row and the peaking row meet only at settings without margin on either
 The model bench was repeated at each corner on the final circuit with the old model (23:07 to 23:14 UTC), and its block responses were composed at every frequency with one lumped term at a time put back. At tt, ss_cold, ss_hot and ss_cold_lowr the lumped Zx alone cost 2.9% to 11.4%, the diamond's pole alone 3.8% to 5.1% and the Z node's fit 1.2% to 3.2%, all on the low side. The real part of Zx fell to −53 ohm at 150 MHz at tt and −163 ohm at ss_hot, so X's inductance carries the lag of the follower's loop, and rx + s·Lx read at one frequency misses the loop's damping. The diamond's single pole, read from its phase at 150 MHz, put 0.24 dB of loss there at ss_hot where the diamond loses 0.05 dB, because most of its phase is delay.
 
 Three changes to the model repaired it. Zx is now rx + s·Lx·(1 + s·τx), with Lx from the reactance and τx from the resistance at 200 MHz. The follower is the closed loop of a two-pole loop with a zero, α0·(1 + s/ωαz)/(1 + s/ωα + s²/(ωα·ωl)), fitted in least squares to its gain at 150 and 250 MHz. The diamond takes its pole from the magnitude at 150 MHz and a delay from the phase left over. At tt the follower reads as a crossing at 242 MHz, its lag at 436 MHz and a zero at 458 MHz. The model's error is now 2.3% at tt, 2.0% at ss_cold, 2.4% at ss_hot, 2.8% at ss_cold_lowr and 2.1% at ff_hot, the model lower at every corner (`signoff sim signoff/alap.toml model step`, five corners, extracted, 23:18 to 23:23 UTC). Reading Zx at 150 MHz instead left up to 5.3% at ss_cold_lowr, and leaving the diamond as a single pole left up to 6.7% at ss_cold, on the same block responses. The planted fault with Cz's length typed 52.7 um for 25.7 um is still caught, with the model at 49.2 MHz against the circuit's 48.1 MHz at ss_hot (`signoff sim signoff/alap.toml model --corner ss_hot` on a patched copy, 23:23 UTC).
+
+## Thin-oxide PMOS PCell draws its gates twice
+
+The first drawing of alap_lshift stopped in the row module, which takes each transistor's contact columns and gates from its PCell, with "the sg13_lv_pmos PCell drew 2 contact columns and 2 gates for 1 fingers" (`klayout -zz -r layout/alap_lshift.py`, 2026-12-26 01:00 UTC). The kit's pmos PCell draws every gate and every source and drain strip twice, one on top of the other; nmos, nmosHV and pmosHV draw each once. The module now counts distinct gates, and the shifter drew, passed DRC and matched its schematic.

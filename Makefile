@@ -63,7 +63,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 CORE_CELLS   := cells/alap_core.spice cells/alap_vfollow.spice cells/alap_rgc_n.spice cells/alap_rgc_p.spice
 
-BLOCKS       := alap_core alap_diamond alap_fbnet alap_insel alap_bias
+BLOCKS       := alap_core alap_diamond alap_fbnet alap_insel alap_bias alap_lshift
 MACRO_GDS    := $(LAYOUT_BUILD)/alap_macro.gds $(LAYOUT_BUILD)/alap_ana.gds
 WELL_CELLS   := alap_diamond alap_macro alap_ana
 
@@ -88,6 +88,14 @@ $(LAYOUT_BUILD)/alap_insel.gds: layout/alap_insel.py layout/rows.py cells/alap_i
 $(LAYOUT_BUILD)/alap_bias.gds: layout/alap_bias.py layout/rows.py cells/alap_bias.spice
 	@mkdir -p $(LAYOUT_BUILD)
 	klayout -zz -r layout/alap_bias.py
+
+$(LAYOUT_BUILD)/alap_lshift.gds: layout/alap_lshift.py layout/rows.py cells/alap_lshift.spice
+	@mkdir -p $(LAYOUT_BUILD)
+	klayout -zz -r layout/alap_lshift.py
+
+# lef abstracts of the drawn blocks, for the macros that place them
+$(LAYOUT_BUILD)/%.lef: $(LAYOUT_BUILD)/%.gds cells/%.spice layout/lef.py layout/rows.py | $(VENV_READY)
+	$(PYTHON) layout/lef.py $< --cell $* --schematic cells/$*.spice -o $@
 
 # both drawings of the macro, the open alap_macro and alap_ana that holds it with each pair joined
 $(MACRO_GDS) &: layout/alap_macro.py layout/rows.py $(BLOCKS:%=$(LAYOUT_BUILD)/%.gds) \
@@ -131,7 +139,7 @@ SHRINK = from PIL import Image; import sys; image = Image.open(sys.argv[1]).conv
 
 pictures: layout deps
 	@mkdir -p $(BUILD)/pictures
-	for picture in core:alap_core diamond:alap_diamond fbnet:alap_fbnet insel:alap_insel bias:alap_bias macro:alap_ana; do \
+	for picture in core:alap_core diamond:alap_diamond fbnet:alap_fbnet insel:alap_insel bias:alap_bias lshift:alap_lshift macro:alap_ana; do \
 		name=$${picture%%:*}; cell=$${picture#*:}; \
 		GDS=$(LAYOUT_BUILD)/$$cell.gds PNG=$(BUILD)/pictures/layout_$$name.png klayout -zz -r layout/plot_layout.py \
 		&& $(PYTHON) -c '$(SHRINK)' $(BUILD)/pictures/layout_$$name.png doc/layout_$$name.png || exit 1; \
@@ -152,7 +160,7 @@ test: logic deps
 
 # the tests and every configuration run side by side, each into its own log and run folder, and each runs
 # whole even after another fails; the logs are printed in order, then the open items
-CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel alap_bias
+CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel alap_bias alap_lshift
 CHECK_LOG := $(BUILD)/check
 
 check: logic layout deps rules lvs-wells

@@ -3,7 +3,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import Drawing, read_block  # noqa: E402
+from rows import BAR_PITCH, Drawing, read_block  # noqa: E402
 
 shifter = read_block("cells/alap_lshift.spice", "alap_lshift")
 
@@ -15,6 +15,7 @@ ROWS = [
 
 drawing = Drawing(shifter)
 drawing.place(ROWS)
-drawing.route()
+# the macro takes the shifters' pins up on TopMetal1 bars above the cell, so their trunks keep a bar's pitch apart
+drawing.route(port_pitch=BAR_PITCH)
 drawing.pins()
 drawing.write("build/layout/alap_lshift.gds")

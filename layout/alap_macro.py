@@ -16,11 +16,15 @@ from rows import Macro  # noqa: E402
 macro = Macro("cells/alap_macro.spice", "alap_macro")
 GAP = 6.0
 
-# the shifters, the selector, the bias and the core in one row, the feedback network above the
-# diamond at the right; alap_bias sits beside alap_core so that the same VDD straps feed both VDD
-# trunks, and the bias lines and the core's PMOS sources see one supply
+# the shifters in a row at the bottom left with the selector above them, then the bias, the core, and
+# the diamond with the feedback network above it at the right; alap_bias sits beside alap_core so
+# that the same VDD straps feed both VDD trunks, and the bias lines and the core's PMOS sources see
+# one supply
 SHIFTERS = ["xls1", "xls2", "xls3", "xls4", "xls5"]
-right = macro.row(SHIFTERS + ["xinsel", "xbias", "xcore"], 0.0, 0.0, GAP)
+shifters = macro.row(SHIFTERS, 0.0, 0.0, GAP)
+top = max(macro.placed[instance][3] for instance in SHIFTERS)
+macro.place("xinsel", 0.0, top + float(os.environ.get("INSEL_GAP", "10")))
+right = macro.row(["xbias", "xcore"], shifters + GAP, 0.0, GAP)
 diamond = macro.place("xdia", right + GAP, 0.0)
 macro.place("xfb", right + GAP, diamond[3] + 8.0)
 
@@ -28,14 +32,17 @@ EDGES = {pin: "left" for pin in ("PROBE", "VDD_CORE", "BIAS_EN_C", "WAKE_C", "SE
 EDGES.update({pin: "right" for pin in ("IBIAS", "VREF", "OUT", "X", "XFB", "FBX", "FBOUT", "Z", "ZD",
                                       "BNZ", "CNZ", "BNX", "CNX", "BPZ", "CPZ", "BPX", "CPX")})
 STRAPS = [
-    ("VDD", SHIFTERS + ["xinsel", "xbias", "xcore", "xdia"]),
-    ("VDD", ["xbias", "xcore"]),
-    ("VSS", SHIFTERS + ["xinsel", "xbias", "xcore", "xdia"]),
-    ("VSS", ["xbias", "xcore", "xfb"]),
+    ("VDD", SHIFTERS + ["xbias", "xcore", "xdia"]),
+    ("VDD", ["xinsel", "xbias", "xcore"]),
+    ("VSS", SHIFTERS + ["xbias", "xcore", "xdia"]),
+    ("VSS", ["xinsel", "xbias", "xcore", "xfb"]),
 ]
 
+# alap_ana's OUT pin is labelled where the feedback network's track ends, so that the strap to the
+# diamond's track lies inside the loop and Rf's wiring from the pad stays the image of Rg's from VREF
 groups, pins = macro.joins("cells/alap_ana.spice", "alap_ana")
-macro.route(EDGES, STRAPS, groups)
+pins["OUT"] = "FBOUT"
+macro.route(EDGES, STRAPS, groups, rise=SHIFTERS)
 macro.draw()
 macro.write("build/layout/alap_macro.gds")
 macro.write("build/layout/alap_ana.gds", macro.close("alap_ana", pins))

@@ -600,8 +600,11 @@ class Drawing:
 
     # wiring
 
-    def route(self, capacitors=()):
-        """Channels, trunks and capacitor plates; capacitors are names, left to right in one row above."""
+    def route(self, capacitors=(), port_pitch=0.0):
+        """Channels, trunks and capacitor plates; capacitors are names, left to right in one row above.
+
+        port_pitch keeps the trunks of the ports that far apart, so that each can take a TopMetal1 bar.
+        """
         channels = {}
         for r, side, net, x, _ in self.risers:
             channels.setdefault((r, side), {}).setdefault(net, []).append(x)
@@ -646,7 +649,9 @@ class Drawing:
             slot = round(min(max(xs[len(xs) // 2], low), high) / PITCH)
             for step in range(1000):
                 candidate = (slot + (step + 1) // 2 * (1 if step % 2 else -1)) * PITCH
-                if low <= candidate <= high and all(abs(candidate - t) > 1.1 for t in trunk.values()):
+                if low <= candidate <= high and all(abs(candidate - t) > 1.1 for t in trunk.values()) \
+                        and (net not in self.block.ports or all(abs(candidate - t) >= port_pitch - 1e-6
+                                                                for other, t in trunk.items() if other in self.block.ports)):
                     break
             else:
                 raise RuntimeError(f"no trunk column left for {net}")
@@ -931,6 +936,7 @@ SUPPLY = 4.0
 RING_SPACE = 2.0
 CLEAR = 3.0
 COLUMN = LANDING + LANDING_SPACE
+BAR_PITCH = 3.6  # a landing and its space on the trunks' 0.6 um grid
 STEP = 0.5
 FAR = 1e6
 
@@ -992,6 +998,7 @@ class Terminal:
         self.y1 = y1
         self.y2 = y2
         self.box = box
+        self.rises = False
 
     @property
     def trunk(self):
@@ -1129,14 +1136,15 @@ class Macro:
 
     # routing
 
-    def route(self, edges, straps, joined=()):
+    def route(self, edges, straps, joined=(), rise=()):
         """Tracks for every net, straps for the supplies, the rings and the pins.
 
         edges maps each pin of the cell but the supplies to "left" or "right". straps lists
         (net, instances): one full-width strap on a supply net that crosses the trunks of that
         net in each of the instances named; every block trunk of a supply net meets a strap.
         joined lists groups of pins that a closed cell joins with a TopMetal1 strap between the
-        blocks and the rings; their columns are kept free here.
+        blocks and the rings; their columns are kept free here. The pins of the instances in rise
+        may also take TopMetal1 bars up to tracks above them.
         """
         missing = sorted(set(self.instances) - set(self.placed))
         if missing:
@@ -1150,6 +1158,10 @@ class Macro:
         for port, edge in edges.items():
             if port not in self.ports or edge not in ("left", "right"):
                 raise NetlistError(f"{port}: no pin of {self.name} at edge {edge}")
+        rise = {instance.lower() for instance in rise}
+        for terminals in self.terminals.values():
+            for terminal in terminals:
+                terminal.rises = terminal.trunk and terminal.instance in rise
         self.joined = [list(group) for group in joined]
         group_of = {net: k for k, group in enumerate(self.joined) for net in group}
 
@@ -1161,7 +1173,8 @@ class Macro:
             low, high, fixed = -FAR, FAR, None
             for terminal in terminals:
                 if terminal.trunk:
-                    low, high = max(low, terminal.y1 + CUT_LANDING), min(high, terminal.y2 - CUT_LANDING)
+                    low = max(low, terminal.y1 + CUT_LANDING)
+                    high = high if terminal.rises else min(high, terminal.y2 - CUT_LANDING)
                 elif fixed is None or abs(fixed - terminal.y1) < 1e-6:
                     fixed = terminal.y1
                 else:
@@ -1191,6 +1204,8 @@ class Macro:
             if low > high:
                 raise NetlistError(f"no strap of {net} crosses {', '.join(instances)}")
             wanted.append((net, low, high, -FAR, FAR, SUPPLY, self.terminals[net]))
+        ceiling = max(box[3] for box in self.placed.values())
+        wanted = [(net, low, min(high, ceiling), *rest) for net, low, high, *rest in wanted]
 
         # the most constrained first, each at the lowest height that clears what is there,
         # a net of a joined group as near the rest of its group as it can be
@@ -1213,13 +1228,14 @@ class Macro:
             if group:
                 middle = sum(group) / len(group)
                 candidates.sort(key=lambda y: abs(y - middle))
+            bars = net not in supplies
             for y in candidates:
-                trouble = self.trouble(y, x1, x2, width, terminals)
+                trouble = self.trouble(y, x1, x2, width, terminals, bars)
                 if not trouble:
                     break
             else:
                 raise NetlistError(f"no height from {low:g} to {high:g} um clears the track of {net}: {trouble}")
-            self.commit(net, y, x1, x2, width, terminals)
+            self.commit(net, y, x1, x2, width, terminals, bars)
             if net in supplies:
                 self.supply_tracks.append((net, y))
             else:
@@ -1228,18 +1244,25 @@ class Macro:
         # every trunk of a supply meets a strap of its own net
         for net in supplies:
             for terminal in self.terminals[net]:
-                if not any(n == net and self.landings(y, [terminal], SUPPLY) for n, y in self.supply_tracks):
+                if not any(n == net and self.landings(y, [terminal], SUPPLY, bars=False) for n, y in self.supply_tracks):
                     raise NetlistError(f"{terminal} meets no strap of {net}")
         self.outline()
 
-    def landings(self, y, terminals, width):
-        """The stacks of a track at height y: (terminal, TopMetal1 box)."""
+    def landings(self, y, terminals, width, bars=True):
+        """The stacks of a track at height y: (terminal, height of its TopVia1, TopMetal1 box).
+
+        A trunk that the track crosses takes a landing pad; one that rises, where the track runs
+        above it, takes a TopMetal1 bar from a TopVia1 at its top end up to the track.
+        """
         found = []
         for terminal in terminals:
-            if terminal.trunk and not terminal.y1 + CUT_LANDING <= y <= terminal.y2 - CUT_LANDING:
-                continue
             half = max(LANDING, width) / 2
-            found.append((terminal, (terminal.x - LANDING / 2, y - half, terminal.x + LANDING / 2, y + half)))
+            box = (terminal.x - LANDING / 2, y - half, terminal.x + LANDING / 2, y + half)
+            if not terminal.trunk or terminal.y1 + CUT_LANDING <= y <= terminal.y2 - CUT_LANDING:
+                found.append((terminal, y, box))
+            elif bars and terminal.rises and y > terminal.y2 - CUT_LANDING:
+                cut = terminal.y2 - CUT_LANDING / 2
+                found.append((terminal, cut, (box[0], cut - LANDING / 2, box[2], box[3])))
         return found
 
     def lower(self, terminal, y):
@@ -1255,13 +1278,13 @@ class Macro:
         return self.pya.Region(self.pya.Box(grid(rect[0] - grow), grid(rect[1] - grow),
                                             grid(rect[2] + grow), grid(rect[3] + grow)))
 
-    def trouble(self, y, x1, x2, width, terminals):
+    def trouble(self, y, x1, x2, width, terminals, bars=True):
         """What a track at height y would come too near, or None."""
         track = (x1, y - width / 2, x2, y + width / 2)
         for other in self.drawn["TopMetal2"]:
             if distance(track, other) < TRACK_SPACE:
                 return f"the TopMetal2 of {other[4]}"
-        for terminal, pad in self.landings(y, terminals, width):
+        for terminal, cut, pad in self.landings(y, terminals, width, bars):
             for other in self.drawn["TopMetal1"]:
                 if distance(pad, other) < LANDING_SPACE:
                     return f"the TopMetal1 of {other[4]} at {terminal}"
@@ -1271,16 +1294,16 @@ class Macro:
                 return f"a block's MIM at {terminal}"
 
             # the stack may touch the metal of its own pin, and no other metal of the block
-            point = self.pya.Point(grid(terminal.x), grid(y))
-            for layer, lower in self.lower(terminal, y).items():
+            point = self.pya.Point(grid(terminal.x), grid(cut))
+            for layer, lower in self.lower(terminal, cut).items():
                 for polygon in self.regions[layer].interacting(self.box(lower, METAL_CLEAR)).each():
                     if not (layer == f"Metal{terminal.level}" and polygon.inside(point)):
                         return f"the {layer} of a block beside {terminal}"
         return None
 
-    def commit(self, net, y, x1, x2, width, terminals):
+    def commit(self, net, y, x1, x2, width, terminals, bars=True):
         self.drawn["TopMetal2"].append((x1, y - width / 2, x2, y + width / 2, net))
-        for _, pad in self.landings(y, terminals, width):
+        for _, _, pad in self.landings(y, terminals, width, bars):
             self.drawn["TopMetal1"].append(pad + (net,))
 
     def outline(self):
@@ -1319,18 +1342,18 @@ class Macro:
 
     # drawing
 
-    def stack(self, cell, terminal, y, width):
+    def stack(self, cell, terminal, y, width, bars=True):
         """Via stack from a block's pin up to a track at height y."""
-        pad = self.landings(y, [terminal], width)[0][1]
-        lower = self.lower(terminal, y)
+        _, cut, pad = self.landings(y, [terminal], width, bars)[0]
+        lower = self.lower(terminal, cut)
         if not terminal.trunk:
             x1, _, x2, _ = lower["Metal4"]
             if terminal.level == 3:
-                self.cuts(cell, "Via3", x1, y - 0.25, x2, y + 0.25, VIA, LOWER_CUT_PITCH - VIA, 0.1)
+                self.cuts(cell, "Via3", x1, cut - 0.25, x2, cut + 0.25, VIA, LOWER_CUT_PITCH - VIA, 0.1)
             self.rect(cell, "Metal4", *lower["Metal4"])
-            self.cuts(cell, "Via4", x1, y - 0.25, x2, y + 0.25, VIA, LOWER_CUT_PITCH - VIA, 0.1)
+            self.cuts(cell, "Via4", x1, cut - 0.25, x2, cut + 0.25, VIA, LOWER_CUT_PITCH - VIA, 0.1)
         self.rect(cell, "Metal5", *lower["Metal5"])
-        self.square(cell, "TopVia1", terminal.x, y, TOP_CUT)
+        self.square(cell, "TopVia1", terminal.x, cut, TOP_CUT)
         self.rect(cell, "TopMetal1", *pad)
         self.square(cell, "TopVia2", terminal.x, y, UPPER_CUT)
 
@@ -1363,8 +1386,8 @@ class Macro:
             self.rect(cell, "TopMetal2", x1, y - SUPPLY / 2, rx2, y + SUPPLY / 2)
             for x in (rx1, rx2 - SUPPLY):
                 self.cuts(cell, "TopVia2", x, y - SUPPLY / 2, x + SUPPLY, y + SUPPLY / 2, UPPER_CUT, UPPER_CUT_SPACE, 0.5)
-            for terminal, _ in self.landings(y, self.terminals[net], SUPPLY):
-                self.stack(cell, terminal, y, SUPPLY)
+            for terminal, _, _ in self.landings(y, self.terminals[net], SUPPLY, bars=False):
+                self.stack(cell, terminal, y, SUPPLY, bars=False)
             if net not in self.pins:
                 self.pins[net] = ("TopMetal2", (x1, y - SUPPLY / 2, x1 + SUPPLY, y + SUPPLY / 2))
         for net, (metal, box) in self.pins.items():

@@ -76,10 +76,10 @@ Runs outside CI, each recorded in the corner crossings, mismatch or model docume
 | `make model-noise` | the model's output and input noise spectrum at tt, beside the circuit's .noise |
 | `make model-linearity` | the model's transfer over the input range at tt, beside the dc bench |
 | `make model-window` | the probe-window table: bandwidth, noise and settling by corner |
-| `make layout` | the drawn blocks' layouts into build/layout/ (no GDS is committed), and the diamond's netlist for simulation |
+| `make layout` | the drawn blocks' layouts into build/layout/ (no GDS is committed), the analog macro drawn twice from them (alap_macro open, alap_ana closed), and the netlists of the diamond and of both macro cells for simulation |
 | `make build/layout/NAME.lef` | the LEF abstract of a drawn block from its layout, every labelled port a pin and all other metal an obstruction |
-| `make lvs-wells` | the kit's KLayout LVS deck on the diamond, and the check of its isolated wells |
-| `make rules` | the project's rule script (LU.b and wide-line spacing) on every drawn block |
+| `make lvs-wells` | the kit's KLayout LVS deck on the diamond, alap_macro and alap_ana, and the check of their isolated wells |
+| `make rules` | the project's rule script (LU.b and wide-line spacing) on every drawn block and both macro cells |
 | `make pictures` | the small layout pictures of the drawn blocks in doc/ |
 | `make logic` | the controller's Yosys netlist on the kit's standard cells, and its SPICE for the wake bench |
 

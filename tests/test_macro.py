@@ -144,3 +144,23 @@ def test_stack_clears_block_metal(folder):
     layout.write(str(folder / "blk.gds"))
     with pytest.raises(rows.NetlistError, match="clears the track of IN: the Metal5 of a block beside xone.A"):
         routed(folder)
+
+
+def test_pins_rise_to_a_track_above(folder):
+    macro = rows.Macro(str(folder / "top.spice"), "top", folder=str(folder))
+    right = macro.place("xone", 0.0, 0.0)[2]
+    macro.place("xtwo", right + 6.0, 40.0)
+    macro.place("xtap", right + 60.0, 0.0)
+    edges = {"IN": "left", "OUT": "right", "TAP": "right"}
+    straps = [("VDD", ["xone"]), ("VDD", ["xtwo"]), ("VSS", ["xone", "xtap"]), ("VSS", ["xtwo"])]
+    with pytest.raises(rows.NetlistError, match="mid: its trunks share no height"):
+        macro.route(edges, straps)
+    macro.route(edges, straps, rise=["xone"])
+    macro.draw()
+    y = macro.tracks["mid"][0]
+    assert 42.0 < y < 68.0
+    # B of xone at x = 15 takes a bar from a TopVia1 at its trunk's top end up to the track
+    bars = [box for box in shapes(macro, (126, 0)) if abs(box.center().x - 15.0) < 1e-3]
+    assert len(bars) == 1 and bars[0].bottom < 28.0 < y < bars[0].top
+    cuts = [box.center().y for box in shapes(macro, (125, 0)) if abs(box.center().x - 15.0) < 1e-3]
+    assert cuts == [pytest.approx(28.0 - rows.CUT_LANDING / 2)]

@@ -207,3 +207,15 @@ Three changes to the model repaired it. Zx is now rx + s·Lx·(1 + s·τx), with
 ## Thin-oxide PMOS PCell draws its gates twice
 
 The first drawing of alap_lshift stopped in the row module, which takes each transistor's contact columns and gates from its PCell, with "the sg13_lv_pmos PCell drew 2 contact columns and 2 gates for 1 fingers" (`klayout -zz -r layout/alap_lshift.py`, 2026-12-26 01:00 UTC). The kit's pmos PCell draws every gate and every source and drain strip twice, one on top of the other; nmos, nmosHV and pmosHV draw each once. The module now counts distinct gates, and the shifter drew, passed DRC and matched its schematic.
+
+## Shifter row too short for its tracks
+
+The first floorplan ran every net of the five shifters on TopMetal2 tracks through the shifters' own trunks, which span 17.5 um, room for four tracks at the 4 um pitch of TopMetal2. The row needs twelve where it ends: nine outputs (the fifth shifter's OUTB is unused) and VDD, VSS and VDD_CORE. The shifters' pins now also rise on TopMetal1 bars from a TopVia1 at the top of their trunks to tracks above the row, and the row module keeps the trunks of a block's ports 3.6 um apart on request (a bar of 1.9 um and its space of 1.64 um), which the shifter asks for. Only the supplies land in the row itself, and the shifter still matches its schematic (`signoff extract signoff/alap_lshift.toml alap_lshift`, 2026-12-26 01:17 UTC).
+
+## Strap on the feedback path
+
+In alap_ana the diamond's OUT track and the feedback network's FBOUT track are joined by a TopMetal1 strap with one TopVia2 cut at each end. With the pad labelled on the diamond's track, the strap sat in series with Rf alone: the wiring from OUT to VREF measured 85.98 ohm against 83.70 ohm from FBOUT to VREF on alap_macro, 2.28 ohm more on Rf's side, or 0.11% of gain (`python layout/rules.py build/layout/alap_ana.gds --cell alap_ana --only chains --chain whole OUT VREF`, 01:19 UTC). alap_ana's OUT is now labelled where the feedback network's track ends, so the strap lies inside the loop, and both measure 83.70 ohm.
+
+## Chain measurement on the macro
+
+`layout/rules.py --chain` meshed every conductor of the cell and stopped on the macro with "cell dev needs more than 2000000 mesh cells" (a trial macro of four blocks, 01:08 UTC). It now meshes only the conductors, cuts and resistor bodies that the chain's pins reach, and reads pin labels from the top cell alone, since each placed block keeps its own port labels (the feedback network's VREF would be labelled twice). On the feedback network alone the figures are unchanged, 33.457 and 33.458 ohm.

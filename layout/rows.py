@@ -908,7 +908,7 @@ def cut_row(drawing, cell, head):
 # macro: drawn blocks placed as cells and joined by straight tracks on the top metals
 
 MACRO_LAYERS = {
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
     "TopMetal1.pin": (126, 2), "TopMetal1.text": (126, 25), "TopMetal2.pin": (134, 2), "TopMetal2.text": (134, 25),
 }
@@ -939,16 +939,13 @@ COLUMN = LANDING + LANDING_SPACE
 BAR_PITCH = 3.6  # a landing and its space on the trunks' 0.6 um grid
 STEP = 0.5
 FAR = 1e6
+RINGS = ("VSS", "VDD")
 
 
 def distance(a, b):
     dx = max(a[0] - b[2], b[0] - a[2], 0.0)
     dy = max(a[1] - b[3], b[1] - a[3], 0.0)
     return math.hypot(dx, dy)
-
-
-def overlaps(a, b):
-    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
 
 
 def block_terminals(pya, layout, cell):
@@ -1150,6 +1147,8 @@ class Macro:
         if missing:
             raise NetlistError(f"{self.name}: {', '.join(missing)} placed nowhere")
         supplies = {net for net, _ in straps}
+        if supplies - set(RINGS):
+            raise NetlistError(f"straps are for {' and '.join(RINGS)}, which have rings, not {', '.join(sorted(supplies - set(RINGS)))}")
         for port in self.ports:
             if port not in edges and port not in supplies:
                 raise NetlistError(f"pin {port} has no edge")
@@ -1370,8 +1369,8 @@ class Macro:
                 end = left if left == x1 else right - TRACK
                 self.pins[net] = ("TopMetal2", (end, y - width / 2, end + TRACK, y + width / 2))
 
-        # rings: VSS outside, VDD inside, each with TopMetal1 sides and TopMetal2 top and bottom
-        rings = {"VDD": self.ring_inner, "VSS": self.edge}
+        # rings, the first outside, each with TopMetal1 sides and TopMetal2 top and bottom
+        rings = {RINGS[0]: self.edge, RINGS[1]: self.ring_inner}
         for net, (rx1, ry1, rx2, ry2) in rings.items():
             for x in (rx1, rx2 - SUPPLY):
                 self.rect(cell, "TopMetal1", x, ry1, x + SUPPLY, ry2)

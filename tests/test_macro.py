@@ -82,7 +82,7 @@ def test_tracks_keep_their_space(folder):
     macro = routed(folder)
     for metal, space in (("TopMetal2", rows.TRACK_SPACE), ("TopMetal1", rows.LANDING_SPACE)):
         drawn = macro.drawn[metal]
-        assert all(rows.distance(a, b) >= space or rows.overlaps(a, b) and a[4] == b[4]
+        assert all(rows.distance(a, b) >= space or rows.distance(a, b) == 0 and a[4] == b[4]
                    for k, a in enumerate(drawn) for b in drawn[k + 1:])
 
 
@@ -116,6 +116,7 @@ def test_close_joins_the_pairs(folder):
     ({"IN": "left", "OUT": "right", "TAP": "up"}, None, "no pin of top at edge up"),
     (None, [("VDD", ["xone", "xtap"]), ("VSS", ["xone"])], "xtap, which has no VDD trunk"),
     (None, [("VDD", ["xone", "xtwo"]), ("VSS", ["xone"])], "xtap.VSS meets no strap of VSS"),
+    (None, [("VDD", ["xone", "xtwo"]), ("VSS", ["xone", "xtwo", "xtap"]), ("IN", ["xone"])], "not IN"),
 ])
 def test_refuses(folder, edges, straps, message):
     with pytest.raises(rows.NetlistError, match=message):

@@ -9,7 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 BENCHES = ROOT / "benches"
-LEVELS = ("alap_core", "alap_ana")
+# bottom up; a level that the netlist defines, drawn and extracted, holds every level below it
+LEVELS = ("alap_core", "alap_macro", "alap_ana")
 MOS = re.compile(r"sg13_(hv|lv)_[np]mos", re.I)
 OTHER_KIT_DEVICES = re.compile(r"cparasitic|rsil|rppd|rhigh|cap_(rf)?cmim|isolbox|d?p?antenna|[np]tap1", re.I)
 
@@ -119,9 +120,10 @@ def defined_in(netlist):
 
 
 def own_levels(netlist, levels):
-    """The level texts that the netlist does not already define. A drawn level comes extracted in the netlist."""
+    """The level texts above the highest level that the netlist defines. A drawn level comes extracted in the netlist."""
     given = defined_in(netlist)
-    return [levels[name] for name in LEVELS if name not in given]
+    drawn = [k for k, name in enumerate(LEVELS) if name in given]
+    return [levels[name] for name in LEVELS[drawn[-1] + 1 if drawn else 0:]]
 
 
 def nodesets(text):

@@ -9,10 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, operating_point,  # noqa: E402
-                    signoff_environment, simulate)
+from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, carried, cut, level_text,  # noqa: E402
+                    operating_point, own_levels, signoff_environment, simulate)
 from settle import MeasureError, read_wrdata
-from slew import run_slew
+from slew import MACRO, flatten, instances, paths_to, run_slew
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from alap_model import NONE_HZ, ModelError, Noise, Parameters, bandwidth_hz, gain_error_pct, input_noise, laplace  # noqa: E402
@@ -45,9 +45,13 @@ ZX_HZ = 200e6
 FIT_TOLERANCE = 0.1
 CLOSE_FIT = 0.01
 
-INPUT_GROUP = re.compile(r"^(rsrc|.*\bxdut\.xinsel\..*)$")
-NETWORK_GROUP = re.compile(r"^(rref|.*\bxdut\.xfb\..*)$")
-SELECTOR_GROUP = re.compile(r"^.*\bxdut\.xinsel\..*$")
+# noise groups: the bench's source and reference resistors by name, the devices by model and nets, because an
+# extracted macro keeps the schematic's net names but numbers its devices
+SOURCE_RESISTOR = "rsrc"
+REFERENCE_RESISTOR = "rref"
+NETWORK_MODEL = "rsil"
+SELECTOR_NETS = {"probe", "y"}
+SELECTOR_PREFIX = "xinsel"
 
 
 class Response:
@@ -335,17 +339,71 @@ def read_noise_raw(path):
     return frequency, [noise_totals(dict(zip(names, row)), f"in {path} at {row[0]:g} Hz") for row in data]
 
 
-def group_density(totals, pattern):
-    return math.sqrt(sum(value**2 for name, value in totals.items() if pattern.match(name)))
+class NoiseGroups:
+    """The selector's and the feedback network's devices among the noise sources.
+
+    devices: {instance path: (model, nodes)} of the flattened macro. The feedback network is every rsil resistor, and
+    the selector every device whose channel or resistor body reaches PROBE or Y, or that sits on the selector's own
+    nets, which keep its instance name in an extraction as in the schematic.
+    """
+
+    def __init__(self, devices):
+        self.network, self.selector = set(), set()
+        for path, (model, nodes) in devices.items():
+            ends = {nodes[0], nodes[2]} if re.fullmatch(r"sg13_(hv|lv)_[np]mos", model) else set(nodes[:2])
+            if model == NETWORK_MODEL:
+                self.network.add(path.lower())
+            elif ends & SELECTOR_NETS or f".{SELECTOR_PREFIX}." in path or any(SELECTOR_PREFIX in node for node in nodes):
+                self.selector.add(path.lower())
+        if not self.network or not self.selector:
+            raise NetlistError(f"the macro has {len(self.network)} feedback network and {len(self.selector)} selector "
+                               "devices; both groups must hold some")
+
+    def device(self, source):
+        # a source is named by its element's kind, the instance path of the kit device and the element inside it
+        parts = source.lower().split(".")
+        for end in range(len(parts) - 1, 1, -1):
+            path = ".".join(parts[1:end])
+            if path in self.network or path in self.selector:
+                return path
+        return None
+
+    def network_source(self, source):
+        return source.lower() == REFERENCE_RESISTOR or self.device(source) in self.network
+
+    def selector_source(self, source):
+        return self.device(source) in self.selector
+
+    def input_source(self, source):
+        return source.lower() == SOURCE_RESISTOR or self.selector_source(source)
 
 
-def own_density(totals):
+def noise_groups(netlist, texts):
+    """NoiseGroups of the circuit's own alap_macro, drawn and extracted or not."""
+    try:
+        given = Path(netlist).read_text()
+    except OSError as error:
+        raise NetlistError(f"{netlist} cannot be read ({error})")
+    subckts = instances("\n".join([given, *own_levels(netlist, texts)]))
+    paths = paths_to(subckts, "alap_ana", "xdut", MACRO) if "alap_ana" in subckts and MACRO in subckts else []
+    if len(paths) != 1:
+        raise NetlistError(f"the circuit holds {len(paths)} instances of {MACRO} under alap_ana, not one")
+    ports, lines = subckts[MACRO]
+    nets = {node: node for _, nodes, _, _ in lines for node in nodes}
+    nets.update({port: port for port in ports})
+    return NoiseGroups({device.name: (device.model, device.nodes) for device in flatten(subckts, MACRO, paths[0], nets)})
+
+
+def group_density(totals, member):
+    return math.sqrt(sum(value**2 for name, value in totals.items() if member(name)))
+
+
+def own_density(totals, groups):
     """Every source but the input and feedback networks."""
-    return math.sqrt(sum(value**2 for name, value in totals.items()
-                         if not INPUT_GROUP.match(name) and not NETWORK_GROUP.match(name)))
+    return group_density(totals, lambda name: not groups.input_source(name) and not groups.network_source(name))
 
 
-def noise_figures(at_x, at_z, input_gain, zt_noise, temperature):
+def noise_figures(at_x, at_z, input_gain, zt_noise, temperature, groups):
     """Noise block figures from the noise at X and at Z of the conveyor with X open for AC.
 
     at_x, at_z: (sources, total, gain from the probe source) of read_noise. input_gain: the input network's gain at the
@@ -355,16 +413,16 @@ def noise_figures(at_x, at_z, input_gain, zt_noise, temperature):
     """
     sources_x, _, gain_x = at_x
     sources_z, _, _ = at_z
-    follower = own_density(sources_x) / (gain_x / input_gain)
-    selector = group_density(sources_x, SELECTOR_GROUP) / gain_x
-    return Noise(follower_v=follower, selector_v=selector, z_current_a=own_density(sources_z) / zt_noise, source_ohm=SOURCE_OHM,
+    follower = own_density(sources_x, groups) / (gain_x / input_gain)
+    selector = group_density(sources_x, groups.selector_source) / gain_x
+    return Noise(follower_v=follower, selector_v=selector, z_current_a=own_density(sources_z, groups) / zt_noise, source_ohm=SOURCE_OHM,
                  temperature_c=temperature, frequency_hz=NOISE_HZ)
 
 
 def block_deck(folder, header, netlist, vin, start=()):
     """The circuit at its operating point with Rf's OUT end held for AC by a capacitor and fed from vfeed."""
     texts = {name: level_text(name) for name in LEVELS}
-    text, out = cut(texts["alap_ana"], "xfb", "OUT", "out_feed")
+    text, out = cut(texts["alap_ana"], "xmac", "FBOUT", "out_feed")
     # OUT keeps a copy of the feedback network as its AC load, held at OUT's voltage so it draws no current
     texts["alap_ana"] = add_lines(text, "alap_ana", [
         f"lfeed out_feed {out} {OPEN_HENRY:g}", f"cfeed out_feed feed_ac {HOLD_FARAD:g}", "vfeed feed_ac 0 dc 0 ac 0",
@@ -373,8 +431,8 @@ def block_deck(folder, header, netlist, vin, start=()):
         f"cload_end load_end 0 {HOLD_FARAD:g}"])
     files = {name: folder / f"block_{name}.txt" for name in ("input", "feedback", "z")}
     body = "\n".join([
-        *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", *start, ".control", "save xdut.y xdut.z out",
-        BLOCK_SWEEP, f"wrdata {files['input']} v(xdut.y) v(xdut.z)",
+        *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", *start, ".control", "save xdut.xmac.y xdut.z out",
+        BLOCK_SWEEP, f"wrdata {files['input']} v(xdut.xmac.y) v(xdut.z)",
         "alter vin acmag = 0", "alter @v.xdut.vfeed[acmag] = 1",
         BLOCK_SWEEP, f"wrdata {files['feedback']} v(xdut.z)",
         "alter @v.xdut.vfeed[acmag] = 0", "alter @i.xdut.izdrive[acmag] = 1",
@@ -397,15 +455,17 @@ def network_deck(folder, header, netlist, vin):
 
 
 def open_x_texts():
+    """The level texts with X open for AC, and the (new, old) pair of the net that the cut made."""
     texts = {name: level_text(name) for name in LEVELS}
-    text, net = cut(texts["alap_ana"], "xfb", "X", "x_feed")
+    text, net = cut(texts["alap_ana"], "xmac", "FBX", "x_feed")
     texts["alap_ana"] = add_lines(text, "alap_ana", [f"lopen x_feed {net} {OPEN_HENRY:g}"])
-    return texts
+    return texts, [("x_feed", net)]
 
 
 def noise_deck(header, netlist, vin, start=()):
     """The conveyor with X open for AC, noise at X and at Z."""
-    texts = open_x_texts()
+    texts, pairs = open_x_texts()
+    start = carried(start, pairs) if start else []
     point = f"lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1"
     body = "\n".join([
         *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", *start, ".control",
@@ -424,7 +484,7 @@ def noise_sweep_deck(folder, header, netlist, vin, sweep=NOISE_SWEEP):
         f"noise v(xdut.x) vin {sweep} 1", f"write {files['x']} noise1.all",
         f"noise v(xdut.z) vin {sweep} 1", f"write {files['z']} noise3.all",
         ".endc"])
-    return bench_deck(f"alap model noise sweep at {vin} V", header, netlist, open_x_texts(), body), files
+    return bench_deck(f"alap model noise sweep at {vin} V", header, netlist, open_x_texts()[0], body), files
 
 
 def closed_noise_deck(output, header, netlist, vin, sweep=NOISE_SWEEP):
@@ -451,11 +511,12 @@ def run_noise_sweep(folder, header, netlist, vin, temperature_c, sweep=NOISE_SWE
     frequency_z, at_z = read_noise_raw(files["z"])
     if not np.array_equal(frequency, frequency_z):
         raise MeasureError("the noise at X and at Z are on different sweeps")
+    groups = noise_groups(netlist, {name: level_text(name) for name in LEVELS})
     found = []
     for k, where in enumerate(frequency):
         input_gain = abs(value_at(blocks["input"].frequency, blocks["input"]["y"], where))
         zt = abs(value_at(blocks["z"].frequency, blocks["z"]["z"], where))
-        noise = noise_figures(at_x[k], at_z[k], input_gain, zt, temperature_c)
+        noise = noise_figures(at_x[k], at_z[k], input_gain, zt, temperature_c, groups)
         found.append(replace(noise, frequency_hz=float(where)))
     return found
 
@@ -514,7 +575,7 @@ def run_blocks(folder, header, netlist, vin, with_noise=True, start=()):
     input_gain = abs(value_at(frequency, blocks["input"]["y"], NOISE_HZ))
     zt_noise = abs(value_at(frequency, blocks["z"]["z"], NOISE_HZ))
     noise = noise_figures(read_noise(text, "noise marker x"), read_noise(text, "noise marker z"), input_gain, zt_noise,
-                          temperature())
+                          temperature(), noise_groups(netlist, {name: level_text(name) for name in LEVELS}))
     return parameters, noise
 
 

@@ -8,7 +8,8 @@ from levels import LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut,
 from psrr_paths import rejection_db, response_at
 from settle import MeasureError
 
-LEVEL = "alap_ana"
+LEVEL = "alap_macro"
+PATH = "xdut.xmac."
 FREQUENCY = 1e6
 SUM_TOLERANCE = 1e-3
 
@@ -42,7 +43,7 @@ def drive_name(line):
 
 
 def drive_path(line):
-    return f"v.xdut.{drive_name(line)}"
+    return f"v.{PATH}{drive_name(line)}"
 
 
 def cut_lines(text, level=LEVEL, lines=LINES):
@@ -91,7 +92,7 @@ def ripple_name(node):
 
 def whole_deck(folder, header, netlist, vin):
     """The uncut circuit with the ripple on VDD, writing the pad and every line."""
-    nodes = ["out", *(f"xdut.{line}" for line in LINES)]
+    nodes = ["out", *(f"{PATH}{line}" for line in LINES)]
     writes = [f"wrdata {folder / ripple_name(node)} v({node})" for node in nodes]
     body = "\n".join([*PROBE_MODE, f"vin probe_src 0 dc {vin}", ".control", "save " + " ".join(nodes),
                       "alter @vdd[acmag]=1", "ac dec 10 1e5 1e9", *writes, ".endc"])
@@ -154,7 +155,7 @@ def main(argv=None):
     try:
         folder, header, netlist = signoff_environment()
         written = [output_name(case) for case in cases()]
-        written += [ripple_name(node) for node in ["out", *(f"xdut.{line}" for line in LINES)]]
+        written += [ripple_name(node) for node in ["out", *(f"{PATH}{line}" for line in LINES)]]
         for name in written:
             (folder / name).unlink(missing_ok=True)
         simulate(folder, "psrr_lines_cut", cut_deck(folder, header, netlist, args.vin))
@@ -162,7 +163,7 @@ def main(argv=None):
         at = args.frequency
         found = figures(response_at(folder / output_name("direct"), at),
                         {line: response_at(folder / output_name(line), at) for line in LINES},
-                        {line: response_at(folder / ripple_name(f"xdut.{line}"), at) for line in LINES},
+                        {line: response_at(folder / ripple_name(f"{PATH}{line}"), at) for line in LINES},
                         response_at(folder / ripple_name("out"), at))
     except (MeasureError, NetlistError) as error:
         print(f"psrr_lines.py: {error}", file=sys.stderr)

@@ -9,9 +9,10 @@ import numpy as np
 from levels import LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, cut, level_text, signoff_environment, simulate
 from settle import MeasureError, read_wrdata
 
-# the blocks of alap_ana on VDD; xfb has none
+# the blocks of alap_macro on VDD; xfb has none
 BLOCKS = ("xcore", "xdia", "xbias", "xinsel", "xls1", "xls2", "xls3", "xls4", "xls5")
-LEVEL = "alap_ana"
+LEVEL = "alap_macro"
+PATH = "xdut.xmac."
 FREQUENCY = 1e6
 AGREEMENT_DB = 0.5
 SUM_TOLERANCE = 1e-3
@@ -22,7 +23,7 @@ def source_name(instance):
 
 
 def source_path(instance):
-    return f"v.xdut.{source_name(instance)}"
+    return f"v.{PATH}{source_name(instance)}"
 
 
 def split_supply(text, level, instances):

@@ -9,7 +9,7 @@ from levels import LEVELS, MOS, PROBE_MODE, NetlistError, bench_deck, level_text
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from alap_model import Slew  # noqa: E402
 
-CORE = "alap_core"
+MACRO = "alap_macro"
 MIM = re.compile(r"cap_(rf)?cmim", re.I)
 SUPPLIES = {"vdd", "vss"}
 MILLER_HZ = 1e6
@@ -60,17 +60,17 @@ def channel(device):
 
 def first_stage(devices):
     """The follower's input pair by half, the fold sinks by half and the Miller capacitors, found by their connections
-    in alap_core: the pair's gates are on XFB and Y, the sinks join a pair drain to VSS, and the Miller capacitors are
+    in alap_macro: the pair's gates are on XFB and Y, the sinks join a pair drain to VSS, and the Miller capacitors are
     MIM capacitors from X to a gate."""
     mos = [device for device in devices if MOS.fullmatch(device.model)]
     pair = {}
     for half, gate in (("feedback", "xfb"), ("y", "y")):
         pair[half] = [device for device in mos if device.nodes[1] == gate]
         if not pair[half]:
-            raise NetlistError(f"no MOS device in {CORE} has its gate on {gate.upper()}")
+            raise NetlistError(f"no MOS device in the conveyor has its gate on {gate.upper()}")
     shared = set.intersection(*(channel(device) for device in pair["feedback"] + pair["y"]))
     if len(shared) != 1:
-        raise NetlistError(f"the input pair of {CORE} shares {len(shared)} channel nets, not one tail")
+        raise NetlistError(f"the input pair of the conveyor shares {len(shared)} channel nets, not one tail")
     tail = shared.pop()
     sinks = {}
     for half, devices_of_half in pair.items():
@@ -80,14 +80,14 @@ def first_stage(devices):
         fold = drains.pop()
         sinks[half] = [device for device in mos if channel(device) == {fold, "vss"}]
         if not sinks[half]:
-            raise NetlistError(f"no fold sink joins {fold} to VSS in {CORE}")
+            raise NetlistError(f"no fold sink joins {fold} to VSS in the conveyor")
     if set(sinks["feedback"]) & set(sinks["y"]):
         raise NetlistError("both halves of the input pair drain into one fold node")
     gates = {device.nodes[1] for device in mos}
     miller = [device for device in devices if MIM.fullmatch(device.model) and "x" in device.nodes[:2]
               and not set(device.nodes[:2]) & SUPPLIES and set(device.nodes[:2]) - {"x"} <= gates]
     if not miller:
-        raise NetlistError(f"no MIM capacitor in {CORE} joins X to a gate")
+        raise NetlistError("no MIM capacitor in the conveyor joins X to a gate")
     return Stage(pair["feedback"], pair["y"], sinks["feedback"], sinks["y"], miller)
 
 
@@ -96,19 +96,22 @@ def ngspice_name(device):
 
 
 def core_stage(netlist, texts):
-    """The first stage of the circuit's own alap_core, as first_stage finds it, with ngspice's names of its devices."""
+    """The first stage of the circuit's own conveyor, as first_stage finds it in alap_macro, drawn and extracted or
+    not, with ngspice's names of its devices. alap_macro's own nets keep their names, as they do in its extraction."""
     try:
         given = Path(netlist).read_text()
     except OSError as error:
         raise NetlistError(f"{netlist} cannot be read ({error})")
     subckts = instances("\n".join([given, *own_levels(netlist, texts)]))
-    if "alap_ana" not in subckts or CORE not in subckts:
-        raise NetlistError(f"the circuit has no alap_ana or no {CORE} to read the slew limit from")
-    paths = paths_to(subckts, "alap_ana", "xdut", CORE)
+    if "alap_ana" not in subckts or MACRO not in subckts:
+        raise NetlistError(f"the circuit has no alap_ana or no {MACRO} to read the slew limit from")
+    paths = paths_to(subckts, "alap_ana", "xdut", MACRO)
     if len(paths) != 1:
-        raise NetlistError(f"alap_ana holds {len(paths)} instances of {CORE}, not one")
-    ports = subckts[CORE][0]
-    return first_stage(flatten(subckts, CORE, paths[0], {port: port for port in ports}))
+        raise NetlistError(f"alap_ana holds {len(paths)} instances of {MACRO}, not one")
+    ports, lines = subckts[MACRO]
+    nets = {node: node for _, nodes, _, _ in lines for node in nodes}
+    nets.update({port: port for port in ports})
+    return first_stage(flatten(subckts, MACRO, paths[0], nets))
 
 
 def slew_deck(header, netlist, texts, stage, vin, start=()):

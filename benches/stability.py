@@ -10,12 +10,12 @@ from settle import read_waveform
 
 # loop: level that holds the break, instance, port cut off its net, whether the cut port is the loop's output
 LOOPS = {
-    "cfa": ("alap_ana", "xfb", "X", True),
-    "follower": ("alap_ana", "xcore", "XFB", False),
-    "rgc_nz": ("alap_ana", "xcore", "BNZ", True),
-    "rgc_nx": ("alap_ana", "xcore", "BNX", True),
-    "rgc_pz": ("alap_ana", "xcore", "BPZ", True),
-    "rgc_px": ("alap_ana", "xcore", "BPX", True),
+    "cfa": ("alap_ana", "xmac", "FBX", True),
+    "follower": ("alap_ana", "xmac", "XFB", False),
+    "rgc_nz": ("alap_ana", "xmac", "BNZ", True),
+    "rgc_nx": ("alap_ana", "xmac", "BNX", True),
+    "rgc_pz": ("alap_ana", "xmac", "BPZ", True),
+    "rgc_px": ("alap_ana", "xmac", "BPX", True),
 }
 PATH_TO = {"alap_core": "xdut.xcore.", "alap_ana": "xdut."}
 INPUTS = (1.0, 1.15, 1.3)

@@ -21,7 +21,7 @@ cready ready 0 10f
 vin probe_src 0 dc 1.3
 xdut probe vref ibias out vdd vdd_core 0 clk rst_n en test ready alap
 
-.save v(out) v(vdd) v(en) v(test) v(xdut.xana.wake)
+.save v(out) v(vdd) v(en) v(test) v(xdut.xana.xmac.wake)
 .control
 tran 0.2n 1000n
 meas tran out_final avg v(out) from=560n to=600n
@@ -31,6 +31,6 @@ let settled_error_pct = abs(out_final - (2*1.3 - 0.75))/(2*1.3 - 0.75)*100
 let predicted = 2*0.35*supply_tap - 0.75
 let tap_error_pct = abs(out_tap - predicted)/predicted*100
 print settled_error_pct tap_error_pct
-wrdata wake_out.txt v(out) v(en) v(test) v(xdut.xana.wake)
+wrdata wake_out.txt v(out) v(en) v(test) v(xdut.xana.xmac.wake)
 .endc
 .end

@@ -18,12 +18,12 @@ def cut_levels(held):
     """The level texts with the current-feedback loop opened for AC at X, and the cascode gate lines held if asked,
     and the (new, old) pairs of the nets that the cuts made."""
     texts = {name: level_text(name) for name in LEVELS}
-    text, net = cut(texts["alap_ana"], "xfb", "X", "x_fb")
+    text, net = cut(texts["alap_ana"], "xmac", "FBX", "x_fb")
     pairs = [("x_fb", net)]
     lines = [f"lopen x_fb {net} {OPEN_HENRY:g}", "izres 0 z dc 0 ac 1"]
     if held:
         for join in JOINS:
-            text, booster = cut(text, "xcore", f"C{join}", f"c{join.lower()}_held")
+            text, booster = cut(text, "xmac", f"C{join}", f"c{join.lower()}_held")
             pairs.append((f"c{join.lower()}_held", booster))
             lines += [f"lhold_{join.lower()} {booster} c{join.lower()}_held {OPEN_HENRY:g}",
                       f"chold_{join.lower()} c{join.lower()}_held VSS {HOLD_FARAD:g}"]

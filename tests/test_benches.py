@@ -17,17 +17,20 @@ def instance_line(text, name):
 
 
 @pytest.mark.parametrize("port, other", [
-    # the core has x on both XFB and X, so a cut by position must leave the other alone
+    # the macro has x on X, XFB and FBX, so a cut by position must leave the others alone
     ("XFB", "X"),
+    ("FBX", "XFB"),
+    ("FBOUT", "OUT"),
+    ("ZD", "Z"),
     ("BNZ", "CNZ"),
     ("CPX", "BPX"),
 ])
 def test_cut_moves_only_the_named_port(port, other):
     original = levels.level_text("alap_ana")
-    text, found = levels.cut(original, "xcore", port)
-    words = instance_line(text, "xcore")
-    before = instance_line(original, "xcore")
-    ports = [name.upper() for name in levels.leaf_ports("alap_core")]
+    text, found = levels.cut(original, "xmac", port)
+    words = instance_line(text, "xmac")
+    before = instance_line(original, "xmac")
+    ports = [name.upper() for name in levels.leaf_ports("alap_macro")]
     assert before[1 + ports.index(port)] == before[1 + ports.index(other)]
     assert found == before[1 + ports.index(port)]
     assert words[1 + ports.index(port)] == "brk"
@@ -36,8 +39,9 @@ def test_cut_moves_only_the_named_port(port, other):
 
 
 def test_cut_names_the_new_net():
-    text, found = levels.cut(levels.level_text("alap_ana"), "xfb", "X", "x_fb")
-    assert instance_line(text, "xfb")[2] == "x_fb"
+    text, found = levels.cut(levels.level_text("alap_ana"), "xmac", "FBX", "x_fb")
+    ports = [name.upper() for name in levels.leaf_ports("alap_macro")]
+    assert instance_line(text, "xmac")[1 + ports.index("FBX")] == "x_fb"
     assert found == "x"
 
 
@@ -45,7 +49,7 @@ def test_cut_of_a_missing_instance_or_port_fails():
     with pytest.raises(levels.NetlistError):
         levels.cut(levels.level_text("alap_ana"), "xnothing", "X")
     with pytest.raises(levels.NetlistError):
-        levels.cut(levels.level_text("alap_ana"), "xcore", "NOPORT")
+        levels.cut(levels.level_text("alap_ana"), "xmac", "NOPORT")
 
 
 def test_probe_sits_inside_its_level():
@@ -72,7 +76,7 @@ def test_loop_deck_sweeps_every_input(tmp_path):
     assert [line.split()[1] for line in writes] == [str(tmp_path / f"rgc_nx_current_{vin}.txt")
                                                     for vin in ("1", "1.15", "1.3")]
     assert all(control.index(a) < control.index(w) for a, w in zip(alters, writes))
-    assert "brk" in " ".join(instance_line(text, "xcore"))
+    assert "brk" in " ".join(instance_line(text, "xmac"))
 
 
 def test_kick_deck_steps_the_input(tmp_path):
@@ -178,15 +182,18 @@ def test_read_points_needs_every_device_at_every_input():
 def test_own_levels_leaves_out_a_drawn_level(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* extracted\n.subckt ALAP_CORE Y X\nr1 Y X 1\n.ends\n")
-    texts = {"alap_core": "core text", "alap_ana": "ana text"}
+    texts = {"alap_core": "core text", "alap_macro": "macro text", "alap_ana": "ana text"}
+    assert levels.own_levels(netlist, texts) == ["macro text", "ana text"]
+    # a drawn macro holds the core too
+    netlist.write_text("* extracted\n.subckt alap_macro Y X\nr1 Y X 1\n.ends\n")
     assert levels.own_levels(netlist, texts) == ["ana text"]
     netlist.write_text(".subckt alap_lshift A B\n.ends\n")
-    assert levels.own_levels(netlist, texts) == ["core text", "ana text"]
+    assert levels.own_levels(netlist, texts) == ["core text", "macro text", "ana text"]
 
 
 def test_own_levels_needs_the_netlist(tmp_path):
     with pytest.raises(levels.NetlistError):
-        levels.own_levels(tmp_path / "missing.spice", {"alap_core": "", "alap_ana": ""})
+        levels.own_levels(tmp_path / "missing.spice", {"alap_core": "", "alap_macro": "", "alap_ana": ""})
 
 
 def test_nodesets_take_node_voltages_only():

@@ -459,20 +459,20 @@ def test_response_fails_on_bad_files(tmp_path):
 NOISE_TEXT = """noise marker x
 frequency = 1.0000000000e+07
 inoise_spectrum = 4.9244289009e-09
-onoise_n.xdut.xcore.x12.nsg13_hv_nmos = 6.0000000000e-09
-onoise_n.xdut.xcore.x12.nsg13_hv_nmos_idid = 5.9000000000e-09
-onoise_n.xdut.xcore.x12.nsg13_hv_nmos_flicker = 0.0000000000e+00
-onoise_n.xdut.xcore.x12.nsg13_hv_nmos_flicker = 1.0000000000e-12
-onoise_n.xdut.xinsel.xm1.nsg13_hv_nmos = 3.0000000000e-09
-onoise_r.xdut.xfb.xr1.r1 = 4.0000000000e-09
-onoise_r.xdut.xfb.xr1.r1_thermal = 4.0000000000e-09
+onoise_n.xdut.xmac.xcore.x12.nsg13_hv_nmos = 6.0000000000e-09
+onoise_n.xdut.xmac.xcore.x12.nsg13_hv_nmos_idid = 5.9000000000e-09
+onoise_n.xdut.xmac.xcore.x12.nsg13_hv_nmos_flicker = 0.0000000000e+00
+onoise_n.xdut.xmac.xcore.x12.nsg13_hv_nmos_flicker = 1.0000000000e-12
+onoise_n.xdut.xmac.xinsel.xm1.nsg13_hv_nmos = 3.0000000000e-09
+onoise_r.xdut.xmac.xfb.xr1.r1 = 4.0000000000e-09
+onoise_r.xdut.xmac.xfb.xr1.r1_thermal = 4.0000000000e-09
 onoise_rsrc = 6.0000000000e-09
 onoise_rsrc_thermal = 6.0000000000e-09
 onoise_spectrum = 9.8488578018e-09
 noise marker z
 inoise_spectrum = 2.0000000000e-06
-onoise_n.xdut.xcore.x12.nsg13_hv_nmos = 3.0000000000e-06
-onoise_r.xdut.xfb.xr1.r1 = 4.0000000000e-06
+onoise_n.xdut.xmac.xcore.x12.nsg13_hv_nmos = 3.0000000000e-06
+onoise_r.xdut.xmac.xfb.xr1.r1 = 4.0000000000e-06
 onoise_spectrum = 5.0000000000e-06
 """
 
@@ -480,16 +480,33 @@ onoise_spectrum = 5.0000000000e-06
 def test_noise_listing_read():
     at_x = bench.read_noise(NOISE_TEXT, "noise marker x")
     sources, total, gain = at_x
-    assert sources == {"n.xdut.xcore.x12.nsg13_hv_nmos": 6e-9, "n.xdut.xinsel.xm1.nsg13_hv_nmos": 3e-9,
-                       "r.xdut.xfb.xr1.r1": 4e-9, "rsrc": 6e-9}
+    assert sources == {"n.xdut.xmac.xcore.x12.nsg13_hv_nmos": 6e-9, "n.xdut.xmac.xinsel.xm1.nsg13_hv_nmos": 3e-9,
+                       "r.xdut.xmac.xfb.xr1.r1": 4e-9, "rsrc": 6e-9}
     assert total == pytest.approx(math.sqrt(36 + 9 + 16 + 36) * 1e-9)
     assert gain == pytest.approx(2.0)
     at_z = bench.read_noise(NOISE_TEXT, "noise marker z")
-    found = bench.noise_figures(at_x, at_z, input_gain=0.5, zt_noise=1e6, temperature=27.0)
+    groups = bench.NoiseGroups({"xdut.xmac.xinsel.xm1": ("sg13_hv_nmos", ("probe", "sel_probe", "y", "vss")),
+                                "xdut.xmac.xfb.xr1": ("rsil", ("out", "xfb_n1", "vss")),
+                                "xdut.xmac.xcore.x12": ("sg13_hv_nmos", ("x", "y", "tail", "vss"))})
+    found = bench.noise_figures(at_x, at_z, input_gain=0.5, zt_noise=1e6, temperature=27.0, groups=groups)
     # core 6 nV at X, gain 2 from the probe and 0.5 into Y, so 1.5 nV at Y; selector 3 nV over 2
     assert found.follower_v == pytest.approx(1.5e-9)
     assert found.selector_v == pytest.approx(1.5e-9)
     assert found.z_current_a == pytest.approx(3e-12)
+
+
+def test_noise_groups_by_nets():
+    # an extracted macro numbers its devices, so the groups come from models and nets
+    groups = bench.NoiseGroups({"xdut.xmac.x3": ("sg13_hv_pmos", ("y", "sel_probeb", "probe", "vdd")),
+                                "xdut.xmac.x4": ("rppd", ("xinsel_tap", "vdd", "vss")),
+                                "xdut.xmac.x5": ("rsil", ("fbout", "xfb_n1", "vss")),
+                                "xdut.xmac.x6": ("sg13_hv_pmos", ("xcore_fold", "y", "xcore_tail", "vdd"))})
+    assert groups.selector_source("n.xdut.xmac.x3.nsg13_hv_pmos_idid")
+    assert groups.selector_source("n.xdut.xmac.x4.nr1")
+    assert groups.network_source("n.xdut.xmac.x5.nr1_body") and groups.network_source("rref")
+    assert groups.input_source("rsrc") and not groups.input_source("n.xdut.xmac.x6.nsg13_hv_pmos")
+    with pytest.raises(bench.NetlistError):
+        bench.NoiseGroups({"xdut.xmac.x6": ("sg13_hv_pmos", ("xcore_fold", "y", "xcore_tail", "vdd"))})
 
 
 def test_noise_listing_fails():
@@ -548,11 +565,15 @@ XCM g X cap_cmim w=20u
 + l=20u $ miller
 XCL X VSS cap_cmim w=5u l=5u
 .ends stage
-.subckt alap_core Y X XFB Z VDD VSS NBIAS PBIAS
-xs Y XFB X VDD VSS NBIAS PBIAS stage
-.ends alap_core
+.subckt alap_macro PROBE X XFB Z VDD VSS
+xs y XFB X VDD VSS nbias pbias stage
+xsel PROBE y VDD VSS selector
+.ends alap_macro
+.subckt selector PROBE Y VDD VSS
+XT PROBE VDD Y VSS sg13_hv_nmos w=4u l=0.45u
+.ends selector
 .subckt alap_ana probe out vdd vss
-xcore probe x x out vdd vss nb pb alap_core
+xmac probe x x out vdd vss alap_macro
 .ends alap_ana
 """
 
@@ -567,18 +588,18 @@ def stage_of(tmp_path, text=STAGE):
 def test_first_stage_by_its_connections(tmp_path):
     stage = stage_of(tmp_path)
     names = {field: [device.name for device in getattr(stage, field)] for field in stage._fields}
-    assert names == {"pair_feedback": ["xdut.xcore.xs.xa", "xdut.xcore.xs.xa2"], "pair_y": ["xdut.xcore.xs.xb"],
-                     "sink_feedback": ["xdut.xcore.xs.xs1"], "sink_y": ["xdut.xcore.xs.xs2"],
-                     "miller": ["xdut.xcore.xs.xcm"]}
+    assert names == {"pair_feedback": ["xdut.xmac.xs.xa", "xdut.xmac.xs.xa2"], "pair_y": ["xdut.xmac.xs.xb"],
+                     "sink_feedback": ["xdut.xmac.xs.xs1"], "sink_y": ["xdut.xmac.xs.xs2"],
+                     "miller": ["xdut.xmac.xs.xcm"]}
     assert stage.miller[0].parameters == "w=20u l=20u"
-    assert slew_bench.ngspice_name(stage.pair_y[0]) == "n.xdut.xcore.xs.xb.nsg13_hv_pmos"
+    assert slew_bench.ngspice_name(stage.pair_y[0]) == "n.xdut.xmac.xs.xb.nsg13_hv_pmos"
 
 
 def test_first_stage_of_the_schematic(tmp_path):
-    texts = [slew_bench.level_text(name) for name in ("alap_vfollow", "alap_rgc_n", "alap_rgc_p", "alap_core")]
-    ana = ".subckt alap_ana probe out vdd vss\nxcore probe x x z vdd vss nb pb nc pc vrn vrp en enb " \
-          "b1 b1 b2 b2 b3 b3 b4 b4 alap_core\n.ends alap_ana\n"
-    stage = stage_of(tmp_path, "\n".join([*texts, ana]))
+    texts = [slew_bench.level_text(name) for name in ("alap_vfollow", "alap_rgc_n", "alap_rgc_p", "alap_core", "alap_bias",
+                                                       "alap_insel", "alap_diamond", "alap_fbnet", "alap_lshift",
+                                                       "alap_macro", "alap_ana")]
+    stage = stage_of(tmp_path, "\n".join(texts))
     for field in stage._fields:
         assert getattr(stage, field), field
     assert all("x" in device.nodes[:2] for device in stage.miller)
@@ -590,8 +611,8 @@ def test_first_stage_of_the_schematic(tmp_path):
     (lambda text: text.replace("XB f2 Y tail", "XB f2 Y t2"), "tail"),
     (lambda text: text.replace("XA2 tail XFB f1", "XA2 tail XFB f3"), "not one fold node"),
     (lambda text: text.replace("XB f2 Y", "XB f2 YY"), "gate on Y"),
-    (lambda text: text.replace("xcore probe", "* xcore probe"), "not one"),
-    (lambda text: text.replace(".subckt alap_core", ".subckt other_core"), "no alap_ana or no alap_core"),
+    (lambda text: text.replace("xmac probe", "* xmac probe"), "not one"),
+    (lambda text: text.replace(".subckt alap_macro", ".subckt other_macro"), "no alap_ana or no alap_macro"),
 ])
 def test_garbled_first_stage_netlist_fails(tmp_path, change, message):
     with pytest.raises(NetlistError, match=message):
@@ -603,11 +624,11 @@ def test_missing_netlist_fails(tmp_path):
         slew_bench.core_stage(tmp_path / "none.spice", {name: "" for name in slew_bench.LEVELS})
 
 
-LISTING = """@n.xdut.xcore.xs.xa.nsg13_hv_pmos[ids] = 1.0e-04
-@n.xdut.xcore.xs.xa2.nsg13_hv_pmos[ids] = -1.0e-04
-@n.xdut.xcore.xs.xb.nsg13_hv_pmos[ids] = 2.0e-04
-@n.xdut.xcore.xs.xs1.nsg13_hv_nmos[ids] = 3.3e-04
-@n.xdut.xcore.xs.xs2.nsg13_hv_nmos[ids] = -3.4e-04
+LISTING = """@n.xdut.xmac.xs.xa.nsg13_hv_pmos[ids] = 1.0e-04
+@n.xdut.xmac.xs.xa2.nsg13_hv_pmos[ids] = -1.0e-04
+@n.xdut.xmac.xs.xb.nsg13_hv_pmos[ids] = 2.0e-04
+@n.xdut.xmac.xs.xs1.nsg13_hv_nmos[ids] = 3.3e-04
+@n.xdut.xmac.xs.xs2.nsg13_hv_nmos[ids] = -3.4e-04
 miller0 = -3.0159289474e-05
 """
 
@@ -622,7 +643,7 @@ def test_slew_from_the_listing(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("@n.xdut.xcore.xs.xs1", "@n.xdut.xcore.xs.xq"), "no current of"),
+    (lambda text: text.replace("@n.xdut.xmac.xs.xs1", "@n.xdut.xmac.xs.xq"), "no current of"),
     (lambda text: text.replace("2.0e-04", "2.0e-O4"), "not a number"),
     (lambda text: text.replace("2.0e-04", "nan"), "not finite"),
     (lambda text: text.replace("miller0 =", "other ="), "Miller capacitors measured"),

@@ -71,7 +71,7 @@ def instance(text, name):
 
 
 def test_every_line_cut_at_its_driver():
-    original = levels.level_text("alap_ana")
+    original = levels.level_text("alap_macro")
     split = psrr_lines.cut_lines(original)
     for line, (driver, port, rail) in psrr_lines.LINES.items():
         before, after = instance(original, driver), instance(split, driver)
@@ -83,13 +83,13 @@ def test_every_line_cut_at_its_driver():
         assert instance(split, f"cdrive_{line}")[1:3] == [line, f"drive_{line}"]
         assert instance(split, psrr_lines.drive_name(line))[1:] == [f"drive_{line}", rail, "dc", "0", "ac", "0"]
     assert instance(split, "xcore") == instance(original, "xcore")
-    assert split.rstrip().splitlines()[-1] == ".ends alap_ana"
+    assert split.rstrip().splitlines()[-1] == ".ends alap_macro"
 
 
 def test_line_on_the_wrong_net_fails():
     wrong = {"ncas": ("xbias", "PCAS", "VSS")}
     with pytest.raises(levels.NetlistError, match="pcas"):
-        psrr_lines.cut_lines(levels.level_text("alap_ana"), lines=wrong)
+        psrr_lines.cut_lines(levels.level_text("alap_macro"), lines=wrong)
 
 
 def test_deck_drives_one_source_at_a_time(tmp_path):

@@ -116,8 +116,8 @@ def instance(text, name):
 
 
 def test_every_block_on_its_own_supply():
-    original = levels.level_text("alap_ana")
-    split = psrr_paths.levels()["alap_ana"]
+    original = levels.level_text("alap_macro")
+    split = psrr_paths.levels()["alap_macro"]
     for name in psrr_paths.BLOCKS:
         before, after = instance(original, name), instance(split, name)
         moved = [i for i, (old, new) in enumerate(zip(before, after)) if old != new]
@@ -126,14 +126,14 @@ def test_every_block_on_its_own_supply():
         assert after[moved[0]] == f"vdd_{name}"
         assert instance(split, f"vsup_{name}")[1:5] == [f"vdd_{name}", "VDD", "dc", "0"]
     assert instance(split, "xfb") == instance(original, "xfb")
-    assert split.rstrip().splitlines()[-1] == ".ends alap_ana"
+    assert split.rstrip().splitlines()[-1] == ".ends alap_macro"
 
 
 def test_block_left_on_vdd_fails():
     extra = "xls6 C6 s6 s6b VDD VDD_CORE VSS alap_lshift"
-    text = levels.level_text("alap_ana").replace(".ends alap_ana", f"{extra}\n.ends alap_ana")
+    text = levels.level_text("alap_macro").replace(".ends alap_macro", f"{extra}\n.ends alap_ana")
     with pytest.raises(levels.NetlistError, match="xls6"):
-        psrr_paths.split_supply(text, "alap_ana", psrr_paths.BLOCKS)
+        psrr_paths.split_supply(text, "alap_macro", psrr_paths.BLOCKS)
 
 
 def test_deck_drives_one_source_at_a_time(tmp_path):
@@ -144,5 +144,5 @@ def test_deck_drives_one_source_at_a_time(tmp_path):
     driven = [line.split("@")[1].split("[")[0] for line in alters if line.endswith("=1")]
     sources = 1 + len(psrr_paths.BLOCKS)
     assert len(alters) == sources * len(psrr_paths.cases())
-    assert driven == [*(f"v.xdut.vsup_{name}" for name in psrr_paths.BLOCKS),
-                      *(f"v.xdut.vsup_{name}" for name in psrr_paths.BLOCKS), "vdd"]
+    assert driven == [*(f"v.xdut.xmac.vsup_{name}" for name in psrr_paths.BLOCKS),
+                      *(f"v.xdut.xmac.vsup_{name}" for name in psrr_paths.BLOCKS), "vdd"]

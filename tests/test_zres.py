@@ -66,29 +66,31 @@ def instance(text, name):
     return next(line.split() for line in text.splitlines() if line.split()[:1] == [name])
 
 
-def core_pins(text):
-    return dict(zip((port.upper() for port in levels.leaf_ports("alap_core")), instance(text, "xcore")[1:-1]))
+def macro_pins(text):
+    return dict(zip((port.upper() for port in levels.leaf_ports("alap_macro")), instance(text, "xmac")[1:-1]))
 
 
 def test_loop_opened_at_x_only():
     original = levels.level_text("alap_ana")
     ana = zres.levels(held=False)["alap_ana"]
-    assert instance(ana, "xfb")[2] == "x_fb"
-    assert instance(ana, "lopen")[1:3] == ["x_fb", instance(original, "xfb")[2]]
+    pins, before = macro_pins(ana), macro_pins(original)
+    assert pins["FBX"] == "x_fb"
+    assert instance(ana, "lopen")[1:3] == ["x_fb", before["FBX"]]
     assert instance(ana, "izres")[1:3] == ["0", "z"]
-    assert instance(ana, "xcore") == instance(original, "xcore")
+    assert {name: net for name, net in pins.items() if name != "FBX"} == \
+        {name: net for name, net in before.items() if name != "FBX"}
     assert ana.rstrip().splitlines()[-1] == ".ends alap_ana"
 
 
 def test_held_gates_part_every_join():
-    original = core_pins(levels.level_text("alap_ana"))
+    original = macro_pins(levels.level_text("alap_ana"))
     ana = zres.levels(held=True)["alap_ana"]
-    pins = core_pins(ana)
+    pins = macro_pins(ana)
     for join in ("NZ", "NX", "PZ", "PX"):
         held = f"c{join.lower()}_held"
         assert pins[f"C{join}"] == held
         assert pins[f"B{join}"] == original[f"B{join}"]
         assert instance(ana, f"lhold_{join.lower()}")[1:3] == [original[f"C{join}"], held]
         assert instance(ana, f"chold_{join.lower()}")[1:3] == [held, "VSS"]
-    assert {name: net for name, net in pins.items() if not name.startswith("C")} == \
-        {name: net for name, net in original.items() if not name.startswith("C")}
+    assert {name: net for name, net in pins.items() if not name.startswith("C") and name != "FBX"} == \
+        {name: net for name, net in original.items() if not name.startswith("C") and name != "FBX"}

@@ -13,6 +13,9 @@ MARGIN_VOLTS = 0.1
 # gates on these nets are switches, and every device of the level shifter is logic
 CONTROL = re.compile(r"(bias_en|wake|sel_probe|sel_tap|div_en)b?(_late)?", re.I)
 LOGIC_CELLS = ("alap_lshift",)
+# in an extracted macro every device is the macro's, so the shifters' devices are known by their gates: the shifters'
+# own nets, the controller's inputs, and VSS, which only the shifters' always-on pull-up has
+LOGIC_GATE = re.compile(r"xls\d+[_/.]\w+|(bias_en|wake|sel_probe|sel_tap|div_en)_c|vss", re.I)
 
 
 class ListingError(Exception):
@@ -20,7 +23,7 @@ class ListingError(Exception):
 
 
 def classify(values, device, cell, gate):
-    if cell in LOGIC_CELLS or ".nsg13_lv_" in device:
+    if cell in LOGIC_CELLS or ".nsg13_lv_" in device or LOGIC_GATE.fullmatch(gate):
         return "logic"
     if CONTROL.fullmatch(gate):
         return "switch"

@@ -133,6 +133,10 @@ def test_classify_switches_and_logic():
     values = {"ids": 1e-4, "vds": 0.05, "vdss": 0.4, "vgs": 1.5}
     assert oplist.classify(values, "n.xdut.xm6.nsg13_hv_pmos", "alap_bias", "bias_enb") == "switch"
     assert oplist.classify(values, "n.xdut.xls1.xmn1.nsg13_hv_nmos", "alap_lshift", "in") == "logic"
+    # an extracted macro keeps the shifters' nets but not their cell
+    for gate in ("xls2_xb", "bias_en_c", "VSS"):
+        assert oplist.classify(values, "n.xdut.xmac.x17.nsg13_hv_nmos", "alap_macro", gate) == "logic"
+    assert oplist.classify(values, "n.xdut.xmac.x18.nsg13_hv_nmos", "alap_macro", "xcore_xvf_gn") == "triode"
     assert oplist.classify(values, "n.xdut.xm6.nsg13_hv_pmos", "alap_bias", "pbias") == "triode"
 
 

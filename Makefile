@@ -160,7 +160,7 @@ test: logic deps
 
 # the tests and every configuration run side by side, each into its own log and run folder, and each runs
 # whole even after another fails; the logs are printed in order, then the open items
-CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel alap_bias alap_lshift
+CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel alap_lshift alap_bias
 CHECK_LOG := $(BUILD)/check
 
 check: logic layout deps rules lvs-wells

@@ -67,7 +67,8 @@ BLOCKS       := alap_core alap_diamond alap_fbnet alap_insel alap_bias alap_lshi
 MACRO_GDS    := $(LAYOUT_BUILD)/alap_macro.gds $(LAYOUT_BUILD)/alap_ana.gds
 WELL_CELLS   := alap_diamond alap_macro alap_ana
 
-layout: $(BLOCKS:%=$(LAYOUT_BUILD)/%.gds) $(MACRO_GDS) $(WELL_CELLS:%=$(LAYOUT_BUILD)/%.extracted.spice)
+layout: $(BLOCKS:%=$(LAYOUT_BUILD)/%.gds) $(MACRO_GDS) $(WELL_CELLS:%=$(LAYOUT_BUILD)/%.extracted.spice) \
+	$(LAYOUT_BUILD)/alap_ana.lef
 
 $(LAYOUT_BUILD)/alap_core.gds: layout/alap_core.py layout/rows.py $(CORE_CELLS)
 	@mkdir -p $(LAYOUT_BUILD)
@@ -93,7 +94,7 @@ $(LAYOUT_BUILD)/alap_lshift.gds: layout/alap_lshift.py layout/rows.py cells/alap
 	@mkdir -p $(LAYOUT_BUILD)
 	klayout -zz -r layout/alap_lshift.py
 
-# lef abstracts of the drawn blocks, for the macros that place them
+# lef abstracts of the drawn blocks, for the macros that place them, and of alap_ana, which a chip places
 $(LAYOUT_BUILD)/%.lef: $(LAYOUT_BUILD)/%.gds cells/%.spice layout/lef.py layout/rows.py | $(VENV_READY)
 	$(PYTHON) layout/lef.py $< --cell $* --schematic cells/$*.spice -o $@
 

@@ -64,17 +64,20 @@ def outline(layout, cell):
 
 
 def labelled_pins(layout, cell):
-    """Each label on a metal's pin purpose, with the drawn metal under it on that metal."""
+    """Each label on a metal's pin purpose in the top cell, with the drawn metal under it on that metal.
+
+    A macro's blocks keep the labels of their own ports, which are no pins of the macro.
+    """
     pins = {}
     for metal, number in METALS.items():
         index = layout.find_layer(number, PIN)
         if index is None:
             continue
         drawn = None
-        for found in cell.begin_shapes_rec(index).each():
-            if not found.shape().is_text():
+        for shape in cell.shapes(index).each():
+            if not shape.is_text():
                 continue
-            text = found.shape().text.transformed(found.trans())
+            text = shape.text
             if drawn is None:
                 drawn = region(layout, cell, number)
             point = db.Point(text.x, text.y)

@@ -7,9 +7,11 @@ from rows import Macro  # noqa: E402
 
 # wiring: each net takes one horizontal TopMetal2 track across the blocks it joins, and each of its
 # block pins a via stack (TopVia2, a TopMetal1 landing, TopVia1) where the track crosses the pin's
-# Metal5 trunk, or the feedback network's Metal3 riser. Tracks keep their TopMetal1 landings off the
-# capacitor tops and their stacks off every other block metal. VDD and VSS run as rings and as
-# full-width straps with a stack on each block's trunk, and the pins end at the left or right edge.
+# Metal5 trunk, or the feedback network's Metal3 riser. The shifters' row is too low for its tracks,
+# so their pins may also rise on TopMetal1 bars to tracks above it. Tracks keep their TopMetal1
+# landings off the capacitor tops and their stacks off every other block metal. VDD and VSS run as
+# rings and as full-width straps with a stack on each block's trunk, and the pins end at the left or
+# right edge.
 # alap_ana holds alap_macro and joins each of its pairs with a TopMetal1 strap in a column right of
 # the blocks, where every pair ends.
 
@@ -23,7 +25,7 @@ GAP = 6.0
 SHIFTERS = ["xls1", "xls2", "xls3", "xls4", "xls5"]
 shifters = macro.row(SHIFTERS, 0.0, 0.0, GAP)
 top = max(macro.placed[instance][3] for instance in SHIFTERS)
-macro.place("xinsel", 0.0, top + float(os.environ.get("INSEL_GAP", "10")))
+macro.place("xinsel", 0.0, top + 10.0)
 right = macro.row(["xbias", "xcore"], shifters + GAP, 0.0, GAP)
 diamond = macro.place("xdia", right + GAP, 0.0)
 macro.place("xfb", right + GAP, diamond[3] + 8.0)

@@ -161,7 +161,7 @@ test: logic deps
 
 # the tests and every configuration run side by side, each into its own log and run folder, and each runs
 # whole even after another fails; the logs are printed in order, then the open items
-CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel alap_lshift alap_bias
+CONFIGS   := alap alap_core alap_diamond alap_fbnet alap_insel alap_lshift alap_bias alap_macro
 CHECK_LOG := $(BUILD)/check
 
 check: logic layout deps rules lvs-wells
@@ -216,7 +216,7 @@ mismatch: logic layout deps
 
 # supply rejection at 1 MHz by block, beside the psrr bench
 psrr-paths: logic layout deps
-	signoff sim sweeps/crossings.toml psrr_paths psrr --corner $(PATHS_CORNERS) -j 2 --out $(BUILD)/psrr_paths; \
+	signoff sim sweeps/blocks.toml psrr_paths psrr --corner $(PATHS_CORNERS) -j 2 --out $(BUILD)/psrr_paths; \
 	status=$$?; \
 	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_paths --bench psrr_paths psrr --corners $(PATHS_CORNERS) \
 		> $(BUILD)/psrr_paths/table.md; table=$$?; cat $(BUILD)/psrr_paths/table.md; \
@@ -227,7 +227,7 @@ LINES_CORNERS := tt,ss_cold_lowr,ss_lowr_lowv
 
 .PHONY: psrr-lines
 psrr-lines: logic layout deps
-	signoff sim sweeps/crossings.toml psrr_lines psrr --corner $(LINES_CORNERS) -j 2 --out $(BUILD)/psrr_lines; \
+	signoff sim sweeps/blocks.toml psrr_lines psrr --corner $(LINES_CORNERS) -j 2 --out $(BUILD)/psrr_lines; \
 	status=$$?; \
 	$(PYTHON) benches/run_table.py bench $(BUILD)/psrr_lines --bench psrr_lines psrr --corners $(LINES_CORNERS) \
 		> $(BUILD)/psrr_lines/table.md; table=$$?; cat $(BUILD)/psrr_lines/table.md; \

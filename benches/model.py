@@ -9,8 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, carried, cut, level_text,  # noqa: E402
-                    operating_point, own_levels, signoff_environment, simulate)
+from levels import (LEVELS, PROBE_MODE, NetlistError, add_lines, bench_deck, carried, cut, leaf_ports,  # noqa: E402
+                    level_text, operating_point, own_levels, signoff_environment, simulate)
 from settle import MeasureError, read_wrdata
 from slew import MACRO, flatten, instances, paths_to, run_slew
 
@@ -24,6 +24,7 @@ VREF = 0.75
 # the step bench's 1.0 to 1.3 V
 STEP_V = 0.3
 SOURCE_OHM = 100.0
+LOAD_NETWORK = "network_load"
 OPEN_HENRY = 1e12
 HOLD_FARAD = 1.0
 BLOCK_SWEEP = "ac dec 50 1e3 3e9"
@@ -419,6 +420,16 @@ def noise_figures(at_x, at_z, input_gain, zt_noise, temperature, groups):
                  temperature_c=temperature, frequency_hz=NOISE_HZ)
 
 
+def load_network():
+    """The feedback network's schematic as a subcircuit of its own name, for the copy that loads OUT in the block deck;
+    a few fF of its wiring don't matter beside the pad's 2 pF."""
+    text = level_text("alap_fbnet")
+    renamed, count = re.subn(r"(?im)^(\.subckt\s+)alap_fbnet\b", rf"\g<1>{LOAD_NETWORK}", text)
+    if count != 1:
+        raise NetlistError("cells/alap_fbnet.spice has no single .subckt alap_fbnet")
+    return re.sub(r"(?im)^\.ends\s+alap_fbnet\b", f".ends {LOAD_NETWORK}", renamed)
+
+
 def block_deck(folder, header, netlist, vin, start=()):
     """The circuit at its operating point with Rf's OUT end held for AC by a capacitor and fed from vfeed."""
     texts = {name: level_text(name) for name in LEVELS}
@@ -427,11 +438,11 @@ def block_deck(folder, header, netlist, vin, start=()):
     texts["alap_ana"] = add_lines(text, "alap_ana", [
         f"lfeed out_feed {out} {OPEN_HENRY:g}", f"cfeed out_feed feed_ac {HOLD_FARAD:g}", "vfeed feed_ac 0 dc 0 ac 0",
         "izdrive 0 z dc 0 ac 0",
-        f"xload {out} load_x load_end VSS alap_fbnet", f"lload load_end {out} {OPEN_HENRY:g}",
+        f"xload {out} load_x load_end VSS {LOAD_NETWORK}", f"lload load_end {out} {OPEN_HENRY:g}",
         f"cload_end load_end 0 {HOLD_FARAD:g}"])
     files = {name: folder / f"block_{name}.txt" for name in ("input", "feedback", "z")}
     body = "\n".join([
-        *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", *start, ".control", "save xdut.xmac.y xdut.z out",
+        load_network(), *PROBE_MODE, f"vin probe_src 0 dc {vin} ac 1", *start, ".control", "save xdut.xmac.y xdut.z out",
         BLOCK_SWEEP, f"wrdata {files['input']} v(xdut.xmac.y) v(xdut.z)",
         "alter vin acmag = 0", "alter @v.xdut.vfeed[acmag] = 1",
         BLOCK_SWEEP, f"wrdata {files['feedback']} v(xdut.z)",
@@ -442,12 +453,19 @@ def block_deck(folder, header, netlist, vin, start=()):
 
 
 def network_deck(folder, header, netlist, vin):
-    """The feedback network alone at the circuit's voltages, driven at OUT and then at X, with the other ends held."""
+    """The feedback network at the circuit's voltages, driven at OUT and then at X, with the other ends held.
+
+    The network is the macro's own, reached at its open pins FBOUT, FBX and VREF, so its drawn wiring comes with it;
+    every other pin of the macro is grounded, which leaves the rest of the macro unpowered.
+    """
     files = {name: folder / f"network_{name}.txt" for name in ("transfer", "own")}
     out = 2 * vin - VREF
+    texts = {name: level_text(name) for name in LEVELS}
+    ends = {"FBOUT": "net_out", "FBX": "net_x", "VREF": "net_ref"}
+    nodes = " ".join(ends.get(port.upper(), "0") for port in leaf_ports(MACRO))
     return "\n".join([
-        "alap model feedback network", f".include {header}", f".include {netlist}",
-        "xnet net_out net_x net_ref 0 alap_fbnet",
+        "alap model feedback network", f".include {header}", f".include {netlist}", *own_levels(netlist, texts),
+        f"xnet {nodes} {MACRO}",
         f"vnet_out net_out 0 dc {out:.6g} ac 1", f"vnet_x net_x 0 dc {vin:.6g} ac 0", f"vnet_ref net_ref 0 dc {VREF} ac 0",
         ".control", BLOCK_SWEEP, f"wrdata {files['transfer']} i(vnet_x)",
         "alter vnet_out acmag = 0", "alter vnet_x acmag = 1", BLOCK_SWEEP, f"wrdata {files['own']} -i(vnet_x)",

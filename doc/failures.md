@@ -219,3 +219,11 @@ In alap_ana the diamond's OUT track and the feedback network's FBOUT track are j
 ## Chain measurement on the macro
 
 `layout/rules.py --chain` meshed every conductor of the cell and stopped on the macro with "cell dev needs more than 2000000 mesh cells" (a trial macro of four blocks, 01:08 UTC). It now meshes only the conductors, cuts and resistor bodies that the chain's pins reach, and reads pin labels from the top cell alone, since each placed block keeps its own port labels (the feedback network's VREF would be labelled twice). On the feedback network alone the figures are unchanged, 33.457 and 33.458 ohm.
+
+## Model bench on the extracted macro
+
+With alap_macro extracted the model bench stopped twice at tt. The block deck loaded OUT with a copy of alap_fbnet, which the netlist no longer defines, since the macro's extraction is flat ("unknown subckt: xdut.xload ... alap_fbnet", `signoff sim signoff/alap.toml model --corner tt`, 01:52 UTC). The copy that loads OUT is now the network's schematic under a name of its own, and the network whose admittances the model reads is the macro's own, reached at its open pins FBOUT, FBX and VREF with every other pin grounded, so its drawn wiring comes with it. Before that, on the schematic of the new levels, the noise deck's operating point failed ("Transient op failed, timestep too small", 01:09 UTC) because the net that the cut at FBX made started at 0 V. The noise deck now carries that net into its operating point at X's voltage, as the stability and zres decks do, and the model's error is 2.9% at tt with the macro extracted (01:58 UTC).
+
+## Noise groups lost in the extraction
+
+The model's noise groups picked the selector's and the feedback network's sources by instance path (xdut.xinsel, xdut.xfb), which a flat extraction numbers away, so every source of the macro would have counted as the follower's. The groups are now taken from each device's model and nets, which the extraction keeps: every rsil resistor is the feedback network, and the selector is every device whose channel or body reaches PROBE or Y or that sits on the selector's own nets. The bench stops if either group comes out empty. At tt the selector's noise is 1.11 nV/rtHz and the input noise 10.32 nV/rtHz with the macro extracted, as on the drawn blocks before (01:04 and 01:58 UTC).

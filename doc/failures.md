@@ -222,8 +222,8 @@ In alap_ana the diamond's OUT track and the feedback network's FBOUT track are j
 
 ## Model bench on the extracted macro
 
-With alap_macro extracted the model bench stopped twice at tt. The block deck loaded OUT with a copy of alap_fbnet, which the netlist no longer defines, since the macro's extraction is flat ("unknown subckt: xdut.xload ... alap_fbnet", `signoff sim signoff/alap.toml model --corner tt`, 01:52 UTC). The copy that loads OUT is now the network's schematic under a name of its own, and the network whose admittances the model reads is the macro's own, reached at its open pins FBOUT, FBX and VREF with every other pin grounded, so its drawn wiring comes with it. Before that, on the schematic of the new levels, the noise deck's operating point failed ("Transient op failed, timestep too small", 01:09 UTC) because the net that the cut at FBX made started at 0 V. The noise deck now carries that net into its operating point at X's voltage, as the stability and zres decks do, and the model's error is 2.9% at tt with the macro extracted (01:58 UTC).
+With alap_macro extracted the model bench stopped twice at tt. The block deck loaded OUT with a copy of alap_fbnet, which the netlist no longer defines, since the macro's extraction is flat ("unknown subckt: xdut.xload ... alap_fbnet", `signoff sim signoff/alap.toml model --corner tt`, 01:52 UTC). The copy that loads OUT is now the network's schematic under a name of its own, and the network whose admittances the model reads is the macro's own, reached at its open pins FBOUT, FBX and VREF with every other pin grounded, so its drawn wiring comes with it. Before that, on the schematic of the new levels, the noise deck's operating point failed ("Transient op failed, timestep too small", 01:09 UTC) because the net that the cut at FBX made started at 0 V. The noise deck now carries that net into its operating point at X's voltage, as the stability and zres decks do, and the model's error is 2.9% at tt with the macro extracted (01:54 UTC).
 
 ## Noise groups lost in the extraction
 
-The model's noise groups picked the selector's and the feedback network's sources by instance path (xdut.xinsel, xdut.xfb), which a flat extraction numbers away, so every source of the macro would have counted as the follower's. The groups are now taken from each device's model and nets, which the extraction keeps: every rsil resistor is the feedback network, and the selector is every device whose channel or body reaches PROBE or Y or that sits on the selector's own nets. The bench stops if either group comes out empty. At tt the selector's noise is 1.11 nV/rtHz and the input noise 10.32 nV/rtHz with the macro extracted, as on the drawn blocks before (01:04 and 01:58 UTC).
+The model's noise groups picked the selector's and the feedback network's sources by instance path (xdut.xinsel, xdut.xfb), which a flat extraction numbers away, so every source of the macro would have counted as the follower's. The groups are now taken from each device's model and nets, which the extraction keeps: every rsil resistor is the feedback network, and the selector is every device whose channel or body reaches PROBE or Y or that sits on the selector's own nets. The bench stops if either group comes out empty. At tt the selector's noise is 1.11 nV/rtHz and the input noise 10.32 nV/rtHz with the macro extracted, as with the drawn blocks before the macro (01:10 and 01:54 UTC).

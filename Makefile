@@ -70,33 +70,20 @@ WELL_CELLS   := alap_diamond alap_macro alap_ana
 layout: $(BLOCKS:%=$(LAYOUT_BUILD)/%.gds) $(MACRO_GDS) $(WELL_CELLS:%=$(LAYOUT_BUILD)/%.extracted.spice) \
 	$(LAYOUT_BUILD)/alap_ana.lef
 
-$(LAYOUT_BUILD)/alap_core.gds: layout/alap_core.py layout/rows.py $(CORE_CELLS)
+# each block from its own script, and the core also from the cells that it holds
+$(BLOCKS:%=$(LAYOUT_BUILD)/%.gds): $(LAYOUT_BUILD)/%.gds: layout/%.py layout/rows.py cells/%.spice
 	@mkdir -p $(LAYOUT_BUILD)
-	klayout -zz -r layout/alap_core.py
+	klayout -zz -r layout/$*.py
 
-$(LAYOUT_BUILD)/alap_diamond.gds: layout/alap_diamond.py layout/rows.py cells/alap_diamond.spice
-	@mkdir -p $(LAYOUT_BUILD)
-	klayout -zz -r layout/alap_diamond.py
-
-$(LAYOUT_BUILD)/alap_fbnet.gds: layout/alap_fbnet.py layout/rows.py cells/alap_fbnet.spice
-	@mkdir -p $(LAYOUT_BUILD)
-	klayout -zz -r layout/alap_fbnet.py
-
-$(LAYOUT_BUILD)/alap_insel.gds: layout/alap_insel.py layout/rows.py cells/alap_insel.spice
-	@mkdir -p $(LAYOUT_BUILD)
-	klayout -zz -r layout/alap_insel.py
-
-$(LAYOUT_BUILD)/alap_bias.gds: layout/alap_bias.py layout/rows.py cells/alap_bias.spice
-	@mkdir -p $(LAYOUT_BUILD)
-	klayout -zz -r layout/alap_bias.py
-
-$(LAYOUT_BUILD)/alap_lshift.gds: layout/alap_lshift.py layout/rows.py cells/alap_lshift.spice
-	@mkdir -p $(LAYOUT_BUILD)
-	klayout -zz -r layout/alap_lshift.py
+$(LAYOUT_BUILD)/alap_core.gds: $(CORE_CELLS)
 
 # lef abstracts of the drawn blocks, for the macros that place them, and of alap_ana, which a chip places
 $(LAYOUT_BUILD)/%.lef: $(LAYOUT_BUILD)/%.gds cells/%.spice layout/lef.py layout/rows.py | $(VENV_READY)
-	$(PYTHON) layout/lef.py $< --cell $* --schematic cells/$*.spice -o $@
+	$(PYTHON) layout/lef.py $< --cell $* --schematic cells/$*.spice $(LEF_DIRECTIONS) -o $@
+
+# the pad is alap_ana's one output; PROBE, VREF, IBIAS and the controls come in
+$(LAYOUT_BUILD)/alap_ana.lef: LEF_DIRECTIONS := --direction OUT=OUTPUT \
+	$(foreach pin,PROBE VREF IBIAS BIAS_EN_C WAKE_C SEL_PROBE_C SEL_TAP_C DIV_EN_C,--direction $(pin)=INPUT)
 
 # both drawings of the macro, the open alap_macro and alap_ana that holds it with each pair joined
 $(MACRO_GDS) &: layout/alap_macro.py layout/rows.py $(BLOCKS:%=$(LAYOUT_BUILD)/%.gds) \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case of those two holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The first cut of the circuit was then reviewed by simulation, which gave cases C1 to C11. A third review read the drawn core, the model and the controller (D1 to D6), and the plan for drawing every block and assembling the macro was reviewed by reading (L1 to L5, M1 to M3). L1 and L4 belong to the assembly of the macro and are not yet covered. A fourth review ran the drawn signal path and CI on a clean clone (R1 to R5 of that review); its cases have a table of their own below, because their names repeat those of the plan's review. The table gives the fix that the circuit carries and the bench or run that covers it. Figures name the run that made them.
+The plan of ALAP went through two reviews by reading and hand calculation before any circuit existed. The first gave findings R1 to R8, and the second gave cases S1 to S4. Every case of those two holds for the plan as written; S3 was also reproduced in simulation, and the others follow from the plan's circuits and sequences as described. The first cut of the circuit was then reviewed by simulation, which gave cases C1 to C11. A third review read the drawn core, the model and the controller (D1 to D6), and the plan for drawing every block and assembling the macro was reviewed by reading (L1 to L5, M1 to M3). A fourth review ran the drawn signal path and CI on a clean clone (R1 to R5 of that review); its cases have a table of their own below, because their names repeat those of the plan's review. The table gives the fix that the circuit carries and the bench or run that covers it. Figures name the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -157,16 +157,26 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - minor
      - The model's step is slew-limited: X follows a large step as a ramp at the first stage's current over the Miller capacitance, with both read from the circuit at the corner, and the ramp drives the model's linear response. The model bench prints its 1% settling per edge and the slower one (model_settle_ns). The model still settles faster than the circuit, because it leaves out how the gate nodes return to rest after the slew; the model's reference page says so, and the datasheet sets both side by side.
      - model bench at every corner; at tt the model gives 7.0 ns against the step bench's 10.0 ns, and 11.1 against 11.7 ns at ff_hot (`signoff sim signoff/alap.toml model step`, 23:18 to 23:23 UTC); the probe-window record (``make model-window``, 23:26 UTC).
+   * - L1
+     - A flat macro buries the nets that the loop benches cut or drive, so the current-feedback margin, the model's bandwidth and the Z-resistance row can't be measured and their planted faults go unseen.
+     - serious
+     - One script draws the macro twice. alap_macro brings out every net that a bench cuts or drives as a pin: the core's X and XFB with the feedback network's X end (FBX), OUT with Rf's pad end (FBOUT), the core's Z with the diamond's input (ZD), and the four booster pairs. signoff/alap.toml judges every row on alap_macro extracted. alap_ana is the same drawing with each pair joined by a TopMetal1 strap; its schematic instantiates alap_macro and joins the pairs, so every bench keeps instantiating alap_ana and the loop benches open the loops at its xmac instance. The model's noise groups are taken from each device's model and nets, which the flat extraction keeps, since it numbers the devices.
+     - stability, zres and model benches at every corner in CI with alap_macro extracted (cfa, follower and rgc phase margin rows, zres_ratio, model_bandwidth); planted faults joined_cascode_lines (a booster pair joined wrong at the xmac instance) and cz_transposed, caught by zres_ratio and model_bandwidth_planning; signoff/alap_macro.toml on the closed drawing (bandwidth row, DRC, pex and the LEF abstract).
    * - L2
      - Magic can't extract the kit's isolbox, and dropping the isolated wells would lose about 0.3 pF at OUT.
      - serious
-     - ``make layout`` builds the diamond's netlist for simulation from Magic's extraction of every transistor with one isolbox per drawn well added at its drawn size (0.42 pF on OUT at tt). The sign-off command's own LVS can't read isolbox in the schematic, so that item is open with a tool reason, and ``make lvs-wells`` stands in: the kit's KLayout deck matches the diamond, and every well ring is checked to overlap its buried layer.
+     - ``make layout`` builds the diamond's netlist for simulation from Magic's extraction of every transistor with one isolbox per drawn well added at its drawn size (0.42 pF on OUT at tt), and the netlists of alap_macro and alap_ana the same way, with the wells found through the placed diamond. The sign-off command's own LVS can't read isolbox in the schematic, so that item is open with a tool reason, and ``make lvs-wells`` stands in: the kit's KLayout deck matches the diamond, and every well ring is checked to overlap its buried layer.
      - ``make lvs-wells`` in CI; pex of alap_diamond; ac bench in signoff/alap_diamond.toml (bandwidth row).
    * - L3
      - Each ohm in series with either feedback chain moves the gain by 0.05%, and a capacitance-only extraction can't see it.
      - serious
      - Rf and Rg units are interleaved with dummies at both ends, and every joint of both chains is the same Metal2 strap over the same Via1 cuts. The rule script solves each chain's metal and cuts as a resistor mesh with the kit's typical sheet and via resistances.
      - project rows feedback_wiring (at most 1 ohm between the chains), feedback_rf_units and feedback_rg_units in signoff/alap_fbnet.toml; the rule script's tests.
+   * - L4
+     - CI would run past 30 minutes once every block and the macro had a configuration of its own.
+     - serious
+     - The bias block's row is active_current on the short supply bench, not a wake run. ``make check`` starts the tests and all eight configurations together, each into its own log and run folder, and the long benches (stability, model, wake) run inside signoff/alap.toml alone.
+     - the wall time that .ci/run prints, @CI_TIME@ s for the run named in the README, on this 8-core machine.
    * - L5
      - The planted layout fault patched the device table that the row module replaces.
      - serious
@@ -185,8 +195,8 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - M3
      - A block's own configuration would run the other drawn blocks as schematics without wire loads.
      - minor
-     - Every block's configuration lists all four drawn blocks with their layouts.
-     - signoff/alap_core.toml, alap_diamond.toml, alap_fbnet.toml and alap_insel.toml.
+     - Every block's configuration lists all six drawn blocks with their layouts.
+     - signoff/alap_core.toml, alap_diamond.toml, alap_fbnet.toml, alap_insel.toml, alap_bias.toml and alap_lshift.toml.
 
 Review of the drawn signal path
 -------------------------------
@@ -210,8 +220,8 @@ The fourth review ran CI on a clean clone and the anchor benches at tt with the 
    * - R2
      - No configuration that holds the drawn diamond can give SIGNOFF PASS, because the sign-off command's own schematic reader knows no isolbox.
      - serious
-     - Nothing in the design changes. The item stands in the open items with a 'tool:' reason, and ``make lvs-wells`` runs the kit's KLayout deck on the diamond in its place.
-     - ``make lvs-wells`` in CI; the open items.
+     - Nothing in the design changes. The item stands in the open items with a 'tool:' reason, and ``make lvs-wells`` runs the kit's KLayout deck on the diamond in its place. The drawn macro holds the diamond, so the LVS of alap_macro and of alap_ana stands open the same way, each under a 'tool:' row of its own, and ``make lvs-wells`` runs the kit's deck on both macro cells as well, with every well ring's overlap with its buried layer and its nets checked as for the diamond.
+     - ``make lvs-wells`` in CI, which logs a match for alap_diamond, alap_macro and alap_ana; the open items.
    * - R3
      - The gain at tt was 0.15 dB down at 20 MHz and 0.75 dB at 100 MHz, so it stayed within 0.1 dB only to 15.6 MHz, and 0.1% settling took 21.7 ns rising.
      - serious

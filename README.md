@@ -16,7 +16,7 @@ ALAP is an on-die analog probe buffer for processor and accelerator test chips o
                          └─ READY
 ```
 
-alap_core holds the follower, both current followers and the Z network (Cz with Rz in series). It is drawn, and so are the output follower (alap_diamond), the feedback network (alap_fbnet) and the input selector (alap_insel). Each drawn block's script in layout/ holds only its placement and matching, and one row module, layout/rows.py, reads the devices from the block's SPICE and draws the rows, dummies, guard rings, resistors, capacitors and straight tracks with the kit's PCells. Every bench simulates the drawn blocks from their extracted layouts. alap_ana holds every analog block with the feedback network and the level shifters, and alap adds the controller. Each leaf block is one hand-written SPICE subcircuit in cells/. The controller is SystemVerilog in logic/, synthesised onto the kit's standard cells by make.
+alap_core holds the follower, both current followers and the Z network (Cz with Rz in series). Every analog block is drawn: the core, the output follower (alap_diamond), the feedback network (alap_fbnet), the input selector (alap_insel), the bias block (alap_bias) and the level shifter (alap_lshift). Each block's script in layout/ holds only its placement and matching, and one row module, layout/rows.py, reads the devices from the block's SPICE and draws the rows, dummies, guard rings, resistors, capacitors and straight tracks with the kit's PCells. One more script, layout/alap_macro.py, places the six blocks as cells (the shifter five times) and joins them with straight tracks on TopMetal1 and TopMetal2, drawing the macro twice: alap_ana, the cell that a test chip places, and alap_macro, the same drawing with every net that a bench cuts or drives brought out as a pin. Every bench simulates alap_macro extracted from its layout, wiring between the blocks included, and alap_ana's schematic is the level that joins alap_macro's pairs. alap adds the controller. Each leaf block is one hand-written SPICE subcircuit in cells/. The controller is SystemVerilog in logic/, synthesised onto the kit's standard cells by make.
 
 ## Results
 
@@ -56,9 +56,9 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys and the four drawn blocks' layouts with KLayout, with the diamond's netlist for simulation (Magic's extraction with one isolbox per drawn well). It runs the project's own rule script on every drawn block and the kit's own LVS deck on the diamond's isolated wells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml and the four drawn blocks' own) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending. On an 8-core machine `.ci/run` took 687 s on a clean clone with an empty HOME and the system PATH (2026-12-25, 23:49 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the four drawn blocks' configurations.
+`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys, the six blocks' layouts and the analog macro's two drawings with KLayout, the netlists of the diamond and of both macro cells for simulation (Magic's extraction with one isolbox per drawn well), and alap_ana's LEF abstract. It runs the project's own rule script on every drawn cell and the kit's own LVS deck on the diamond and on both macro cells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml, the six blocks' own and signoff/alap_macro.toml) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending and the wall time. @CI_SENTENCE@
 
-The main job, the step, AC, supply rejection, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/flatness_tt.png, doc/psrr_tt.png, doc/wake_tt.png, doc/model_tt.png) and the pictures of the drawn blocks (doc/layout_core.png, doc/layout_diamond.png, doc/layout_fbnet.png, doc/layout_insel.png):
+The main job, the step, AC, supply rejection, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/flatness_tt.png, doc/psrr_tt.png, doc/wake_tt.png, doc/model_tt.png) and the pictures of the drawn macro and blocks (doc/layout_macro.png, doc/layout_core.png, doc/layout_bias.png, doc/layout_diamond.png, doc/layout_fbnet.png, doc/layout_insel.png, doc/layout_lshift.png):
 
 ```
 make main
@@ -68,10 +68,10 @@ Runs outside CI, each recorded in the corner crossings, mismatch or model docume
 
 | Target | What it runs |
 |---|---|
-| `make crossings` | each block's shortest bench and the loop margins at the crossings of the specification's ranges (sweeps/crossings.toml) |
+| `make crossings` | each block's shortest bench and the loop margins at the crossings of the specification's ranges, on the drawn macro (sweeps/crossings.toml) |
 | `make mismatch` | dc and testmode with 100 fixed-seed mismatch samples at tt |
-| `make psrr-paths` | supply rejection at 1 MHz block by block, at tt and ss_cold_lowr |
-| `make psrr-lines` | supply rejection at 1 MHz line by line: each bias and control line's term at the pad, and VDD's direct path |
+| `make psrr-paths` | supply rejection at 1 MHz block by block, at tt and ss_cold_lowr, on the drawn blocks, since it cuts nets inside the macro (sweeps/blocks.toml) |
+| `make psrr-lines` | supply rejection at 1 MHz line by line: each bias and control line's term at the pad, and VDD's direct path, on the drawn blocks (sweeps/blocks.toml) |
 | `make oplist` | operating point of every device at ss_cold with the input at 1.0 and at 1.3 V |
 | `make model-noise` | the model's output and input noise spectrum at tt, beside the circuit's .noise |
 | `make model-linearity` | the model's transfer over the input range at tt, beside the dc bench |
@@ -80,7 +80,7 @@ Runs outside CI, each recorded in the corner crossings, mismatch or model docume
 | `make build/layout/NAME.lef` | the LEF abstract of a drawn block from its layout, every labelled port a pin and all other metal an obstruction |
 | `make lvs-wells` | the kit's KLayout LVS deck on the diamond, alap_macro and alap_ana, and the check of their isolated wells |
 | `make rules` | the project's rule script (LU.b and wide-line spacing) on every drawn block and both macro cells |
-| `make pictures` | the small layout pictures of the drawn blocks in doc/ |
+| `make pictures` | the small layout pictures of the drawn macro and blocks in doc/ |
 | `make logic` | the controller's Yosys netlist on the kit's standard cells, and its SPICE for the wake bench |
 
 ## Tools

@@ -43,37 +43,35 @@ The benches in sweeps/crossings.toml are copies of those in signoff/alap.toml an
 
 ## Results
 
-Run on 2026-12-25 from 23:06 to 23:26 UTC with `make crossings`, on the circuit with the flattened follower (failure notes, Flatness lost to the follower's crossing). The conveyor core, the output follower, the feedback network and the input selector are simulated from their extracted layouts, and the bias block and the level shifters from their schematics with estimated wire loads.
+Run on 2026-12-26 from 01:53 to 02:13 UTC with `make crossings`, on the drawn analog macro: alap_macro is simulated from its extracted layout, every block and the wiring between them included.
 
 | Blocks | Figure | Row and limit | tt | ss_cold | ff_hot_lowv | ss_lowr_lowv | ff_highr_hot |
 |---|---|---|---|---|---|---|---|
 | signal path | dc.out_lo (V) | none | 1.25 | 1.25 | 1.25 | 1.249 | 1.25 |
 | signal path | dc.out_mid (V) | none | 1.549 | 1.549 | 1.549 | 1.549 | 1.549 |
 | signal path | dc.out_hi (V) | none | 1.849 | 1.849 | 1.849 | 1.849 | 1.849 |
-| signal path | dc.gain_error_pct (%) | gain_error, at most 1.5 | 0.09983 | 0.099 | 0.092 | 0.1305 | 0.07 |
-| signal path | dc.transfer_error_pct (%) | transfer, at most 2 | 0.05745 | 0.05713 | 0.05007 | 0.07545 | 0.03875 |
-| input selector, divider | testmode.test_error_pct (%) | test_mode, at most 2 | 0.02249 | 0.01859 | 0.06191 | 0.01814 | 0.03925 |
+| signal path | dc.gain_error_pct (%) | gain_error, at most 1.5 | 0.09983 | 0.099 | 0.092 | 0.1305 | 0.06983 |
+| signal path | dc.transfer_error_pct (%) | transfer, at most 2 | 0.05742 | 0.05713 | 0.05007 | 0.07545 | 0.03872 |
+| input selector, divider | testmode.test_error_pct (%) | test_mode, at most 2 | 0.02245 | 0.01859 | 0.06191 | 0.01814 | 0.03931 |
 | bias block | supply.active_ma (mA) | active_current, at most 4.5 (at tt only) | 3.305 | 3.207 | 3.332 | 3.293 | 3.324 |
-| bias block, power-down | supply.pd_ua (uA) | powerdown_current, at most 2 | 0.002987 | 0.001473 | 0.02563 | 0.001421 | 0.02821 |
+| bias block, power-down | supply.pd_ua (uA) | powerdown_current, at most 2 | 0.002437 | 0.00136 | 0.02483 | 0.001319 | 0.02688 |
 | level shifters | coreloss.supply_before_ma (mA) | none | 3.354 | 3.256 | 3.381 | 3.342 | 3.373 |
-| level shifters | coreloss.coreloss_ua (uA) | core_loss_current, at most 2 | 0.002039 | 0.001347 | 0.02376 | 0.00131 | 0.02649 |
+| level shifters | coreloss.coreloss_ua (uA) | core_loss_current, at most 2 | 0.001597 | 0.001371 | 0.02385 | 0.001357 | 0.0251 |
 | regulated cascodes | zres.zres_mohm (Mohm) | none | 838.8 | 901.4 | 554 | 720.6 | 816.2 |
 | regulated cascodes | zres.zres_ratio | zres_ratio, at least 100 | 640.6 | 707.9 | 467.8 | 573 | 599.3 |
-| whole buffer | ac.bw_mhz (MHz) | bandwidth, at least 120 | 235.7 | 248 | 194.4 | 244.3 | 198.7 |
-| whole buffer | ac.bw_flat_mhz (MHz) | flat_bandwidth, at least 50 (at tt only) | 60.89 | 25.38 | 154.4 | 188.5 | 29.26 |
-| whole buffer | ac.peaking_db (dB) | peaking, at most 1 | 0 | 0 | 0.9114 | 0.3808 | 0 |
-| whole buffer | psrr.psrr_db (dB) | supply_rejection, at least 40 | 68.81 | 67.82 | 68.41 | 68.34 | 68.68 |
-| whole buffer | psrr.psrr_10mhz_db (dB) | supply_rejection_10mhz, at least 40 (at tt only) | 46.96 | 46.05 | 46.36 | 45.71 | 48.99 |
-| whole buffer | psrr.psrr_100mhz_db (dB) | supply_rejection_100mhz, at least 20 (at tt only) | 22.53 | 23.1 | 19.89 | 22.13 | 20.55 |
-| current-feedback loop | stability.cfa_pm_deg (deg) | cfa_phase_margin, at least 45 | 63.66 | 70.54 | 53.39 | 53.57 | 71.39 |
-| Y-to-X follower loop | stability.follower_pm_deg (deg) | follower_phase_margin, at least 45 | 59.07 | 63.62 | 50.83 | 55.39 | 59.1 |
-| booster loops | stability.rgc_pm_deg (deg) | rgc_phase_margin, at least 45 | 52.38 | 52.58 | 52.75 | 52.07 | 53.13 |
+| whole buffer | ac.bw_mhz (MHz) | bandwidth, at least 120 | 224.8 | 234.1 | 187.3 | 235 | 188.2 |
+| whole buffer | ac.bw_flat_mhz (MHz) | flat_bandwidth, at least 50 (at tt only) | 65.37 | 27.2 | 143.5 | 169.1 | 32.77 |
+| whole buffer | ac.peaking_db (dB) | peaking, at most 1 | 0.002647 | 0 | 0.9001 | 0.3625 | 0 |
+| whole buffer | psrr.psrr_db (dB) | supply_rejection, at least 40 | 67.25 | 66.43 | 66.72 | 66.98 | 66.76 |
+| whole buffer | psrr.psrr_10mhz_db (dB) | supply_rejection_10mhz, at least 40 (at tt only) | 45.22 | 44.65 | 44.33 | 44.18 | 46.28 |
+| whole buffer | psrr.psrr_100mhz_db (dB) | supply_rejection_100mhz, at least 20 (at tt only) | 21.6 | 22.32 | 18.5 | 21.25 | 19.64 |
+| current-feedback loop | stability.cfa_pm_deg (deg) | cfa_phase_margin, at least 45 | 63.96 | 70.79 | 54.04 | 54.19 | 71.68 |
+| Y-to-X follower loop | stability.follower_pm_deg (deg) | follower_phase_margin, at least 45 | 58.49 | 63.04 | 50.4 | 54.71 | 58.63 |
+| booster loops | stability.rgc_pm_deg (deg) | rgc_phase_margin, at least 45 | 66.96 | 67.08 | 67.13 | 67.11 | 67.07 |
 
-Every block works at every crossing, and no figure misses a row that holds it there. The rows marked at tt only are the project's aims, and the crossings print them for comparison. The closest to its limit is the peaking at ff_hot_lowv, 0.91 dB against the project's 1 dB, where the follower's margin is also lowest (50.8 deg) and the current-feedback margin is 53.4 deg. Fast devices hot at the low supply have the least damped follower, as the flatness note explains. The 0.1 dB bandwidth is 25 to 29 MHz at the two crossings with high passives (ss_cold and ff_highr_hot), where the larger Rf and Cz let the response droop before it rolls off, and 154 to 189 MHz at the two with low passives, where it rises slightly first. The rejection at 100 MHz is 19.9 dB at ff_hot_lowv, against the 20 dB that the project aims for at tt. The lowest bandwidth is 194.4 MHz at ff_hot_lowv.
+Every block works at every crossing, and no figure misses a row that holds it there. The rows marked at tt only are the project's aims, and the crossings print them for comparison. The closest to its limit is again the peaking at ff_hot_lowv, 0.90 dB against the project's 1 dB, where the follower's margin is also lowest (50.4 deg) and the current-feedback margin is 54.0 deg. Fast devices hot at the low supply have the least damped follower, as the flatness note explains. The 0.1 dB bandwidth is 27 to 33 MHz at the two crossings with high passives (ss_cold and ff_highr_hot), where the larger Rf and Cz let the response droop before it rolls off, and 144 to 169 MHz at the two with low passives, where it rises slightly first. The lowest bandwidth is 187.3 MHz at ff_hot_lowv. The booster loops keep 67.0 deg or more, 15 deg more than with the blocks drawn alone. The macro's tracks add capacitance at each booster pair (79 to 103 fF in alap_ana's extraction, where the core's own wiring gave 51 to 58 fF), which most likely slows each booster's output, the node that sets its loop's crossing.
 
-Every loop margin was also run at the crossings for the first time here. The weakest booster loop keeps 52.1 deg (ss_lowr_lowv), and the current-feedback loop 53.4 deg (ff_hot_lowv), above the 45 deg rows.
-
-An earlier run of the same command without the stability bench, at 17:27 UTC on the circuit before the flatness repair, gave 50.8 dB of rejection at 1 MHz at ss_lowr_lowv and 0.22 dB of peaking at ff_hot_lowv, and one at 09:50 UTC, before the saturation and supply repairs, gave 41.7 dB and 0.94 dB of peaking at ff_highr_hot.
+The same command with the four signal-path blocks extracted and the bias block and the level shifters as schematics with estimated wire loads (2026-12-25, 23:06 to 23:26 UTC) gave 53.4 deg for the current-feedback loop and 50.8 deg for the follower at ff_hot_lowv, 0.91 dB of peaking there, and 52.1 deg for the weakest booster loop (ss_lowr_lowv). The wiring between the blocks and the drawn bias block and shifters cost 7 to 14 MHz of bandwidth at the crossings and 1.4 to 1.9 dB of rejection at 1 MHz. An earlier run without the stability bench, at 17:27 UTC on the circuit before the flatness repair, gave 50.8 dB of rejection at 1 MHz at ss_lowr_lowv and 0.22 dB of peaking at ff_hot_lowv, and one at 09:50 UTC, before the saturation and supply repairs, gave 41.7 dB and 0.94 dB of peaking at ff_highr_hot.
 
 ## Supply rejection
 

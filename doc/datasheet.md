@@ -250,18 +250,41 @@ A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-25, 23:
 
 ## Layout
 
-Four blocks are drawn with the kit's PCells, each by a short script that holds only its placement and matching, on one row module that reads the devices from the block's SPICE. Every drawn block passes the kit's KLayout DRC deck and its LVS, and the kit's rules LU.b and the wide-line spacing are also measured by the project's rule script, with no violation on any block (`make rules`). The bias block and the level shifters are not drawn yet and are simulated as schematics with estimated wire loads.
+ALAP's analog part is one drawn macro, alap_ana, of 559.9 × 276.1 µm (154 560 µm²), which a test chip places beside its controller. Its six blocks are drawn with the kit's PCells, each by a short script that holds only its placement and matching, on one row module that reads the devices from the block's SPICE. The macro's own script places the blocks as cells: the five level shifters in a row at the bottom left with the selector above them, then the bias block and the core side by side, and the output follower with the feedback network above it at the right. Every net between the blocks runs as one straight horizontal TopMetal2 track, with a via stack through a TopMetal1 landing down to the block's Metal5 trunk where the track crosses it, so the blocks keep Metal1 to Metal5 to themselves. VSS and VDD run as rings round the macro and as straps across the blocks, and the same two VDD straps feed the bias block's and the core's VDD trunks, so the VDD-referenced lines (PBIAS, PCAS, VRP) and the PMOS sources they bias see one supply. The blocks fill 45% of the outline.
 
-The areas are those that the run above gives for each cell's drawing.
+![alap_ana layout](layout_macro.png)
+
+Every pin of alap_ana is a TopMetal2 track end at the left or right edge, labelled on the pin and text purposes. Positions are the label's height above the macro's bottom edge. The LEF abstract (`make layout`, build/layout/alap_ana.lef) gives each pin its track and the rest of the metal as obstructions.
+
+| Pin | Metal | Edge | Position |
+|---|---|---|---|
+| VDD | TopMetal2 | left | 15.75 µm |
+| VSS | TopMetal2 | left | 21.75 µm |
+| BIAS_EN_C | TopMetal2 | left | 26.77 µm |
+| DIV_EN_C | TopMetal2 | left | 31.27 µm |
+| VDD_CORE | TopMetal2 | left | 35.27 µm |
+| PROBE | TopMetal2 | left | 45.42 µm |
+| SEL_TAP_C | TopMetal2 | left | 87.77 µm |
+| WAKE_C | TopMetal2 | left | 91.77 µm |
+| SEL_PROBE_C | TopMetal2 | left | 100.27 µm |
+| OUT | TopMetal2 | right | 77.70 µm |
+| IBIAS | TopMetal2 | right | 108.12 µm |
+| VREF | TopMetal2 | right | 155.60 µm |
+
+The *_C inputs are the controller's 1.2 V outputs (bias_en, wake, sel_probe, sel_tap and div_en), which the macro's level shifters carry into the 3.3 V domain. alap_macro, the drawing on which every row is judged, is the same macro with the loops open: it also brings out X, XFB and FBX, FBOUT, Z and ZD, and the four booster pairs at its right edge, which alap_ana joins with TopMetal1 straps in a column right of the blocks. The pad pin OUT is labelled where the feedback network's track ends, so the strap from the output follower's track lies inside the loop.
 
 | Block | Cell | Size | Area | Matching |
 |---|---|---|---|---|
 | Conveyor core (follower, both current followers, Cz and Rz) | alap_core | 103.8 × 187.3 µm | 19 434 µm² | MP_X with its copy, MN_X with its copy, both cascode pairs and the input pair interleaved ABBA with a dummy at each end |
-| Output follower | alap_diamond | 91.0 × 56.5 µm | 5 137 µm² | XM1 beside XM5 and XM2 beside XM6, with equal fingers in the same orientation; XM1 and XM5 each in an isolated p-well |
+| Output follower | alap_diamond | 91.0 × 56.4 µm | 5 137 µm² | XM1 beside XM5 and XM2 beside XM6, with equal fingers in the same orientation; XM1 and XM5 each in an isolated p-well |
 | Feedback network | alap_fbnet | 92.0 × 78.4 µm | 7 213 µm² | the eight Rf and eight Rg units interleaved with a dummy at each end, every joint of both chains the same Metal2 strap over the same Via1 cuts |
 | Input selector and test divider | alap_insel | 117.5 × 74.7 µm | 8 777 µm² | the seven divider units below the tap and the thirteen above share one centroid in a row of 21 places with a dummy in the middle, and dummies at the ends |
+| Bias block | alap_bias | 102.3 × 250.1 µm | 25 580 µm² | every replica beside the generator it copies, split into units of the generator's size with the generator in the middle |
+| Level shifter, placed five times | alap_lshift | 37.1 × 17.7 µm | 654 µm² | the latch pair and its loads side by side in one orientation |
 
 ![alap_core layout](layout_core.png)
+
+![alap_bias layout](layout_bias.png)
 
 ![alap_diamond layout](layout_diamond.png)
 
@@ -269,7 +292,11 @@ The areas are those that the run above gives for each cell's drawing.
 
 ![alap_insel layout](layout_insel.png)
 
-Extraction gives capacitance only, so the resistance of the drawn wiring is not simulated. Rf's chain and Rg's each carry 33.46 Ω of metal and cuts in series, with a difference below 0.001 Ω, measured from the drawing with the kit's typical sheet and via resistances in the feedback network's configuration of the run above. The two chains match, so the gain does not move, but each feedback resistor is about 3% above its simulated value, which lowers the bandwidth by about as much. The diamond's isolated wells are added to Magic's netlist at their drawn size (0.42 pF on OUT at tt). The sign-off command's own LVS cannot read the kit's isolbox, so the diamond's LVS is checked by the kit's KLayout deck instead (`make lvs-wells`), an open item of the command.
+![alap_lshift layout](layout_lshift.png)
+
+Every drawn cell, the macro's two included, passes the kit's KLayout DRC deck, and the kit's rules LU.b and the wide-line spacing are also measured by the project's rule script, with no violation on any cell (`make rules`). Magic's extraction matches the schematic on every block and on both macro cells. The sign-off command's own LVS cannot read the kit's isolbox, so the LVS of the output follower and of both macro cells is checked by the kit's KLayout deck instead (`make lvs-wells`), an open item of the command. The isolated wells are added to Magic's netlists at their drawn size (0.42 pF on OUT at tt).
+
+Extraction gives capacitance only, so the resistance of the drawn wiring is not simulated. The project's rule script measures the metal and cuts in series with each feedback chain on alap_macro, Rf's from FBOUT to FBX and Rg's from FBX to the VREF pin with the macro's route from that pin included: @CHAINS@. The chains match, so the gain does not move, but each feedback resistor is about 5% above its simulated value, which lowers the bandwidth by about as much. The resistance of the supply rings and straps is not simulated either, nor is any IR drop on VDD and VSS.
 
 ## Typical curves
 

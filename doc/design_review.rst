@@ -31,7 +31,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - Running the controller at transistor level in wake, supply and testmode, with mismatch samples, would exceed CI's time.
      - serious
      - Only the wake bench runs alap with the controller; the other benches drive alap_ana through kit buffers. One wake run at ss_cold took 136 s (`signoff sim signoff/alap.toml wake --corner ss_cold`, 2026-12-25).
-     - the wall time printed by .ci/run, 687 s for the whole run with every configuration and four blocks extracted, on a clean clone on this 8-core machine (2026-12-25, 23:49 UTC).
+     - the wall time printed by .ci/run, 1112 s for the whole run with every configuration and the drawn macro extracted, on a clean clone on this 8-core machine (2026-12-26, 02:26 UTC).
    * - R5
      - Through the current-feedback loop the follower's load becomes (Rf || Rg)(1 + wc/s), which a leaf-cell bench does not see.
      - minor
@@ -66,7 +66,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - The follower's loop gain is (Rf || Rg)/(wL), so L of 50 nH puts its crossing near 1 GHz, beyond the X pole at ss_hot; a larger L takes margin from the current-feedback loop.
      - serious
      - Simulation confirmed it, and worse: compensated by gate capacitance alone, the follower is unstable when the current-feedback loop is opened, so neither margin can be read. Miller capacitors of 1.5 pF from X to GP and GN make the follower's crossing load-independent (about 70 MHz), and the capacitor at Z keeps the current-feedback crossing near 125 MHz. Note that the copies now also carry the Miller current, which the plan's estimate of L did not include.
-     - stability bench at every corner; in the sign-off run named in the README, with the drawn blocks extracted, the smallest margins are 54.4 deg for the current-feedback loop (ss_cold_lowr), 52.0 deg for the follower (ff_hot) and 52.1 deg for the weakest booster (ss_cold_lowr). The Miller capacitance is now 2.45 pF on GN alone (see D1, R3 of the review of the drawn signal path, and the failure notes).
+     - stability bench at every corner; in the sign-off run named in the README, with the drawn macro extracted, the smallest margins are 55.0 deg for the current-feedback loop (ss_cold_lowr), 51.5 deg for the follower (ff_hot) and 67.0 deg for the weakest booster (tt). The Miller capacitance is now 2.45 pF on GN alone (see D1, R3 of the review of the drawn signal path, and the failure notes).
    * - S4
      - After wake-up a user stops CLK; a later change of TEST then never reaches the selectors.
      - minor
@@ -85,7 +85,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - C3
      - Current-feedback margin of 45.7 deg at ss_cold_lowr, before extraction.
      - serious
-     - Cz with its series zero, the Miller capacitors and the fold currents were set for 55 deg on the schematic. After the flatness repair the current-feedback loop reaches it on the schematic at every corner, 55.7 deg at ff_hot and 56.3 deg at ss_cold_lowr at least (`signoff sim signoff/alap.toml stability --schematic`, 23:08 to 23:14 UTC); the trade against bandwidth is written in the failure notes. With the drawn blocks extracted the worst margin is 54.4 deg (ss_cold_lowr, 22:36 to 22:55 UTC). The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
+     - Cz with its series zero, the Miller capacitors and the fold currents were set for 55 deg on the schematic. After the flatness repair the current-feedback loop reaches it on the schematic at every corner, 55.7 deg at ff_hot and 56.3 deg at ss_cold_lowr at least (`signoff sim signoff/alap.toml stability --schematic`, 23:08 to 23:14 UTC); the trade against bandwidth is written in the failure notes. With the drawn macro extracted the worst margin is 55.0 deg (ss_cold_lowr, in the run named in the README). The stability bench takes the worst of Vin 1.0, 1.15 and 1.3 V, and the ac bench prints peaking.
      - stability bench at every corner with the drawn blocks extracted (cfa, follower and rgc phase margin rows); project row peaking (at most 1 dB).
    * - C4
      - The step bench saw only the rising edge; the falling edge settled in 17.3 ns.
@@ -105,7 +105,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - C7
      - Pad offset sigma of 9.3 mV under mismatch.
      - serious
-     - Copies and output devices were taken to 160/1 um and the fold sinks to 144/2 um, which gave 4.1 mV. The saturation repair (D2) later narrowed MN_X to 64/1 um, MP_X to 80/1 um and the pair to 85/0.5 um, which gives 6.2 mV on the schematics and 4.0 mV with the drawn blocks extracted (``make mismatch``). The aim of 3 mV sigma is not met; the attempts are in the failure notes and the figure is in the open items.
+     - Copies and output devices were taken to 160/1 um and the fold sinks to 144/2 um, which gave 4.1 mV. The saturation repair (D2) later narrowed MN_X to 64/1 um, MP_X to 80/1 um and the pair to 85/0.5 um, which gave 6.2 mV on the schematics and 4.0 mV with the four signal-path blocks extracted; after the flatness repair the drawn macro gives 4.4 mV (``make mismatch``, 2026-12-26, 01:53 UTC). The aim of 3 mV sigma is not met; the attempts are in the failure notes and the figure is in the open items.
      - dc bench in 20 mismatch samples (project row transfer_mismatch); make mismatch (100 samples, in doc/mismatch.md).
    * - C8
      - Supply rejection at 1 MHz of 44 to 48 dB with no known cause.
@@ -136,12 +136,12 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - At ff_hot a device of the signal path sat 42 mV into triode and the fold sinks 15 mV above saturation, because the stack above GN and below GP had about one Vgs of MN_X or MP_X to share.
      - serious
      - MN_X and MP_X with their copies narrowed to 64/1 and 80/1 um, which lifts GN and GP's Vsg, the fold cascodes and the PMOS mirror widened or shortened for a lower vdsat, the mirror branch's PMOS class-AB device removed because p1 now sits above GP, and NCAS and PCAS generated at about six times the cascodes' density over a smaller rppd drop, so that they follow the cascodes' vdsat rather than the resistor corner. The copy matching lost to the narrower devices raised the pad offset sigma from 4.1 to 6.2 mV; that aim of the project is open.
-     - oplist bench at every corner with the drawn blocks extracted (project row saturation): no device short, the least margin 111 mV at ff_hot, in the run named in the README.
+     - oplist bench at every corner with the drawn macro extracted (project row saturation): no device short, the least margin 111 mV at ff_hot, in the run named in the README.
    * - D3
      - CI took 1677 s with one block drawn, near its 30-minute aim, with five blocks still to draw.
      - serious
      - The stability, zres and model benches first solve the closed circuit's operating point once and start every deck that opens a loop from it with .nodeset lines, so Newton no longer falls back to gmin stepping in each deck (about 8 s each at tt before, about 1 s after, with the same margins). Their decks save only the nodes that are read, the stability sweep starts at 10 kHz, zres sweeps 10 mHz to 100 Hz around its 1 Hz reading, and the closed-loop kicks step at 20 ps. ``make check`` runs the tests and every configuration side by side, each into its own folder.
-     - the wall time that .ci/run prints: 687 s on a clean clone on this 8-core machine with four blocks drawn (2026-12-25, 23:49 UTC), against 1677 s in the review's run with one.
+     - the wall time that .ci/run prints: 1112 s on a clean clone on this 8-core machine with every block and the macro drawn (2026-12-26, 02:26 UTC), against 687 s with four blocks drawn and 1677 s in the review's run with one.
    * - D4
      - The core's layout script carried a hand copy of every device, so a size changed in a schematic reached the layout only as an LVS failure.
      - minor
@@ -151,12 +151,12 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - The loop margins were not run at the corner crossings.
      - minor
      - ``make crossings`` runs the stability bench with the other benches at every crossing.
-     - ``make crossings`` (2026-12-25, 23:06 to 23:20 UTC): the least margins are 53.4 deg for the current-feedback loop and 50.8 deg for the follower (ff_hot_lowv), and 52.1 deg for the weakest booster (ss_lowr_lowv). The table is in the corner crossings document.
+     - ``make crossings`` on the drawn macro (2026-12-26, 01:53 to 02:13 UTC): the least margins are 54.0 deg for the current-feedback loop and 50.4 deg for the follower (ff_hot_lowv), and 67.0 deg for the weakest booster (tt). The table is in the corner crossings document.
    * - D6
      - The model's settling had no slew limit (6.8 ns to 1% at tt against the circuit's 11.4 ns), and the probe-window table is used to plan measurements.
      - minor
-     - The model's step is slew-limited: X follows a large step as a ramp at the first stage's current over the Miller capacitance, with both read from the circuit at the corner, and the ramp drives the model's linear response. The model bench prints its 1% settling per edge and the slower one (model_settle_ns). The model still settles faster than the circuit, because it leaves out how the gate nodes return to rest after the slew; the model's reference page says so, and the datasheet sets both side by side.
-     - model bench at every corner; at tt the model gives 7.0 ns against the step bench's 10.0 ns, and 11.1 against 11.7 ns at ff_hot (`signoff sim signoff/alap.toml model step`, 23:18 to 23:23 UTC); the probe-window record (``make model-window``, 23:26 UTC).
+     - The model's step is slew-limited: X follows a large step as a ramp at the first stage's current over the Miller capacitance, with both read from the circuit at the corner, and the ramp drives the model's linear response. The model bench prints its 1% settling per edge and the slower one (model_settle_ns). The model settles faster than the circuit at every corner but ff_hot, because it leaves out how the gate nodes return to rest after the slew; the model's reference page says so, and the datasheet sets both side by side.
+     - model bench at every corner; with the drawn macro extracted, at tt the model gives 7.4 ns against the step bench's 8.2 ns, and 11.2 against 9.9 ns at ff_hot (the model bench in the run named in the README, the step bench at five corners from 02:05 to 02:11 UTC); the probe-window record (``make model-window``, 2026-12-26, 02:14 UTC).
    * - L1
      - A flat macro buries the nets that the loop benches cut or drive, so the current-feedback margin, the model's bandwidth and the Z-resistance row can't be measured and their planted faults go unseen.
      - serious
@@ -176,7 +176,7 @@ The plan of ALAP went through two reviews by reading and hand calculation before
      - CI would run past 30 minutes once every block and the macro had a configuration of its own.
      - serious
      - The bias block's row is active_current on the short supply bench, not a wake run. ``make check`` starts the tests and all eight configurations together, each into its own log and run folder, and the long benches (stability, model, wake) run inside signoff/alap.toml alone.
-     - the wall time that .ci/run prints, @CI_TIME@ s for the run named in the README, on this 8-core machine.
+     - the wall time that .ci/run prints, 1112 s for the run named in the README, on this 8-core machine.
    * - L5
      - The planted layout fault patched the device table that the row module replaces.
      - serious
@@ -216,22 +216,22 @@ The fourth review ran CI on a clean clone and the anchor benches at tt with the 
      - On a machine whose python3 is the distribution's own, ``python3 -m pip install`` is refused and .ci/run stopped after 4 s.
      - serious
      - .ci/run installs python3-venv from the distribution, and ``make deps`` builds a virtual environment under build/venv from requirements.txt. The Makefile runs every script with that interpreter and puts the environment first in PATH, so the benches that signoff starts as python3 use it too. The Makefile also exports PDK_ROOT and FLOW_HOME with the machine's paths as defaults, because ``make main`` in an empty environment after .ci/run stopped in the layout pictures without PDK_ROOT (clean clone, 2026-12-26, 00:11 UTC).
-     - .ci/run on a clean clone with an empty HOME and the system PATH: green in 687 s (2026-12-25, 23:49 UTC), the run named in the README.
+     - .ci/run on a clean clone with an empty HOME and the system PATH: green in 1112 s (2026-12-26, 02:26 UTC), the run named in the README.
    * - R2
      - No configuration that holds the drawn diamond can give SIGNOFF PASS, because the sign-off command's own schematic reader knows no isolbox.
      - serious
-     - Nothing in the design changes. The item stands in the open items with a 'tool:' reason, and ``make lvs-wells`` runs the kit's KLayout deck on the diamond in its place. The drawn macro holds the diamond, so the LVS of alap_macro and of alap_ana stands open the same way, each under a 'tool:' row of its own, and ``make lvs-wells`` runs the kit's deck on both macro cells as well, with every well ring's overlap with its buried layer and its nets checked as for the diamond.
+     - Nothing in the design changes. The item stands in the open items with a 'tool:' reason, and ``make lvs-wells`` runs the kit's KLayout deck on the diamond in its place. The drawn macro holds the diamond, so the LVS of alap_ana in signoff/alap_macro.toml stands open the same way, under a 'tool:' row of its own. alap_macro is listed only in signoff/alap.toml, of kind models, where the command extracts it but runs no LVS. ``make lvs-wells`` runs the kit's deck on both macro cells, with every well ring's overlap with its buried layer and its nets checked as for the diamond.
      - ``make lvs-wells`` in CI, which logs a match for alap_diamond, alap_macro and alap_ana; the open items.
    * - R3
      - The gain at tt was 0.15 dB down at 20 MHz and 0.75 dB at 100 MHz, so it stayed within 0.1 dB only to 15.6 MHz, and 0.1% settling took 21.7 ns rising.
      - serious
      - The cause was the follower's own crossing, set by the Miller capacitor on GN alone: the capacitance moved there from GP for supply rejection slowed it. XCCN is 2.45 pF and XCCP is gone, the class-AB link is twice as wide, the output stage rests at about 250 uA, and Cz is 1.0 pF with Rz at 725 ohm. The model's follower term became second order to follow the flatter follower (failure notes, Flatness lost to the follower's crossing, and Model bandwidth with a flat follower).
-     - project rows flat_bandwidth (0.1 dB bandwidth at least 50 MHz at tt, from the ac bench, which prints it at every corner) and fine_settling (0.1% settling of the slower edge at most 19 ns at tt); 60.9 MHz and 13.7 ns with the drawn blocks extracted in the run named in the README.
+     - project rows flat_bandwidth (0.1 dB bandwidth at least 50 MHz at tt, from the ac bench, which prints it at every corner) and fine_settling (0.1% settling of the slower edge at most 19 ns at tt); 65.4 MHz and 12.4 ns with the drawn macro extracted in the run named in the README.
    * - R4
      - Supply rejection was 32.3 dB at 10 MHz and 13.9 dB at 100 MHz at tt, set by the ripple current of the Miller capacitor from GP to X.
      - serious
      - XCCP is removed (the trade against the current-feedback margin is in the corner crossings document), and VRP is held to VDD by 0.5 pF, because above a few MHz its load to VSS made it carry half the ripple.
-     - project rows supply_rejection_10mhz (at least 40 dB) and supply_rejection_100mhz (at least 20 dB) at tt, printed by the psrr bench at every corner; 47.0 and 22.5 dB at tt with the drawn blocks extracted in the run named in the README; the curve from 100 kHz to 1 GHz in the datasheet.
+     - project rows supply_rejection_10mhz (at least 40 dB) and supply_rejection_100mhz (at least 20 dB) at tt, printed by the psrr bench at every corner; 45.2 and 21.6 dB at tt with the drawn macro extracted in the run named in the README; the curve from 100 kHz to 1 GHz in the datasheet.
    * - R5
      - The model's records dated from before the saturation and supply repairs.
      - minor

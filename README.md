@@ -20,33 +20,34 @@ alap_core holds the follower, both current followers and the Z network (Cz with 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit ac111cd with an empty HOME and the system PATH (2026-12-25 23:49 UTC to 2026-12-26 00:01 UTC, 687 s on 8 cores). The conveyor core, the output follower, the feedback network and the input selector are extracted from their layouts in every run, and the bias block and the level shifters are schematics with estimated wire loads. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. The four drawn blocks' own configurations gave SIGNOFF OPEN, each with DRC clean, LVS matched on the core, feedback network and selector, capacitance extracted and its locked row met at five corners. What stays open in each is the diamond's LVS, which the sign-off command can't read (an item with a tool reason in signoff/pending, for which the kit's own LVS deck stands in).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 6b923ce with an empty HOME and the system PATH (2026-12-26, 02:26 to 02:45 UTC, 1112 s on 8 cores). Every analog block is drawn, and every row is judged on the analog macro extracted whole, with the wiring between the blocks. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. The six blocks' own configurations and signoff/alap_macro.toml gave SIGNOFF OPEN, each with DRC clean, capacitance extracted and its locked row met at five corners, and LVS matched on every cell but those that hold the output follower's isolated wells. Those are the open items: the sign-off command can't read the kit's isolbox, so the LVS of alap_diamond and of alap_ana stands under a tool reason in signoff/pending, and the kit's own LVS deck matches them in CI instead (`make lvs-wells`).
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| -3 dB bandwidth | at least 120 MHz | 236 MHz | 172 MHz (ss_hot) | extracted |
+| -3 dB bandwidth | at least 120 MHz | 225 MHz | 161 MHz (ss_hot) | extracted |
 | gain error, two-point slope | at most 1.5% | 0.100% | 0.131% (ss_cold_lowr) | extracted |
-| gain error, 20 mismatch samples | at most 1.5% | 0.142% worst | | extracted |
+| gain error, 20 mismatch samples | at most 1.5% | 0.145% worst | | extracted |
 | transfer error at 1.0, 1.15 and 1.3 V | at most 2% | 0.057% | 0.076% (ss_cold_lowr) | extracted |
-| supply rejection at 1 MHz | at least 40 dB | 68.8 dB | 67.3 dB (ss_hot) | extracted |
-| pad error from EN + 250 ns until TEST | at most 15 mV | 0.0003 mV | 0.0007 mV (ss_hot, ff_hot) | extracted |
+| supply rejection at 1 MHz | at least 40 dB | 67.3 dB | 65.5 dB (ss_hot) | extracted |
+| pad error from EN + 250 ns until TEST | at most 15 mV | 0.0026 mV | 0.0035 mV (ff_hot) | extracted |
 | active supply current | at most 4.5 mA | 3.30 mA | | extracted |
-| power-down current | at most 2 uA | 0.003 uA | 0.028 uA (ff_hot) | extracted |
+| power-down current | at most 2 uA | 0.002 uA | 0.027 uA (ff_hot) | extracted |
 | test-mode error | at most 2% | 0.022% | 0.068% (ss_hot) | extracted |
-| test-mode error, 20 mismatch samples | at most 2% | 0.47% worst | | extracted |
-| settling to 1%, slower edge of a 0.3 V step up and down | at most 20 ns | 10.0 ns | | extracted |
-| current-feedback loop phase margin | at least 45 deg | 63.7 deg | 54.4 deg (ss_cold_lowr) | extracted |
-| follower loop phase margin | at least 45 deg | 59.1 deg | 52.0 deg (ff_hot) | extracted |
-| booster loop phase margin, weakest of four | at least 45 deg | 52.4 deg | 52.1 deg (ss_cold_lowr) | extracted |
-| model bandwidth against the transistors | at most 10% | 2.3% | 2.8% (ss_cold_lowr) | model and extracted |
+| test-mode error, 20 mismatch samples | at most 2% | 0.55% worst | | extracted |
+| settling to 1%, slower edge of a 0.3 V step up and down | at most 20 ns | 8.2 ns | | extracted |
+| current-feedback loop phase margin | at least 45 deg | 64.0 deg | 55.0 deg (ss_cold_lowr) | extracted |
+| follower loop phase margin | at least 45 deg | 58.5 deg | 51.5 deg (ff_hot) | extracted |
+| booster loop phase margin, weakest of four | at least 45 deg | 67.0 deg | 67.0 deg (tt) | extracted |
+| model bandwidth against the transistors | at most 10% | 2.9% | 7.3% (ss_hot) | model and extracted |
 | controller bench, mismatches against the reference model | 0 | 0 | | RTL and gate netlist |
 | controller outputs unknown after reset | 0 | 0 | | RTL and gate netlist |
 | controller setup and hold slack, 5% derate | at least 0 ns | 9.17 ns setup (slow), 0.123 ns hold (fast) | | routed |
 | controller router violations | 0 | 0 | | routed |
-| bandwidth, stretch | at least 200 MHz | 236 MHz | 172 MHz (missed) | extracted |
+| bandwidth on the macro alone (signoff/alap_macro.toml) | at least 120 MHz | 225 MHz | 161 MHz (ss_hot) | extracted |
+| bandwidth, stretch | at least 200 MHz | 225 MHz | 161 MHz (missed) | extracted |
 | input noise at 10 MHz, stretch | at most 20 nV/rtHz | 10.15 nV/rtHz | | extracted |
 
-The project's own rows in the same run: the gain stays within 0.1 dB to 60.9 MHz at tt (at least 50 MHz), settles to 0.1% in 13.7 ns on the slower edge at tt (at most 19 ns), and rejects supply ripple by 47.0 dB at 10 MHz and 22.5 dB at 100 MHz at tt (at least 40 and 20 dB). No device of the signal path is within 100 mV of triode at any corner (least margin 111 mV at ff_hot), Z resistance with the boosters is 641 times that with plain cascodes at tt (487 at ff_hot, at least 100), peaking is 0.77 dB worst (ff_hot, at most 1 dB), the pad moves 0.69 mV worst at the clamp release (at most 5 mV), the settled and test-mode pad in the wake run are within 0.08%, the VDD current after VDD_CORE is lost is 0.026 uA worst, the transfer error in 20 mismatch samples is 0.67% worst (at most 2%), the model's own bandwidth is 168 MHz at worst (ss_hot, at least 120 MHz), both of the flow's netlists are proven equal to the controller netlist that the wake bench simulates, and, in the feedback network's configuration, 33.46 ohm of metal and cuts stand in series with each chain with a difference of 0.000 ohm between Rf's and Rg's (at most 1 ohm). Every row at every corner, and in mismatch, is in the datasheet, with the 0.1 dB bandwidth and the rejection at 10 and 100 MHz by corner, and the open items are listed in signoff/pending.
+The project's own rows in the same run: the gain stays within 0.1 dB to 65.4 MHz at tt (at least 50 MHz), settles to 0.1% in 12.4 ns on the slower edge at tt (at most 19 ns), and rejects supply ripple by 45.2 dB at 10 MHz and 21.6 dB at 100 MHz at tt (at least 40 and 20 dB). No device of the signal path is within 100 mV of triode at any corner (least margin 111 mV at ff_hot), Z resistance with the boosters is 641 times that with plain cascodes at tt (487 at ff_hot, at least 100), peaking is 0.78 dB worst (ff_hot, at most 1 dB), the pad moves 0.55 mV worst at the clamp release (at most 5 mV), the settled and test-mode pad in the wake run are within 0.08%, the VDD current after VDD_CORE is lost is 0.025 uA worst, the transfer error in 20 mismatch samples is 0.70% worst (at most 2%), the model's own bandwidth is 149 MHz at worst (ss_hot, at least 120 MHz), both of the flow's netlists are proven equal to the controller netlist that the wake bench simulates, and in the macro 49.83 ohm of metal and cuts stand in series with each feedback chain, the route from the VREF pin included, with a difference of 0.000 ohm between Rf's and Rg's (at most 1 ohm). Every row at every corner, and in mismatch, is in the datasheet, with the 0.1 dB bandwidth and the rejection at 10 and 100 MHz by corner, and the open items are listed in signoff/pending.
 
 ## Commands
 
@@ -56,7 +57,7 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys, the six blocks' layouts and the analog macro's two drawings with KLayout, the netlists of the diamond and of both macro cells for simulation (Magic's extraction with one isolbox per drawn well), and alap_ana's LEF abstract. It runs the project's own rule script on every drawn cell and the kit's own LVS deck on the diamond and on both macro cells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml, the six blocks' own and signoff/alap_macro.toml) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending and the wall time. @CI_SENTENCE@
+`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys, the six blocks' layouts and the analog macro's two drawings with KLayout, the netlists of the diamond and of both macro cells for simulation (Magic's extraction with one isolbox per drawn well), and alap_ana's LEF abstract. It runs the project's own rule script on every drawn cell and the kit's own LVS deck on the diamond and on both macro cells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml, the six blocks' own and signoff/alap_macro.toml) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending and the wall time. On an 8-core machine `.ci/run` took 1112 s on a clean clone with an empty HOME and the system PATH (2026-12-26, 02:26 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the six blocks' configurations and the macro's.
 
 The main job, the step, AC, supply rejection, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/flatness_tt.png, doc/psrr_tt.png, doc/wake_tt.png, doc/model_tt.png) and the pictures of the drawn macro and blocks (doc/layout_macro.png, doc/layout_core.png, doc/layout_bias.png, doc/layout_diamond.png, doc/layout_fbnet.png, doc/layout_insel.png, doc/layout_lshift.png):
 

@@ -4,7 +4,7 @@ The locked corners of the sign-off run put process, supply, temperature and pass
 
 ## Corners
 
-The crossings are defined in sweeps/crossings.toml, a configuration of kind models with its own corners, copies of the sign-off benches and no rows. VDD_CORE goes to the same end of its range as VDD, as in the locked corners. The tt corner is run beside the crossings for comparison, and ss_cold is the same as the locked corner of that name. The configuration also holds a copy of the locked corner ss_cold_lowr for the supply-path runs below.
+The crossings are defined in sweeps/crossings.toml, a configuration of kind models with its own corners, copies of the sign-off benches and no rows. VDD_CORE goes to the same end of its range as VDD, as in the locked corners. The tt corner is run beside the crossings for comparison, and ss_cold is the same as the locked corner of that name. The configuration lists the drawn macro, alap_macro, with its layout. The supply-path and line-by-line runs below cut nets inside the macro, so they run on sweeps/blocks.toml, which lists the six drawn blocks with their layouts, the same corners and a copy of the locked corner ss_cold_lowr.
 
 | Corner | Process | VDD (V) | VDD_CORE (V) | Temperature (C) | Passives | Case |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ benches/psrr_lines.py cuts each bias line (NBIAS, PBIAS, NCAS, PCAS, VRN, VRP) a
 make psrr-lines
 ```
 
-This runs `signoff sim sweeps/crossings.toml psrr_lines psrr --corner tt,ss_cold_lowr,ss_lowr_lowv -j 2 --out build/psrr_lines` and writes the table of both benches to build/psrr_lines/table.md. Each term is printed as psrr_LINE_db, the rejection that it alone would give, with its phase as term_LINE_deg.
+This runs `signoff sim sweeps/blocks.toml psrr_lines psrr --corner tt,ss_cold_lowr,ss_lowr_lowv -j 2 --out build/psrr_lines` and writes the table of both benches to build/psrr_lines/table.md. Each term is printed as psrr_LINE_db, the rejection that it alone would give, with its phase as term_LINE_deg.
 
 The table gives the terms at 1 MHz at tt and at ss_lowr_lowv, the worst corner, as the rejection that each would give alone. The circuit before the supply repair (XCCP and XCCN of 2.4 pF) was run from 15:35 to 15:37 UTC and the circuit after it (XCCP 0.6 pF, XCCN 4.2 pF) from 16:26 to 16:28 UTC, both on 2026-12-25 with every block as a schematic (`--schematic`), because the drawn core did not yet follow the new sizes.
 
@@ -120,20 +120,20 @@ With the flatness repair and the drawn blocks extracted, the same target (`make 
 
 ### Every corner
 
-The psrr bench prints the rejection at 1, 10 and 100 MHz. With the flatness repair and the drawn blocks extracted, the locked corners come from the sign-off run named in the README (2026-12-25, 23:49 UTC) and the crossings from `make crossings` (23:06 to 23:20 UTC).
+The psrr bench prints the rejection at 1, 10 and 100 MHz. With the drawn macro extracted, the locked corners come from the sign-off run named in the README (2026-12-26, 02:26 UTC) and the crossings from `make crossings` (01:53 to 02:13 UTC).
 
 | Corner | 1 MHz (dB) | 10 MHz (dB) | 100 MHz (dB) |
 |---|---|---|---|
-| tt | 68.8 | 47.0 | 22.5 |
-| ss_cold | 67.8 | 46.0 | 23.1 |
-| ss_hot | 67.3 | 46.2 | 19.6 |
-| ss_cold_lowr | 69.2 | 46.4 | 22.6 |
-| ff_hot | 68.8 | 47.0 | 20.4 |
-| ff_hot_lowv | 68.4 | 46.4 | 19.9 |
-| ss_lowr_lowv | 68.3 | 45.7 | 22.1 |
-| ff_highr_hot | 68.7 | 49.0 | 20.6 |
+| tt | 67.3 | 45.2 | 21.6 |
+| ss_cold | 66.4 | 44.7 | 22.3 |
+| ss_hot | 65.5 | 44.2 | 18.5 |
+| ss_cold_lowr | 67.8 | 44.8 | 21.8 |
+| ff_hot | 67.2 | 44.9 | 19.2 |
+| ff_hot_lowv | 66.7 | 44.3 | 18.5 |
+| ss_lowr_lowv | 67.0 | 44.2 | 21.3 |
+| ff_highr_hot | 66.8 | 46.3 | 19.6 |
 
-The rejection at 1 MHz is at least 67.3 dB at every locked corner and crossing, against the specification's 40 dB and the project's aim of 50 dB, and at least 45.7 dB at 10 MHz. At 100 MHz the project aims at 20 dB at tt, and ss_hot and ff_hot_lowv fall 0.4 and 0.1 dB short of that figure. Before the flatness repair the same bench gave 51.1 to 58.6 dB at 1 MHz, 30.6 to 38.5 dB at 10 MHz and 13.3 to 16.3 dB at 100 MHz on the schematic at these corners (16:13 to 16:28 UTC).
+The rejection at 1 MHz is at least 65.5 dB at every locked corner and crossing, against the specification's 40 dB and the project's aim of 50 dB, and at least 44.2 dB at 10 MHz. At 100 MHz the project aims at 20 dB at tt, and ss_hot, ff_hot, ff_hot_lowv and ff_highr_hot fall 0.4 to 1.5 dB short of that figure. With the four signal-path blocks extracted and the bias block and shifters as schematics (2026-12-25, 23:06 to 23:49 UTC) the same bench gave 67.3 to 69.2 dB at 1 MHz, 45.7 to 49.0 dB at 10 MHz and 19.6 to 23.1 dB at 100 MHz; before the flatness repair 51.1 to 58.6 dB, 30.6 to 38.5 dB and 13.3 to 16.3 dB on the schematic (16:13 to 16:28 UTC).
 
 ### By block
 
@@ -143,7 +143,7 @@ The split by block came first, when the rejection at 1 MHz was 43.7 dB at tt and
 make psrr-paths
 ```
 
-This runs `signoff sim sweeps/crossings.toml psrr_paths psrr --corner tt,ss_cold_lowr -j 2 --out build/psrr_paths` and writes the table of both benches to build/psrr_paths/table.md. The run below was made on 2026-12-25 from 09:56 to 09:58 UTC, on the circuit before the saturation and supply repairs, with the core extracted, and was not repeated after them.
+This runs `signoff sim sweeps/blocks.toml psrr_paths psrr --corner tt,ss_cold_lowr -j 2 --out build/psrr_paths` and writes the table of both benches to build/psrr_paths/table.md. The run below was made on 2026-12-25 from 09:56 to 09:58 UTC, on the circuit before the saturation and supply repairs, with the core extracted, and was not repeated after them.
 
 | Block | Driven alone, tt (dB) | Quiet, tt (dB) | Driven alone, ss_cold_lowr (dB) | Quiet, ss_cold_lowr (dB) |
 |---|---|---|---|---|

@@ -4,7 +4,7 @@ ALAP copies one on-die node, usually a core supply rail, onto a probe pad at a g
 
 ALAP stays powered down until it is enabled. A small controller on the 1.2 V core supply sequences wake-up and test mode, and level shifters carry its outputs into the 3.3 V domain.
 
-Every figure below is marked with its source: the schematic (sch), the model (mod) or the circuit with its drawn blocks extracted (ext). The drawn blocks are the conveyor core, the output follower, the feedback network and the input selector; the bias block and the level shifters are schematics with estimated wire loads. Unless a row names another run, figures come from the sign-off run of `.ci/run` on a clean clone of commit ac111cd (2026-12-25 23:49 UTC to 2026-12-26 00:01 UTC, `signoff run signoff/alap.toml` and the four drawn blocks' configurations under `make check`).
+Every figure below is marked with its source: the schematic (sch), the model (mod) or the drawn circuit extracted from its layout (ext). Every analog block is drawn and assembled into one macro, and ext figures come from that macro extracted whole, every block and the wiring between the blocks included. Unless a row names another run, figures come from the sign-off run of `.ci/run` on a clean clone of commit 6b923ce (2026-12-26, 02:26 to 02:45 UTC, `signoff run signoff/alap.toml` and the configurations of the six blocks and of the macro under `make check`).
 
 ## Functions
 
@@ -52,7 +52,7 @@ EN low clears the sequence asynchronously, so a low pulse of any length restarts
 
 ![Wake-up and test-mode entry at tt](wake_tt.png)
 
-In the wake run at tt (the sign-off run above) EN rises just after a clock edge, the worst phase, with PROBE at 1.3 V. The clamps release 101.6 ns after EN, the pad moves by 0.58 mV at the release, and it stays within 15 mV of its final value from 71 ns after EN on. TEST rises at 620 ns, and the pad moves to the tap's value through the break-before-make sequence, with one cycle in which neither input drives Y. The curve comes from the same bench in `make main` (2026-12-25, 23:44 to 23:49 UTC).
+In the wake run at tt (the sign-off run above) EN rises just after a clock edge, the worst phase, with PROBE at 1.3 V. The clamps release 103.0 ns after EN, the pad moves by 0.45 mV at the release, and it stays within 15 mV of its final value from 76 ns after EN on. TEST rises at 620 ns, and the pad moves to the tap's value through the break-before-make sequence, with one cycle in which neither input drives Y. The curve comes from the same bench in `make main` (2026-12-26, 02:50 to 02:56 UTC).
 
 ## Controller
 
@@ -111,84 +111,86 @@ Conditions: load 2 pF ∥ 1 kΩ to 1.5 V, PROBE driven through 100 Ω, VREF 0.75
 
 | Parameter | Limit | Typical (tt) | Worst over corners | Source |
 |---|---|---|---|---|
-| Bandwidth, −3 dB | at least 120 MHz | 236 MHz | 172 MHz (ss_hot) | ext |
-| Bandwidth, 0.1 dB | at least 50 MHz at tt (project's aim) | 60.9 MHz | 25.4 MHz (ss_cold) | ext |
-| Peaking of the closed-loop response | at most 1 dB (project's row) | 0 dB | 0.77 dB (ff_hot) | ext |
+| Bandwidth, −3 dB | at least 120 MHz | 225 MHz | 161 MHz (ss_hot) | ext |
+| Bandwidth, 0.1 dB | at least 50 MHz at tt (project's aim) | 65.4 MHz | 27.2 MHz (ss_cold) | ext |
+| Peaking of the closed-loop response | at most 1 dB (project's row) | 0.003 dB | 0.78 dB (ff_hot) | ext |
 | Gain error, slope from 1.0 to 1.3 V against 2.000 | at most 1.5% | 0.100% | 0.131% (ss_cold_lowr) | ext |
-| Gain error, 20 mismatch samples at tt | at most 1.5% | | 0.142% | ext |
+| Gain error, 20 mismatch samples at tt | at most 1.5% | | 0.145% | ext |
 | Transfer error against 2·Vin − 0.75 V | at most 2% | 0.057% | 0.076% (ss_cold_lowr) | ext |
-| Transfer error, 20 mismatch samples at tt | at most 2% | | 0.67% | ext |
-| Supply rejection at 1 MHz | at least 40 dB | 68.8 dB | 67.3 dB (ss_hot) | ext |
-| Supply rejection at 10 MHz | at least 40 dB at tt (project's aim) | 47.0 dB | 46.0 dB (ss_cold) | ext |
-| Supply rejection at 100 MHz | at least 20 dB at tt (project's aim) | 22.5 dB | 19.6 dB (ss_hot) | ext |
-| Largest pad error from 250 ns after EN until TEST rises | at most 15 mV | 0.0003 mV | 0.0007 mV (ss_hot, ff_hot) | ext |
-| Pad move at the clamp release | at most 5 mV (project's row) | 0.58 mV | 0.69 mV (ss_cold_lowr) | ext |
+| Transfer error, 20 mismatch samples at tt | at most 2% | | 0.70% | ext |
+| Supply rejection at 1 MHz | at least 40 dB | 67.3 dB | 65.5 dB (ss_hot) | ext |
+| Supply rejection at 10 MHz | at least 40 dB at tt (project's aim) | 45.2 dB | 44.2 dB (ss_hot) | ext |
+| Supply rejection at 100 MHz | at least 20 dB at tt (project's aim) | 21.6 dB | 18.5 dB (ss_hot) | ext |
+| Largest pad error from 250 ns after EN until TEST rises | at most 15 mV | 0.0026 mV | 0.0035 mV (ff_hot) | ext |
+| Pad move at the clamp release | at most 5 mV (project's row) | 0.45 mV | 0.55 mV (ss_hot) | ext |
 | Active VDD current at Vin 1.15 V, less load current | at most 4.5 mA | 3.30 mA | | ext |
-| Power-down VDD current | at most 2 µA | 0.003 µA | 0.028 µA (ff_hot) | ext |
-| VDD current after VDD_CORE is removed while active | at most 2 µA (project's row) | 0.002 µA | 0.026 µA (ff_hot) | ext |
+| Power-down VDD current | at most 2 µA | 0.002 µA | 0.027 µA (ff_hot) | ext |
+| VDD current after VDD_CORE is removed while active | at most 2 µA (project's row) | 0.002 µA | 0.025 µA (ff_hot) | ext |
 | Test-mode error against 2·0.35·VDD − 0.75 V | at most 2% | 0.022% | 0.068% (ss_hot) | ext |
-| Test-mode error, 20 mismatch samples at tt | at most 2% | | 0.47% | ext |
-| Settling to 1% after a 1.0 to 1.3 V step, slower edge | at most 20 ns | 10.0 ns (rising; 7.6 ns falling) | | ext |
-| Settling to 0.1%, slower edge | at most 19 ns at tt (project's aim) | 13.7 ns (rising; 13.6 ns falling) | | ext |
-| Phase margin, current-feedback loop | at least 45° | 63.7° | 54.4° (ss_cold_lowr) | ext |
-| Phase margin, follower loop | at least 45° | 59.1° | 52.0° (ff_hot) | ext |
-| Phase margin, weakest of the four booster loops | at least 45° | 52.4° | 52.1° (ss_cold_lowr) | ext |
+| Test-mode error, 20 mismatch samples at tt | at most 2% | | 0.55% | ext |
+| Settling to 1% after a 1.0 to 1.3 V step, slower edge | at most 20 ns | 8.2 ns (rising; 6.8 ns falling) | 10.8 ns (ss_cold_lowr, falling)¹ | ext |
+| Settling to 0.1%, slower edge | at most 19 ns at tt (project's aim) | 12.4 ns (rising; 12.0 ns falling) | 17.3 ns (ss_hot, falling)¹ | ext |
+| Phase margin, current-feedback loop | at least 45° | 64.0° | 55.0° (ss_cold_lowr) | ext |
+| Phase margin, follower loop | at least 45° | 58.5° | 51.5° (ff_hot) | ext |
+| Phase margin, weakest of the four booster loops | at least 45° | 67.0° | 67.0° (tt) | ext |
 | Z resistance with the boosters against plain cascodes | at least 100 (project's row) | 641 | 487 (ff_hot) | ext |
 | Least margin between vds and vdsat in the signal path | at least 100 mV (project's row) | 145 mV | 111 mV (ff_hot) | ext |
 | Input noise at 10 MHz | | 10.15 nV/√Hz | | ext |
+
+¹ The sign-off run holds the step bench at tt only; the other corners come from `signoff sim signoff/alap.toml step` at all five corners on the same circuit (2026-12-26, 02:05 to 02:11 UTC).
 
 Every phase margin is the worst of Vin 1.0, 1.15 and 1.3 V, and every stability run first checks that a 5 mV input step rings down. Z itself is 839 MΩ at tt with the boosters and 1.31 MΩ with every cascode gate held. Every device of the signal path carries its current with at least 100 mV between vds and vdsat at every corner, with the input at 1.0 and at 1.3 V.
 
 ### Supply rejection
 
-The follower's only Miller capacitor runs from GN to X. GN is referred to VSS, so no ripple stands across it, and the capacitor from GP to X that earlier set the rejection is gone: GP must move with VDD for MP_X and its copy to keep their current, and the ripple current of such a capacitor entered X and reached the pad as that current times Rf. What remains is VDD's direct path through the devices' own capacitances, about 68 dB at 1 MHz, with every bias line at least 11 dB below it (the line-by-line table is in the corner crossings document). VRP, the reference of the PMOS boosters, is held to VDD by 0.5 pF, because above a few MHz its load to VSS let it carry half of the ripple. The rejection falls by about 20 dB per decade above 1 MHz.
+The follower's only Miller capacitor runs from GN to X. GN is referred to VSS, so no ripple stands across it, and the capacitor from GP to X that earlier set the rejection is gone: GP must move with VDD for MP_X and its copy to keep their current, and the ripple current of such a capacitor entered X and reached the pad as that current times Rf. What remains is VDD's direct path through the devices' own capacitances, about 67 dB at 1 MHz with the macro drawn, with every bias line at least 11 dB below it (the line-by-line table is in the corner crossings document). VRP, the reference of the PMOS boosters, is held to VDD by 0.5 pF, because above a few MHz its load to VSS let it carry half of the ripple. The rejection falls by about 20 dB per decade above 1 MHz.
 
 | Corner | 1 MHz | 10 MHz | 100 MHz |
 |---|---|---|---|
-| tt | 68.8 dB | 47.0 dB | 22.5 dB |
-| ss_cold | 67.8 dB | 46.0 dB | 23.1 dB |
-| ss_hot | 67.3 dB | 46.2 dB | 19.6 dB |
-| ss_cold_lowr | 69.2 dB | 46.4 dB | 22.6 dB |
-| ff_hot | 68.8 dB | 47.0 dB | 20.4 dB |
+| tt | 67.3 dB | 45.2 dB | 21.6 dB |
+| ss_cold | 66.4 dB | 44.7 dB | 22.3 dB |
+| ss_hot | 65.5 dB | 44.2 dB | 18.5 dB |
+| ss_cold_lowr | 67.8 dB | 44.8 dB | 21.8 dB |
+| ff_hot | 67.2 dB | 44.9 dB | 19.2 dB |
 
 The curve from 100 kHz to 1 GHz is under Typical curves.
 
 ### Gain flatness
 
-The follower's closed-loop gain from Y to X multiplies the whole response, so the follower's own crossing (near 90 MHz) sets how flat the gain stays, and the current-feedback loop's slight lift near its crossing offsets part of the follower's droop. Fast devices hot give the least damped follower, so the response lifts there before it rolls off (0.77 dB of peaking at ff_hot), and slow devices with high passives droop first. The ac bench prints the 0.1 dB bandwidth at every corner.
+The follower's closed-loop gain from Y to X multiplies the whole response, so the follower's own crossing (near 90 MHz) sets how flat the gain stays, and the current-feedback loop's slight lift near its crossing offsets part of the follower's droop. Fast devices hot give the least damped follower, so the response lifts there before it rolls off (0.78 dB of peaking at ff_hot), and slow devices with high passives droop first. The ac bench prints the 0.1 dB bandwidth at every corner.
 
 | Corner | −3 dB | 0.1 dB | Peaking |
 |---|---|---|---|
-| tt | 236 MHz | 60.9 MHz | 0 dB |
-| ss_cold | 248 MHz | 25.4 MHz | 0 dB |
-| ss_hot | 172 MHz | 31.0 MHz | 0 dB |
-| ss_cold_lowr | 253 MHz | 196 MHz | 0.37 dB |
-| ff_hot | 202 MHz | 158 MHz | 0.77 dB |
+| tt | 225 MHz | 65.4 MHz | 0.003 dB |
+| ss_cold | 234 MHz | 27.2 MHz | 0 dB |
+| ss_hot | 161 MHz | 35.0 MHz | 0 dB |
+| ss_cold_lowr | 244 MHz | 176 MHz | 0.32 dB |
+| ff_hot | 194 MHz | 147 MHz | 0.78 dB |
 
 ### By corner
 
-Every figure of the locked rows and of the project's own rows at each corner, from the same run. The analog rows are simulated with the four drawn blocks extracted (ext), model_bandwidth and model_bandwidth_planning come from the model (mod), and the controller's rows (logic_* and controller_netlist) from Icarus and the stock flow, which run once and are listed under tt. The row names are those of the sign-off configuration, and the mismatch rows give the spread of their 20 fixed-seed samples at tt.
+Every figure of the locked rows and of the project's own rows at each corner, from the same run. The analog rows are simulated with the drawn macro extracted (ext), model_bandwidth and model_bandwidth_planning come from the model (mod), and the controller's rows (logic_* and controller_netlist) from Icarus and the stock flow, which run once and are listed under tt. The row names are those of the sign-off configuration, and the mismatch rows give the spread of their 20 fixed-seed samples at tt.
 
 <!-- corner table begins -->
 
-Generated by doc/corner_table.py from the sign-off run of .ci/run on a clean clone of commit ac111cd, 2026-12-25 23:49 UTC to 2026-12-26 00:01 UTC.
+Generated by doc/corner_table.py from the sign-off run of .ci/run on a clean clone of commit 6b923ce, 2026-12-26 02:26 to 02:45 UTC.
 
 | Row | Limit | tt | ss_cold | ss_hot | ss_cold_lowr | ff_hot |
 |---|---|---|---|---|---|---|
-| bandwidth | at least 120 MHz | 236 | 248 | 172 | 253 | 202 |
-| gain_error | at most 1.5 % | 0.0998 | 0.099 | 0.0697 | 0.131 | 0.092 |
-| supply_rejection | at least 40 dB | 68.8 | 67.8 | 67.3 | 69.2 | 68.8 |
-| wake_up | at most 15 mV | 0.0003 | 0.0001 | 0.0007 | 0.0004 | 0.0007 |
+| bandwidth | at least 120 MHz | 225 | 234 | 161 | 244 | 194 |
+| gain_error | at most 1.5 % | 0.0998 | 0.099 | 0.0697 | 0.131 | 0.0918 |
+| supply_rejection | at least 40 dB | 67.3 | 66.4 | 65.5 | 67.8 | 67.2 |
+| wake_up | at most 15 mV | 0.0026 | 0.0034 | 0.0032 | 0.0031 | 0.0035 |
 | active_current | at most 4.5 mA | 3.3 |  |  |  |  |
-| powerdown_current | at most 2 uA | 0.00299 | 0.00147 | 0.00693 | 0.00151 | 0.0282 |
+| powerdown_current | at most 2 uA | 0.00244 | 0.00136 | 0.0068 | 0.00135 | 0.0269 |
 | test_mode | at most 2 % | 0.0225 | 0.0186 | 0.068 | 0.00259 | 0.044 |
 | transfer | at most 2 % | 0.0574 | 0.0571 | 0.0356 | 0.0759 | 0.0516 |
-| step_settling | at most 20 ns | 10 |  |  |  |  |
-| cfa_phase_margin | at least 45 deg | 63.7 | 70.5 | 68.8 | 54.4 | 54.6 |
-| follower_phase_margin | at least 45 deg | 59.1 | 63.6 | 57.7 | 56.2 | 52 |
-| rgc_phase_margin | at least 45 deg | 52.4 | 52.6 | 53.8 | 52.1 | 52.6 |
-| model_bandwidth | at most 10 % | 2.26 | 2.02 | 2.43 | 2.78 | 2.1 |
-| bandwidth_stretch | at least 200 MHz (stretch) | 236 | 248 | 172 | 253 | 202 |
+| step_settling | at most 20 ns | 8.16 |  |  |  |  |
+| cfa_phase_margin | at least 45 deg | 64 | 70.8 | 69 | 55 | 55.1 |
+| follower_phase_margin | at least 45 deg | 58.5 | 63 | 57.2 | 55.5 | 51.5 |
+| rgc_phase_margin | at least 45 deg | 67 | 67.1 | 67.6 | 67.1 | 67.1 |
+| model_bandwidth | at most 10 % | 2.89 | 3.76 | 7.32 | 3.27 | 2.39 |
+| bandwidth_stretch | at least 200 MHz (stretch) | 225 | 234 | 161 | 244 | 194 |
 | input_noise_stretch | at most 20 nV/rtHz (stretch) | 10.1 |  |  |  |  |
 | logic_bench | at most 0 | 0 |  |  |  |  |
 | logic_reset | at most 0 | 0 |  |  |  |  |
@@ -197,56 +199,57 @@ Generated by doc/corner_table.py from the sign-off run of .ci/run on a clean clo
 | logic_route_violations | at most 0 | 0 |  |  |  |  |
 | wake_settled | at most 2 % | 0.0575 | 0.0571 | 0.0356 | 0.0759 | 0.0516 |
 | wake_tap | at most 2 % | 0.0225 | 0.0186 | 0.068 | 0.00258 | 0.044 |
-| core_loss_current | at most 2 uA | 0.00204 | 0.00135 | 0.00666 | 0.00131 | 0.0263 |
+| core_loss_current | at most 2 uA | 0.0016 | 0.00137 | 0.00711 | 0.00135 | 0.025 |
 | saturation | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| wake_release | at most 5 mV | 0.585 | 0.394 | 0.437 | 0.694 | 0.684 |
-| peaking | at most 1 dB | 0 | 0 | 0 | 0.37 | 0.77 |
-| flat_bandwidth | at least 50 MHz | 60.9 |  |  |  |  |
-| fine_settling | at most 19 ns | 13.7 |  |  |  |  |
-| supply_rejection_10mhz | at least 40 dB | 47 |  |  |  |  |
-| supply_rejection_100mhz | at least 20 dB | 22.5 |  |  |  |  |
+| wake_release | at most 5 mV | 0.451 | 0.432 | 0.547 | 0.332 | 0.331 |
+| peaking | at most 1 dB | 0.00265 | 0 | 0 | 0.319 | 0.781 |
+| flat_bandwidth | at least 50 MHz | 65.4 |  |  |  |  |
+| fine_settling | at most 19 ns | 12.4 |  |  |  |  |
+| supply_rejection_10mhz | at least 40 dB | 45.2 |  |  |  |  |
+| supply_rejection_100mhz | at least 20 dB | 21.6 |  |  |  |  |
+| macro_feedback_wiring | at most 1 ohm | 0 |  |  |  |  |
 | zres_ratio | at least 100 | 641 | 708 | 546 | 604 | 487 |
 | controller_netlist | at most 0 | 0 |  |  |  |  |
-| model_bandwidth_planning | at least 120 MHz | 230 | 243 | 168 | 246 | 197 |
+| model_bandwidth_planning | at least 120 MHz | 218 | 225 | 149 | 236 | 190 |
 
 | Row | Limit | Samples | Mean | Sigma | Worst |
 |---|---|---|---|---|---|
-| gain_error_mismatch | at most 1.5 % | 20 | 0.0928 | 0.0225 | 0.142 |
-| test_mode_mismatch | at most 2 % | 20 | 0.207 | 0.134 | 0.47 |
-| transfer_mismatch | at most 2 % | 20 | 0.26 | 0.191 | 0.668 |
+| gain_error_mismatch | at most 1.5 % | 20 | 0.0993 | 0.0203 | 0.145 |
+| test_mode_mismatch | at most 2 % | 20 | 0.189 | 0.164 | 0.548 |
+| transfer_mismatch | at most 2 % | 20 | 0.222 | 0.163 | 0.699 |
 
 <!-- corner table ends -->
 
 ## Model
 
-The model computes the closed-loop response from lumped parameters of the blocks: the follower's gain as a second-order closed loop with a zero, the resistance and inductance at X, the current followers' gain, the resistance and capacitance of Z with the Cz and Rz branch, the diamond's gain, pole and delay into its load, and Rf and Rg with their substrate capacitance. The model bench reads every parameter from block benches at the corner, with the drawn blocks extracted, and runs the full circuit's AC beside it. Its equations, the frequency at which each parameter is read and its records (noise spectrum, linearity and a probe-window table) are in the model's reference page.
+The model computes the closed-loop response from lumped parameters of the blocks: the follower's gain as a second-order closed loop with a zero, the resistance and inductance at X, the current followers' gain, the resistance and capacitance of Z with the Cz and Rz branch, the diamond's gain, pole and delay into its load, and Rf and Rg with their substrate capacitance. The model bench reads every parameter from block benches at the corner, on the drawn macro extracted, and runs the full circuit's AC beside it. Its equations, the frequency at which each parameter is read and its records (noise spectrum, linearity and a probe-window table) are in the model's reference page.
 
 | Corner | Model bandwidth (mod) | Circuit bandwidth (ext) | Difference | Gain error (mod) | Input noise at 10 MHz (mod) | 1% settling (mod) | 1% settling (ext) |
 |---|---|---|---|---|---|---|---|
-| tt | 230.4 MHz | 235.7 MHz | 2.3% | 0.100% | 10.3 nV/√Hz | 7.0 ns | 10.0 ns |
-| ss_cold | 243.0 MHz | 248.0 MHz | 2.0% | 0.099% | 9.6 nV/√Hz | 4.8 ns | 8.2 ns |
-| ss_hot | 167.6 MHz | 171.8 MHz | 2.4% | 0.070% | 13.9 nV/√Hz | 8.3 ns | 9.0 ns |
-| ss_cold_lowr | 246.0 MHz | 253.1 MHz | 2.8% | 0.131% | 8.9 nV/√Hz | 9.1 ns | 10.4 ns |
-| ff_hot | 197.3 MHz | 201.5 MHz | 2.1% | 0.092% | 12.4 nV/√Hz | 11.1 ns | 11.7 ns |
+| tt | 218.3 MHz | 224.8 MHz | 2.9% | 0.100% | 10.3 nV/√Hz | 7.4 ns | 8.2 ns |
+| ss_cold | 225.3 MHz | 234.1 MHz | 3.8% | 0.099% | 9.6 nV/√Hz | 5.0 ns | 8.2 ns |
+| ss_hot | 149.1 MHz | 160.9 MHz | 7.3% | 0.070% | 14.0 nV/√Hz | 5.8 ns | 8.7 ns |
+| ss_cold_lowr | 236.0 MHz | 244.0 MHz | 3.3% | 0.130% | 8.9 nV/√Hz | 9.2 ns | 10.8 ns |
+| ff_hot | 189.6 MHz | 194.2 MHz | 2.4% | 0.092% | 12.4 nV/√Hz | 11.2 ns | 9.9 ns |
 
-Both settling columns are the slower edge of the step bench's 1.0 to 1.3 V step and back. The sign-off run holds the step bench at tt only, so the circuit's settling at the other corners comes from `signoff sim signoff/alap.toml model step` at all five corners on the same circuit (2026-12-25, 23:18 to 23:23 UTC), whose model figures equal the sign-off run's.
+Both settling columns are the slower edge of the step bench's 1.0 to 1.3 V step and back. The sign-off run holds the step bench at tt only, so the circuit's settling at the other corners comes from `signoff sim signoff/alap.toml step` at all five corners on the same circuit (2026-12-26, 02:05 to 02:11 UTC). The model's error rose with the drawn macro, most at ss_hot, from 2.4% with the blocks drawn alone; the model's reference page says what was tried, and the cause is not yet traced.
 
-The follower's own loop is less damped since the flatness repair, so the model takes the follower's gain as a second-order closed loop with a zero, read at 150 and 250 MHz, and the inductance at X with a lag of its own. The specification's limit on the difference is 10% at every corner. The model's step is limited by the follower's slew rate, the first stage's current over the Miller capacitance, and still settles faster than the circuit, because it leaves out how the gate nodes return to rest after the slew. Above 20 MHz its noise reads high. Both are stated in the model's records, which were made on the present circuit.
+The follower's own loop is less damped since the flatness repair, so the model takes the follower's gain as a second-order closed loop with a zero, read at 150 and 250 MHz, and the inductance at X with a lag of its own. The specification's limit on the difference is 10% at every corner. The model's step is limited by the follower's slew rate, the first stage's current over the Miller capacitance, and settles faster than the circuit at every corner but ff_hot, because it leaves out how the gate nodes return to rest after the slew. Above 20 MHz its noise reads high. Both are stated in the model's records, which were made on the present circuit.
 
 ![Model against transistors at tt](model_tt.png)
 
 ## Mismatch
 
-A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-25, 23:06 to 23:28 UTC, drawn blocks extracted) gives the spread below. The pad's offset sigma is 3.7 mV, the same at every input. The schematics, which draw one mismatch for each multi-finger device while the extracted netlists draw one for each drawn unit, gave 6.2 mV before the flatness repair and were not rerun; the mismatch page gives both.
+A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-26, 01:53 to 02:25 UTC, the drawn macro extracted) gives the spread below. The pad's offset sigma is 4.4 mV, the same at every input. With the four signal-path blocks extracted and the bias block and the level shifters as schematics, the same run gave 3.7 mV (2026-12-25), and the four drawn blocks before the flatness repair 4.0 mV. The schematics, which draw one mismatch for each multi-finger device while the extracted netlists draw one for each drawn unit, gave 6.2 mV before the flatness repair and were not rerun; the mismatch page gives each run.
 
 | Figure | Mean | Sigma | Worst | Source |
 |---|---|---|---|---|
-| Pad at Vin 1.0 V | 1.2492 V | 3.68 mV | | ext |
-| Pad at Vin 1.15 V | 1.5489 V | 3.68 mV | | ext |
-| Pad at Vin 1.3 V | 1.8486 V | 3.69 mV | | ext |
-| Transfer error | 0.25% | 0.17% | 0.73% | ext |
-| Gain error | 0.098% | 0.021% | 0.14% | ext |
-| Test-mode error | 0.19% | 0.13% | 0.57% | ext |
+| Pad at Vin 1.0 V | 1.2502 V | 4.38 mV | | ext |
+| Pad at Vin 1.15 V | 1.5499 V | 4.39 mV | | ext |
+| Pad at Vin 1.3 V | 1.8496 V | 4.39 mV | | ext |
+| Transfer error | 0.28% | 0.21% | 0.98% | ext |
+| Gain error | 0.099% | 0.019% | 0.15% | ext |
+| Test-mode error | 0.23% | 0.18% | 0.84% | ext |
 
 ## Layout
 
@@ -296,7 +299,7 @@ The *_C inputs are the controller's 1.2 V outputs (bias_en, wake, sel_probe, sel
 
 Every drawn cell, the macro's two included, passes the kit's KLayout DRC deck, and the kit's rules LU.b and the wide-line spacing are also measured by the project's rule script, with no violation on any cell (`make rules`). Magic's extraction matches the schematic on every block and on both macro cells. The sign-off command's own LVS cannot read the kit's isolbox, so the LVS of the output follower and of both macro cells is checked by the kit's KLayout deck instead (`make lvs-wells`), an open item of the command. The isolated wells are added to Magic's netlists at their drawn size (0.42 pF on OUT at tt).
 
-Extraction gives capacitance only, so the resistance of the drawn wiring is not simulated. The project's rule script measures the metal and cuts in series with each feedback chain on alap_macro, Rf's from FBOUT to FBX and Rg's from FBX to the VREF pin with the macro's route from that pin included: @CHAINS@. The chains match, so the gain does not move, but each feedback resistor is about 5% above its simulated value, which lowers the bandwidth by about as much. The resistance of the supply rings and straps is not simulated either, nor is any IR drop on VDD and VSS.
+Extraction gives capacitance only, so the resistance of the drawn wiring is not simulated. The project's rule script measures the metal and cuts in series with each feedback chain on alap_macro, Rf's from FBOUT to FBX and Rg's from FBX to the VREF pin with the macro's route from that pin included: 49.83 Ω on each chain, of which 33.46 Ω lie in the feedback network's own joints and the rest in the macro's tracks and via stacks (one TopVia1 cut is about 2.2 Ω), with a difference below 0.001 Ω (the project's row macro_feedback_wiring, at most 1 Ω, in the run named at the top). The chains match, so the gain does not move, but each feedback resistor is about 5% above its simulated value, which lowers the bandwidth by about as much. The resistance of the supply rings and straps is not simulated either, nor is any IR drop on VDD and VSS.
 
 ## Typical curves
 
@@ -308,4 +311,4 @@ Extraction gives capacitance only, so the resistance of the drawn wiring is not 
 
 ![Supply rejection at tt, 100 kHz to 1 GHz](psrr_tt.png)
 
-These plots, the wake-up curve and the model's come from `make main` (2026-12-25, 23:44 to 23:49 UTC, tt, the four drawn blocks extracted), as written by doc/plots.py, and the layout pictures from the same target. The step runs up from 1.0 to 1.3 V and back down. The flatness plot gives the gain against its value at 100 kHz, with the 0.1 dB line dashed.
+These plots, the wake-up curve and the model's come from `make main` (2026-12-26, 02:50 to 02:56 UTC, tt, the drawn macro extracted), as written by doc/plots.py, and the layout pictures from the same target. The step runs up from 1.0 to 1.3 V and back down. The flatness plot gives the gain against its value at 100 kHz, with the 0.1 dB line dashed.

@@ -76,17 +76,19 @@ The noise figures come from .noise at 10 MHz with X open for AC. The follower's 
 
 ## Results
 
-The table lists the figures that the model and step benches printed at the five corners in the run `signoff sim signoff/alap.toml model step` on commit 4c1d7d3 (2026-12-25, 23:18 to 23:23 UTC), with the conveyor core, the output follower, the feedback network and the input selector extracted and the other blocks as schematics. The settling times are the 1% settling of the step bench's 0.3 V step on the slower edge, through the model with its slew limit and on the circuit.
+The table lists the model bench's figures at the five corners from the sign-off run named in the README (`.ci/run` on a clean clone of commit 6b923ce, 2026-12-26, 02:26 to 02:45 UTC), with the drawn macro extracted. The step bench runs at tt alone there, so its settling at every corner comes from `signoff sim signoff/alap.toml step` at all five on the same circuit (02:05 to 02:11 UTC). The settling times are the 1% settling of the step bench's 0.3 V step on the slower edge, through the model with its slew limit and on the circuit.
 
 | Corner | Model bandwidth | Circuit bandwidth | Bandwidth error | Model gain error | Model input noise at 10 MHz | Model settling | Step bench settling |
 |---|---|---|---|---|---|---|---|
-| tt | 230.4 MHz | 235.7 MHz | 2.26% | 0.100% | 10.3 nV/rtHz | 7.03 ns | 10.01 ns |
-| ss_cold | 243.0 MHz | 248.0 MHz | 2.02% | 0.099% | 9.62 nV/rtHz | 4.80 ns | 8.20 ns |
-| ss_hot | 167.6 MHz | 171.8 MHz | 2.43% | 0.070% | 13.9 nV/rtHz | 8.33 ns | 8.99 ns |
-| ss_cold_lowr | 246.0 MHz | 253.1 MHz | 2.78% | 0.131% | 8.85 nV/rtHz | 9.07 ns | 10.43 ns |
-| ff_hot | 197.3 MHz | 201.5 MHz | 2.10% | 0.092% | 12.4 nV/rtHz | 11.11 ns | 11.68 ns |
+| tt | 218.3 MHz | 224.8 MHz | 2.89% | 0.100% | 10.3 nV/rtHz | 7.35 ns | 8.16 ns |
+| ss_cold | 225.3 MHz | 234.1 MHz | 3.76% | 0.099% | 9.62 nV/rtHz | 5.05 ns | 8.23 ns |
+| ss_hot | 149.1 MHz | 160.9 MHz | 7.32% | 0.070% | 14.0 nV/rtHz | 5.81 ns | 8.68 ns |
+| ss_cold_lowr | 236.0 MHz | 244.0 MHz | 3.27% | 0.130% | 8.85 nV/rtHz | 9.25 ns | 10.76 ns |
+| ff_hot | 189.6 MHz | 194.2 MHz | 2.39% | 0.092% | 12.4 nV/rtHz | 11.21 ns | 9.92 ns |
 
-At tt the follower reads as a crossing at 242 MHz with its lag at 436 MHz and a zero at 458 MHz, Lx as 563 nH with a lag of 112 ps, and the diamond as a pole at 1.79 GHz with a delay of 116 ps. The model's settling stays below the circuit's at every corner, most at ss_cold (4.8 against 8.2 ns), because it leaves out the gate nodes' part in slewing. The records below were made on the same circuit and model, each in the run that its section names.
+At tt the follower reads as a crossing at 284 MHz with its lag at 447 MHz and a zero at 720 MHz, Lx as 571 nH with a lag of 78 ps, and the diamond as a pole at 1.65 GHz with a delay of 109 ps. The model's settling stays below the circuit's at every corner but ff_hot, most at ss_cold (5.1 against 8.2 ns), because it leaves out the gate nodes' part in slewing. The records below were made on the same circuit and model, each in the run that its section names.
+
+With the blocks drawn alone the model's error was 2.0 to 2.8% at every corner (2026-12-25, 23:18 UTC). On the macro it is 7.3% at ss_hot and 3.8% at ss_cold, the model lower in both, and at ss_hot it reads Lx as 961 nH against 571 nH at tt. Reading the feedback network from its schematic instead of the macro's drawn network gives 6.6% at ss_hot (`signoff sim signoff/alap.toml model --corner ss_hot` on a scratch copy, 02:52 UTC), so most of the rise lies in the other block readings. Which one was not traced; the error stays within the specification's 10%.
 
 The bench prints every parameter beside these figures.
 

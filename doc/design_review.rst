@@ -105,8 +105,8 @@ The plan of ALAP went through two reviews by reading and hand calculation before
    * - C7
      - Pad offset sigma of 9.3 mV under mismatch.
      - serious
-     - Copies and output devices were taken to 160/1 um and the fold sinks to 144/2 um, which gave 4.1 mV. The saturation repair (D2) later narrowed MN_X to 64/1 um, MP_X to 80/1 um and the pair to 85/0.5 um, which gave 6.2 mV on the schematics and 4.0 mV with the four signal-path blocks extracted; after the flatness repair the drawn macro gives 4.4 mV (``make mismatch``, 2026-12-26, 01:53 UTC). The aim of 3 mV sigma is not met; the attempts are in the failure notes and the figure is in the open items.
-     - dc bench in 20 mismatch samples (project row transfer_mismatch); make mismatch (100 samples, in doc/mismatch.md).
+     - Copies and output devices were taken to 160/1 um and the fold sinks to 144/2 um, which gave 4.1 mV. The saturation repair (D2) later narrowed MN_X to 64/1 um, MP_X to 80/1 um and the pair to 85/0.5 um, which gave 6.2 mV on the schematics and 4.0 mV with the four signal-path blocks extracted; after the flatness repair the drawn macro gives 4.4 mV (``make mismatch``, 2026-12-26, 01:53 UTC). The aim of 3 mV sigma is not met; the attempts are in the failure notes, and the project row pad_offset_sigma judges it on the dc bench's 20 samples (3.27 mV), open in the open items.
+     - dc bench in 20 mismatch samples (project rows transfer_mismatch and pad_offset_sigma); make mismatch (100 samples, in doc/mismatch.md).
    * - C8
      - Supply rejection at 1 MHz of 44 to 48 dB with no known cause.
      - minor

@@ -20,7 +20,7 @@ alap_core holds the follower, both current followers and the Z network (Cz with 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 6b923ce with an empty HOME and the system PATH (2026-12-26, 02:26 to 02:45 UTC, 1112 s on 8 cores). Every analog block is drawn, and every row is judged on the analog macro extracted whole, with the wiring between the blocks. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. The six blocks' own configurations and signoff/alap_macro.toml gave SIGNOFF OPEN, each with DRC clean, capacitance extracted and its locked row met at five corners, and LVS matched on every cell but those that hold the output follower's isolated wells. Those are the open items: the sign-off command can't read the kit's isolbox, so the LVS of alap_diamond and of alap_ana stands under a tool reason in signoff/pending, and the kit's own LVS deck matches them in CI instead (`make lvs-wells`).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 6b923ce with an empty HOME and the system PATH (2026-12-26, 02:26 to 02:45 UTC, 1112 s on 8 cores). Every analog block is drawn, and every row is judged on the analog macro extracted whole, with the wiring between the blocks. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. Since that run the project's aim on the pad's offset sigma is a row of signoff/alap.toml too (pad_offset_sigma, at most 3 mV over its 20 mismatch samples at tt), which the circuit misses at 3.27 mV, so the configuration now ends SIGNOFF OPEN with that row in the open items and every other item as before. The six blocks' own configurations and signoff/alap_macro.toml gave SIGNOFF OPEN, each with DRC clean, capacitance extracted and its locked row met at five corners, and LVS matched on every cell but those that hold the output follower's isolated wells. Those are the open items: the sign-off command can't read the kit's isolbox, so the LVS of alap_diamond and of alap_ana stands under a tool reason in signoff/pending, and the kit's own LVS deck matches them in CI instead (`make lvs-wells`).
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|

@@ -240,7 +240,7 @@ The follower's own loop is less damped since the flatness repair, so the model t
 
 ## Mismatch
 
-A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-26, 01:53 to 02:25 UTC, the drawn macro extracted) gives the spread below. The pad's offset sigma is 4.4 mV, the same at every input. With the four signal-path blocks extracted and the bias block and the level shifters as schematics, the same run gave 3.7 mV (2026-12-25), and the four drawn blocks before the flatness repair 4.0 mV. The schematics, which draw one mismatch for each multi-finger device while the extracted netlists draw one for each drawn unit, gave 6.2 mV before the flatness repair and were not rerun; the mismatch page gives each run.
+A run of 100 fixed-seed mismatch samples at tt (`make mismatch`, 2026-12-26, 01:53 to 02:25 UTC, the drawn macro extracted) gives the spread below. The pad's offset sigma is 4.4 mV, the same at every input. With the four signal-path blocks extracted and the bias block and the level shifters as schematics, the same run gave 3.7 mV (2026-12-25), and the four drawn blocks before the flatness repair 4.0 mV. The schematics, which draw one mismatch for each multi-finger device while the extracted netlists draw one for each drawn unit, gave 6.2 mV before the flatness repair and were not rerun; the mismatch page gives each run. The project's aim is 3 mV (row pad_offset_sigma, judged on 20 samples in CI, 3.27 mV there), which is not met and stands in the open items.
 
 | Figure | Mean | Sigma | Worst | Source |
 |---|---|---|---|---|

@@ -27,4 +27,4 @@ The pad's sigma is 4.4 mV at all three inputs, so the spread is an offset and no
 
 The same command with the four signal-path blocks extracted and the bias block and the level shifters as schematics gave 3.7 mV (2026-12-25, 23:06 to 23:28 UTC, transfer error at most 0.73%), and 4.0 mV before the flatness repair (17:27 to 17:56 UTC). The macro run differs from that one in the bias block and the shifters, now drawn and drawing their mismatch unit by unit, and in the wiring between the blocks. Its sigma is 0.7 mV larger, which is 2.4 mV added in RSS. Which units carry it was not traced here.
 
-The same 100 samples on the schematics, before the flatness repair (`signoff sim signoff/alap.toml dc testmode --corner tt --samples 100 --schematic`, 16:34 to 16:41 UTC), gave a pad sigma of 6.2 mV, with the transfer error at most 1.62% and the test-mode error at most 1.28%; that run was not repeated on the present circuit. The extracted runs and the schematic runs differ because the extracted netlists hold each drawn unit as a device of its own with its own mismatch draw (the copy of MN_X, for example, as 16 units of 4 um), while the schematic draws once for each multi-finger device, and the kit's mismatch has a part that does not shrink with area. The review of the first cut set an aim of at most 3 mV for the pad's offset sigma, which is not met; the attempts are in the failure notes.
+The same 100 samples on the schematics, before the flatness repair (`signoff sim signoff/alap.toml dc testmode --corner tt --samples 100 --schematic`, 16:34 to 16:41 UTC), gave a pad sigma of 6.2 mV, with the transfer error at most 1.62% and the test-mode error at most 1.28%; that run was not repeated on the present circuit. The extracted runs and the schematic runs differ because the extracted netlists hold each drawn unit as a device of its own with its own mismatch draw (the copy of MN_X, for example, as 16 units of 4 um), while the schematic draws once for each multi-finger device, and the kit's mismatch has a part that does not shrink with area. The review of the first cut set an aim of at most 3 mV for the pad's offset sigma, which is not met; the attempts are in the failure notes. The aim is the project row pad_offset_sigma of the sign-off configuration, judged in CI on the dc bench's 20 fixed-seed samples, which give 3.27 mV (2026-12-26, 03:22 UTC), and it stands in the open items. The twenty read 25% below these hundred; a sigma from twenty samples spreads by about 16%, so the two differ by about 1.6 times that spread.

@@ -13,6 +13,8 @@ from run_table import ConfigError, spec_rows  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ss_cold_lowr", "ff_hot")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"^(\w+) sample (\d+)$")
+# a row judged on a statistic of its samples gives that statistic alone
+STATISTIC = re.compile(r"^(\w+), (\S+) of (\d+) samples$")
 BEGIN = "<!-- corner table begins -->"
 END = "<!-- corner table ends -->"
 
@@ -41,7 +43,7 @@ def read_values(path):
             raise TableError(f"{path}:{number}: {text!r} is not a number")
         if not math.isfinite(value):
             raise TableError(f"{path}:{number}: {row} at {where} is {text}")
-        match = SAMPLE.match(where)
+        match = SAMPLE.match(where) or STATISTIC.match(where)
         if where not in CORNERS and not (match and match.group(1) in CORNERS):
             raise TableError(f"{path}:{number}: {where!r} is neither a corner nor a sample")
         if where in values.setdefault(row, {}):
@@ -75,6 +77,16 @@ def tables(rows, values, units):
     for row in rows:
         measured = values.get(row["name"], {})
         unit = units.get(row["name"], row.get("unit", ""))
+        if row.get("statistic"):
+            found = [(STATISTIC.match(where), value) for where, value in measured.items() if STATISTIC.match(where)]
+            if not found:
+                continue
+            if len(found) != 1 or found[0][0].group(2) != row["statistic"] or int(found[0][0].group(3)) != row["samples"]:
+                raise TableError(f"{row['name']}: no single {row['statistic']} of {row['samples']} samples")
+            value = number(found[0][1])
+            mean, sigma = (value, "") if row["statistic"] == "mean" else ("", f"{value} ({row['statistic']})")
+            sample_lines.append(f"| {row['name']} | {limit(row, unit)} | {row['samples']} | {mean} | {sigma} | |")
+            continue
         if row.get("samples"):
             drawn = [value for where, value in measured.items() if SAMPLE.match(where)]
             if not drawn:

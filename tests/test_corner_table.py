@@ -38,6 +38,16 @@ def test_sample_spread(tmp_path):
     assert sample_text.splitlines()[2] == "| gain_mismatch | at most 1.5 % | 2 | 0.2 | 0.141 | 0.3 |"
 
 
+def test_a_statistic_row_gives_its_statistic(tmp_path):
+    path = write(tmp_path, ['offset_sigma,"tt, sigma of 20 samples",0.00327,V,schematic'])
+    values, units = corner_table.read_values(path)
+    row = {"name": "offset_sigma", "max": 0.003, "samples": 20, "statistic": "sigma"}
+    _, sample_text = corner_table.tables([row], values, units)
+    assert sample_text.splitlines()[2] == "| offset_sigma | at most 0.003 V | 20 |  | 0.00327 (sigma) | |"
+    with pytest.raises(TableError, match="single sigma of 30"):
+        corner_table.tables([dict(row, samples=30)], values, units)
+
+
 def test_a_missing_sample_fails(tmp_path):
     path = write(tmp_path, ["gain_mismatch,tt sample 1,0.1,%,schematic"])
     values, units = corner_table.read_values(path)

@@ -20,7 +20,7 @@ alap_core holds the follower, both current followers and the Z network (Cz with 
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a clean clone of commit 6b923ce with an empty HOME and the system PATH (2026-12-26, 02:26 to 02:45 UTC, 1112 s on 8 cores). Every analog block is drawn, and every row is judged on the analog macro extracted whole, with the wiring between the blocks. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. Since that run the project's aim on the pad's offset sigma is a row of signoff/alap.toml too (pad_offset_sigma, at most 3 mV over its 20 mismatch samples at tt), which the circuit misses at 3.27 mV, so the configuration now ends SIGNOFF OPEN with that row in the open items and every other item as before. The six blocks' own configurations and signoff/alap_macro.toml gave SIGNOFF OPEN, each with DRC clean, capacitance extracted and its locked row met at five corners, and LVS matched on every cell but those that hold the output follower's isolated wells. Those are the open items: the sign-off command can't read the kit's isolbox, so the LVS of alap_diamond and of alap_ana stands under a tool reason in signoff/pending, and the kit's own LVS deck matches them in CI instead (`make lvs-wells`).
+Figures from the sign-off run of `.ci/run` on a clean clone of commit 6b923ce with an empty HOME and the system PATH (2026-12-26, 02:26 to 02:45 UTC, 1112 s on 8 cores). Every analog block is drawn, and every row is judged on the analog macro extracted whole, with the wiring between the blocks. `signoff run signoff/alap.toml` gave SIGNOFF PASS, with its three planted faults caught, and the layout fault of alap_core was caught by LVS. Since that run the project's aim on the pad's offset sigma is a row of signoff/alap.toml too (pad_offset_sigma, at most 3 mV over its 20 mismatch samples at tt), which the circuit misses at 3.27 mV, so the configuration now ends SIGNOFF OPEN with that row in the open items and every other item as before (`.ci/run` on a clean clone of commit b36dc02, 2026-12-26, 03:25 UTC, 1177 s, with every figure of the sign-off configuration equal to those below). The six blocks' own configurations and signoff/alap_macro.toml gave SIGNOFF OPEN, each with DRC clean, capacitance extracted and its locked row met at five corners, and LVS matched on every cell but those that hold the output follower's isolated wells. Those are the open items: the sign-off command can't read the kit's isolbox, so the LVS of alap_diamond and of alap_ana stands under a tool reason in signoff/pending, and the kit's own LVS deck matches them in CI instead (`make lvs-wells`).
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The test command, which CI runs through `.ci/run`:
 make check
 ```
 
-`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys, the six blocks' layouts and the analog macro's two drawings with KLayout, the netlists of the diamond and of both macro cells for simulation (Magic's extraction with one isolbox per drawn well), and alap_ana's LEF abstract. It runs the project's own rule script on every drawn cell and the kit's own LVS deck on the diamond and on both macro cells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml, the six blocks' own and signoff/alap_macro.toml) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending and the wall time. On an 8-core machine `.ci/run` took 1112 s on a clean clone with an empty HOME and the system PATH (2026-12-26, 02:26 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the six blocks' configurations and the macro's.
+`.ci/run` installs make and python3-venv from the distribution, builds a virtual environment under build/venv with the pinned Python packages of requirements.txt (`make deps`), then runs `make check`. It builds the controller's netlist with Yosys, the six blocks' layouts and the analog macro's two drawings with KLayout, the netlists of the diamond and of both macro cells for simulation (Magic's extraction with one isolbox per drawn well), and alap_ana's LEF abstract. It runs the project's own rule script on every drawn cell and the kit's own LVS deck on the diamond and on both macro cells (`make lvs-wells`). Then the project's tests (pytest) and `signoff run` of each configuration (signoff/alap.toml, the six blocks' own and signoff/alap_macro.toml) run side by side, each into its own log, and every log is printed in turn with the open items of signoff/pending and the wall time. On an 8-core machine `.ci/run` took 1112 s on a clean clone with an empty HOME and the system PATH (2026-12-26, 02:26 UTC), with SIGNOFF PASS for alap and SIGNOFF OPEN for the six blocks' configurations and the macro's. With the pad offset row added it took 1177 s on commit b36dc02 (03:25 UTC), with SIGNOFF OPEN for alap on that row alone, and `make main` then ran in the same clone with an empty environment in 379 s.
 
 The main job, the step, AC, supply rejection, wake and model benches at tt with the datasheet's curves (doc/step_tt.png, doc/ac_tt.png, doc/flatness_tt.png, doc/psrr_tt.png, doc/wake_tt.png, doc/model_tt.png) and the pictures of the drawn macro and blocks (doc/layout_macro.png, doc/layout_core.png, doc/layout_bias.png, doc/layout_diamond.png, doc/layout_fbnet.png, doc/layout_insel.png, doc/layout_lshift.png):
 

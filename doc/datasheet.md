@@ -300,7 +300,7 @@ The *_C inputs are the controller's 1.2 V outputs (bias_en, wake, sel_probe, sel
 
 Every drawn cell, the macro's two included, passes the kit's KLayout DRC deck, and the kit's rules LU.b and the wide-line spacing are also measured by the project's rule script, with no violation on any cell (`make rules`). Magic's extraction matches the schematic on every block and on both macro cells. The sign-off command's own LVS cannot read the kit's isolbox, so the LVS of the output follower and of both macro cells is checked by the kit's KLayout deck instead (`make lvs-wells`), an open item of the command. The isolated wells are added to Magic's netlists at their drawn size (0.42 pF on OUT at tt).
 
-Extraction gives capacitance only, so the resistance of the drawn wiring is not simulated. The project's rule script measures the metal and cuts in series with each feedback chain on alap_macro, Rf's from FBOUT to FBX and Rg's from FBX to the VREF pin with the macro's route from that pin included: 49.83 Ω on each chain, of which 33.46 Ω lie in the feedback network's own joints and the rest in the macro's tracks and via stacks (one TopVia1 cut is about 2.2 Ω), with a difference below 0.001 Ω (the project's row macro_feedback_wiring, at most 1 Ω, in the run named at the top). The chains match, so the gain does not move, but each feedback resistor is about 5% above its simulated value, which lowers the bandwidth by about as much. The resistance of the supply rings and straps is not simulated either, nor is any IR drop on VDD and VSS.
+Extraction gives capacitance only, so the resistance of the drawn wiring is not simulated. The project's rule script measures the metal and cuts in series with each feedback chain on alap_macro, Rf's from FBOUT to FBX and Rg's from FBX to the VREF pin with the macro's route from that pin included: 49.83 Ω on each chain, of which 33.46 Ω lie in the feedback network's own joints and the rest in the macro's tracks and via stacks (one TopVia1 cut is about 2.2 Ω), with a difference below 0.001 Ω (the project's row macro_feedback_wiring, at most 1 Ω, in the run named at the top). The chains match, so the gain does not move, but each feedback resistor is about 5% above its simulated value, which lowers the bandwidth by about as much. The resistance of the supply rings and straps is not simulated either, nor is any IR drop on VDD and VSS. Each strap meets a block's VDD or VSS trunk through a single TopVia1 cut, and the current density in those cuts and in the blocks' 0.3 µm Metal5 trunks has not been checked against the kit's electromigration rules.
 
 ## Typical curves
 

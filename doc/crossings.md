@@ -69,7 +69,7 @@ Run on 2026-12-26 from 01:53 to 02:13 UTC with `make crossings`, on the drawn an
 | Y-to-X follower loop | stability.follower_pm_deg (deg) | follower_phase_margin, at least 45 | 58.49 | 63.04 | 50.4 | 54.71 | 58.63 |
 | booster loops | stability.rgc_pm_deg (deg) | rgc_phase_margin, at least 45 | 66.96 | 67.08 | 67.13 | 67.11 | 67.07 |
 
-Every block works at every crossing, and no figure misses a row that holds it there. The rows marked at tt only are the project's aims, and the crossings print them for comparison. The closest to its limit is again the peaking at ff_hot_lowv, 0.90 dB against the project's 1 dB, where the follower's margin is also lowest (50.4 deg) and the current-feedback margin is 54.0 deg. Fast devices hot at the low supply have the least damped follower, as the flatness note explains. The 0.1 dB bandwidth is 27 to 33 MHz at the two crossings with high passives (ss_cold and ff_highr_hot), where the larger Rf and Cz let the response droop before it rolls off, and 144 to 169 MHz at the two with low passives, where it rises slightly first. The lowest bandwidth is 187.3 MHz at ff_hot_lowv. The booster loops keep 67.0 deg or more, 15 deg more than with the blocks drawn alone. The macro's tracks add capacitance at each booster pair (79 to 103 fF for each pair in alap_ana's extraction, where alap_core's own extraction gives 51 to 58 fF, both from the clean-clone run of 4a413d2, 2026-12-26, 03:53 UTC), which most likely slows each booster's output, the node that sets its loop's crossing.
+Every block works at every crossing, and no figure misses a row that holds it there. The rows marked at tt only are the project's aims, and the crossings print them for comparison. The closest to its limit is again the peaking at ff_hot_lowv, 0.90 dB against the project's 1 dB, where the follower's margin is also lowest (50.4 deg) and the current-feedback margin is 54.0 deg. Fast devices hot at the low supply have the least damped follower, as the flatness note explains. The 0.1 dB bandwidth is 27 to 33 MHz at the two crossings with high passives (ss_cold and ff_highr_hot), where the larger Rf and Cz let the response droop before it rolls off. At the two with low passives the gain falls 0.1 dB below its low-frequency value at 144 to 169 MHz only after it rises by more than 0.1 dB, so it does not stay within 0.1 dB up to those frequencies. The lowest bandwidth is 187.3 MHz at ff_hot_lowv. The booster loops keep 67.0 deg or more, 15 deg more than with the blocks drawn alone. The macro's tracks add capacitance at each booster pair (79 to 103 fF for each pair in alap_ana's extraction, where alap_core's own extraction gives 51 to 58 fF, both from the clean-clone run of 4a413d2, 2026-12-26, 03:53 UTC), which most likely slows each booster's output, the node that sets its loop's crossing.
 
 The same command with the four signal-path blocks extracted and the bias block and the level shifters as schematics with estimated wire loads (2026-12-25, 23:06 to 23:26 UTC) gave 53.4 deg for the current-feedback loop and 50.8 deg for the follower at ff_hot_lowv, 0.91 dB of peaking there, and 52.1 deg for the weakest booster loop (ss_lowr_lowv). The wiring between the blocks and the drawn bias block and shifters cost 7 to 14 MHz of bandwidth at the crossings and 1.4 to 1.9 dB of rejection at 1 MHz. An earlier run without the stability bench, at 17:27 UTC on the circuit before the flatness repair, gave 50.8 dB of rejection at 1 MHz at ss_lowr_lowv and 0.22 dB of peaking at ff_hot_lowv, and one at 09:50 UTC, before the saturation and supply repairs, gave 41.7 dB and 0.94 dB of peaking at ff_highr_hot.
 

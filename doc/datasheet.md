@@ -112,7 +112,7 @@ Conditions: load 2 pF ∥ 1 kΩ to 1.5 V, PROBE driven through 100 Ω, VREF 0.75
 | Parameter | Limit | Typical (tt) | Worst over corners | Source |
 |---|---|---|---|---|
 | Bandwidth, −3 dB | at least 120 MHz | 225 MHz | 161 MHz (ss_hot) | ext |
-| Bandwidth, 0.1 dB | at least 50 MHz at tt (project's aim) | 65.4 MHz | 27.2 MHz (ss_cold) | ext |
+| Bandwidth, 0.1 dB | at least 50 MHz at tt (project's aim) | 65.4 MHz | 27.2 MHz (ss_cold) where the gain droops. At ff_hot and ss_cold_lowr it rises past 0.1 dB first (Gain flatness) | ext |
 | Peaking of the closed-loop response | at most 1 dB (project's row) | 0.003 dB | 0.78 dB (ff_hot) | ext |
 | Gain error, slope from 1.0 to 1.3 V against 2.000 | at most 1.5% | 0.100% | 0.131% (ss_cold_lowr) | ext |
 | Gain error, 20 mismatch samples at tt | at most 1.5% | | 0.145% | ext |
@@ -157,15 +157,15 @@ The curve from 100 kHz to 1 GHz is under Typical curves.
 
 ### Gain flatness
 
-The follower's closed-loop gain from Y to X multiplies the whole response, so the follower's own crossing (near 90 MHz) sets how flat the gain stays, and the current-feedback loop's slight lift near its crossing offsets part of the follower's droop. Fast devices hot give the least damped follower, so the response lifts there before it rolls off (0.78 dB of peaking at ff_hot), and slow devices with high passives droop first. The ac bench prints the 0.1 dB bandwidth at every corner.
+The follower's closed-loop gain from Y to X multiplies the whole response, so the follower's own crossing (near 90 MHz) sets how flat the gain stays, and the current-feedback loop's slight lift near its crossing offsets part of the follower's droop. Fast devices hot give the least damped follower, so the response lifts there before it rolls off (0.78 dB of peaking at ff_hot), and slow devices with high passives droop first. The ac bench prints where the gain first falls 0.1 dB below its low-frequency value. At ss_cold_lowr and ff_hot the gain rises more than 0.1 dB before that, so it does not stay within 0.1 dB up to that frequency.
 
 | Corner | −3 dB | 0.1 dB | Peaking |
 |---|---|---|---|
 | tt | 225 MHz | 65.4 MHz | 0.003 dB |
 | ss_cold | 234 MHz | 27.2 MHz | 0 dB |
 | ss_hot | 161 MHz | 35.0 MHz | 0 dB |
-| ss_cold_lowr | 244 MHz | 176 MHz | 0.32 dB |
-| ff_hot | 194 MHz | 147 MHz | 0.78 dB |
+| ss_cold_lowr | 244 MHz | none, rises first | 0.32 dB |
+| ff_hot | 194 MHz | none, rises first | 0.78 dB |
 
 ### By corner
 

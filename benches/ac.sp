@@ -19,6 +19,7 @@ meas ac gain_db find vdb(out) at=1e5
 meas ac peak_db max vdb(out)
 let limit = gain_db - 3
 meas ac bw when vdb(out)=limit fall=1
+* the first fall 0.1 dB below the 100 kHz gain; a rise above it before that is not looked at here (peaking_db shows it)
 let flat_limit = gain_db - 0.1
 meas ac bw_flat when vdb(out)=flat_limit fall=1
 let bw_mhz = bw/1e6

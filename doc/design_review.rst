@@ -226,7 +226,7 @@ The fourth review ran CI on a clean clone and the anchor benches at tt with the 
      - The gain at tt was 0.15 dB down at 20 MHz and 0.75 dB at 100 MHz, so it stayed within 0.1 dB only to 15.6 MHz, and 0.1% settling took 21.7 ns rising.
      - serious
      - The cause was the follower's own crossing, set by the Miller capacitor on GN alone: the capacitance moved there from GP for supply rejection slowed it. XCCN is 2.45 pF and XCCP is gone, the class-AB link is twice as wide, the output stage rests at about 250 uA, and Cz is 1.0 pF with Rz at 725 ohm. The model's follower term became second order to follow the flatter follower (failure notes, Flatness lost to the follower's crossing, and Model bandwidth with a flat follower).
-     - project rows flat_bandwidth (0.1 dB bandwidth at least 50 MHz at tt, from the ac bench, which prints it at every corner) and fine_settling (0.1% settling of the slower edge at most 19 ns at tt); 65.4 MHz and 12.4 ns with the drawn macro extracted in the run named in the README.
+     - project rows flat_bandwidth (0.1 dB bandwidth at least 50 MHz at tt, from the ac bench, which prints at every corner where the gain first falls 0.1 dB below its low-frequency value, and ignores a rise before that) and fine_settling (0.1% settling of the slower edge at most 19 ns at tt); 65.4 MHz and 12.4 ns with the drawn macro extracted in the run named in the README.
    * - R4
      - Supply rejection was 32.3 dB at 10 MHz and 13.9 dB at 100 MHz at tt, set by the ripple current of the Miller capacitor from GP to X.
      - serious
